@@ -1,0 +1,46 @@
+# ------------------------------------------------------------------------------
+# Makefile : ORMA tables, tests, block benches and sign-off
+# ------------------------------------------------------------------------------
+
+VENV     := .venv
+PYTHON   := $(VENV)/bin/python
+CONFIG   := signoff/orma.toml
+CORNERS  := tt,ss_hot,ss_cold,ff_cold
+JOBS     ?= $(shell nproc)
+export PATH := $(abspath $(VENV))/bin:$(PATH)
+
+.PHONY: all signoff test tables blocks plots clean
+
+all: signoff
+
+# python environment
+$(VENV)/done: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# sizing tables
+tables: build/tables/gmid.csv
+
+build/tables/gmid.csv: orma/tables.py signoff/orma.limits.toml $(VENV)/done
+	JOBS=$(JOBS) $(PYTHON) -m orma.tables build/tables
+
+# measurement tests
+test: $(VENV)/done
+	$(PYTHON) -m unittest discover -s tests -v
+
+# sign-off of every configuration
+signoff: tables $(VENV)/done
+	signoff run $(CONFIG) -j $(JOBS)
+
+# block benches at every corner, recorded in build/blocks.txt
+blocks: $(VENV)/done
+	mkdir -p build
+	signoff sim $(CONFIG) predriver input switch rail --corner $(CORNERS) -j $(JOBS) | tee build/blocks.txt
+
+# datasheet plots from the last sign-off run
+plots: $(VENV)/done
+	$(PYTHON) -m orma.plots
+
+clean:
+	rm -rf build $(VENV)

@@ -1,0 +1,200 @@
+ORMA pre-driver block testbench
+* ------------------------------------------------------------------------------
+* predriver.sp : pre-driver timing, supply sensitivity and VDDD filter
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vref=0.6 fc=2.441e9
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
+
+.include ../../circuits/orma_predriver.spice
+.include ../../circuits/orma_switch.spice
+.include ../../circuits/orma_match.spice
+
+* ==============================================================================
+* Stimulus and load
+* ==============================================================================
+.param amplitude = 0.4
+.param vrail     = 0.36
+.param fripple   = 10e6
+.param ripple    = 0
+.param vforce    = {vdd-0.03}
+.param rforce    = 1m
+
+* The ripple starts at its positive peak, so the filtered VDDD starts close to
+* its steady-state phase and the RD CD transient stays small.
+vsupply  vdd    0    dc {vdd} sin({vdd} {ripple} {fripple} 0 0 90)
+vcarrier src    0    dc 0 sin(0 {amplitude} {fc})
+rsource  src    rfin 50
+
+* VDDD is held by vforce through rforce for the static runs and released
+* (rforce open) for the filter run.
+vforce   force  0    {vforce}
+rforce   force  vddd {rforce}
+.ic v(vddd)={vforce}
+
+.csparam fcarrier={fc}
+.csparam fripple={fripple}
+
+xpre     vdd vddd rfin gh gl 0  orma_predriver
+vrail    rail   0    {vrail}
+xsw      rail gh gl sw 0        orma_switch
+xmatch   sw ant 0               orma_match
+rant     ant    0    50
+
+.control
+set num_threads=1
+save v(src) v(vdd) v(vddd) v(gh) v(gl) i(vsupply) i(vforce)
+
+* ==============================================================================
+* Static runs
+* ==============================================================================
+* The load current is the supply's current plus the forcing source's, and RD
+* follows from its own current, so the loaded VDDD needs no resistor corner.
+* Run 1 finds the loaded level, run 2 measures at it and run 3 at 50 mV below.
+let period = 1/fcarrier
+set period = "$&period"
+let step_v = 0.05
+set step_v = "$&step_v"
+
+* run 1, near the loaded level
+tran 2p 8n
+meas tran vdd_avg  avg v(vdd)     from=4n to=8n
+meas tran vddd_avg avg v(vddd)    from=4n to=8n
+meas tran i_supply avg i(vsupply) from=4n to=8n
+meas tran i_force  avg i(vforce)  from=4n to=8n
+let r_d   = (vdd_avg - vddd_avg)/(-i_supply)
+let level = vdd_avg - (-i_supply - i_force)*r_d
+alterparam vforce = $&level
+reset
+
+* run 2, at the loaded level
+tran 2p 8n
+meas tran vdd_avg  avg v(vdd)     from=4n to=8n
+meas tran vddd_avg avg v(vddd)    from=4n to=8n
+meas tran i_supply avg i(vsupply) from=4n to=8n
+meas tran i_force  avg i(vforce)  from=4n to=8n
+let i_load = -i_supply - i_force
+let r_d    = (vdd_avg - vddd_avg)/(-i_supply)
+let drop   = i_load*r_d
+let power  = vdd_avg*i_load
+set loaded = "$&vddd_avg"
+set drop   = "$&drop"
+set power  = "$&power"
+
+* GH is in phase with the carrier, so each GH edge is timed from the source's
+* zero crossing of the same sense.
+let vmid = vddd_avg/2
+meas tran t_src_r when v(src)=0 rise=1 td=5n
+meas tran t_src_f when v(src)=0 fall=1 td=5n
+meas tran t_gh_r  when v(gh)=$&vmid rise=1 td=$&t_src_r
+meas tran t_gh_f  when v(gh)=$&vmid fall=1 td=$&t_src_f
+let delay_r = t_gh_r - t_src_r
+let delay_f = t_gh_f - t_src_f
+set delay_r = "$&delay_r"
+set delay_f = "$&delay_f"
+
+meas tran t_ghr when v(gh)=$&vmid rise=1 td=5n
+meas tran t_ghf when v(gh)=$&vmid fall=1 td=$&t_ghr
+meas tran t_ghn when v(gh)=$&vmid rise=1 td=$&t_ghf
+meas tran t_glr when v(gl)=$&vmid rise=1 td=5n
+meas tran t_glf when v(gl)=$&vmid fall=1 td=$&t_glr
+meas tran t_gln when v(gl)=$&vmid rise=1 td=$&t_glf
+let duty_gh = (t_ghf - t_ghr)/(t_ghn - t_ghr)*100
+let duty_gl = (t_glf - t_glr)/(t_gln - t_glr)*100
+set duty_gh = "$&duty_gh"
+set duty_gl = "$&duty_gl"
+
+* both-low time at each edge of GH
+let before_r = t_ghr - period/2
+let before_f = t_ghf - period/2
+meas tran t_gl_off when v(gl)=$&vmid fall=1 td=$&before_r
+meas tran t_gl_on  when v(gl)=$&vmid rise=1 td=$&before_f
+let nonoverlap_rise = (t_ghr - t_gl_off)*1e12
+let nonoverlap_fall = (t_gl_on - t_ghf)*1e12
+set nonoverlap_rise = "$&nonoverlap_rise"
+set nonoverlap_fall = "$&nonoverlap_fall"
+
+let level = vddd_avg - step_v
+alterparam vforce = $&level
+reset
+
+* run 3, 50 mV below
+tran 2p 8n
+meas tran vddd_avg avg v(vddd) from=4n to=8n
+let vmid = vddd_avg/2
+meas tran t_src_r when v(src)=0 rise=1 td=5n
+meas tran t_src_f when v(src)=0 fall=1 td=5n
+meas tran t_gh_r  when v(gh)=$&vmid rise=1 td=$&t_src_r
+meas tran t_gh_f  when v(gh)=$&vmid fall=1 td=$&t_src_f
+
+* a change near a whole period is the same edge one carrier cycle later
+let change_r = $delay_r - (t_gh_r - t_src_r)
+let change_f = $delay_f - (t_gh_f - t_src_f)
+let change_r = change_r - $period*(change_r > $period/2) + $period*(change_r < -$period/2)
+let change_f = change_f - $period*(change_f > $period/2) + $period*(change_f < -$period/2)
+let s_raw = (change_r + change_f)/2/$step_v
+set s_raw = "$&s_raw"
+
+* ==============================================================================
+* Filter run
+* ==============================================================================
+* 20 mV at 10 MHz on VDD with the pre-driver switching and VDDD released from
+* .ic at its loaded level. The 10 MHz component of each supply is taken over two
+* ripple periods, after the slow drift of VDDD is removed.
+alterparam vforce = $loaded
+alterparam rforce = 1e12
+alterparam ripple = 0.02
+reset
+let t_one   = 30n
+let t_two   = t_one + 1/fripple
+let t_three = t_one + 2/fripple
+set t_one   = "$&t_one"
+set t_two   = "$&t_two"
+set t_three = "$&t_three"
+tran 4p $t_three
+meas tran m_one avg v(vddd) from=$t_one to=$t_two
+meas tran m_two avg v(vddd) from=$t_two to=$t_three
+let drift   = (m_two - m_one)/($t_two - $t_one)
+let centre  = ($t_one + $t_three)/2
+let omega   = 2*pi/($t_two - $t_one)
+let vddd_ac = v(vddd) - drift*(time - centre)
+let vddd_c  = vddd_ac*cos(omega*time)
+let vddd_s  = vddd_ac*sin(omega*time)
+let vdd_c   = v(vdd)*cos(omega*time)
+let vdd_s   = v(vdd)*sin(omega*time)
+meas tran a_c integ vddd_c from=$t_one to=$t_three
+meas tran a_s integ vddd_s from=$t_one to=$t_three
+meas tran b_c integ vdd_c  from=$t_one to=$t_three
+meas tran b_s integ vdd_s  from=$t_one to=$t_three
+let gain = sqrt(a_c^2 + a_s^2)/sqrt(b_c^2 + b_s^2)
+
+* ==============================================================================
+* Figures
+* ==============================================================================
+let vddd_drop_mv       = $drop*1e3
+let p_predriver_mw     = $power*1e3
+let duty_gh_pct        = $duty_gh
+let duty_gl_pct        = $duty_gl
+let nonoverlap_rise_ps = $nonoverlap_rise
+let nonoverlap_fall_ps = $nonoverlap_fall
+let delay_ps           = ($delay_r + $delay_f)/2*1e12
+let s_raw_ps_per_v     = $s_raw*1e12
+let filter_db          = -20*log10(gain)
+let s_ps_per_v         = abs($s_raw)*gain*1e12
+echo "vddd_v = $loaded"
+echo "vddd_drop_mv = $&vddd_drop_mv"
+echo "p_predriver_mw = $&p_predriver_mw"
+echo "duty_gh_pct = $&duty_gh_pct"
+echo "duty_gl_pct = $&duty_gl_pct"
+echo "nonoverlap_rise_ps = $&nonoverlap_rise_ps"
+echo "nonoverlap_fall_ps = $&nonoverlap_fall_ps"
+echo "delay_ps = $&delay_ps"
+echo "s_raw_ps_per_v = $&s_raw_ps_per_v"
+echo "filter_db = $&filter_db"
+echo "s_ps_per_v = $&s_ps_per_v"
+.endc
+
+.end

@@ -1,0 +1,32 @@
+* ORMA start-up
+* ------------------------------------------------------------------------------
+* startup.sp : supply, reference and RANGE ramp from zero in 100 ns, no .ic
+* ------------------------------------------------------------------------------
+
+.param fc=2.441e9 vdd=1.2 vref=0.6
+.csparam carrier={fc}
+.include ../circuits/orma.spice
+
+* ramped supply, reference and range
+vdd     vdd     0       pwl(0 0 100n {vdd})
+vref    vref0   0       pwl(0 0 100n {vref})
+rref    vref0   vref    1k
+vrange  range   0       pwl(0 0 100n {vdd})
+
+* carrier and antenna
+vrf     rf0     0       sin(0 0.4 {fc})
+rrf     rf0     rfin    50
+rant    ant     0       50
+
+xorma   vdd 0 rfin vref range ant  orma
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(ant) v(xorma.rail) v(xorma.vddd)
+tran 1p 1500n 0 4p
+wrdata startup1.txt v(ant) v(xorma.rail) v(xorma.vddd)
+echo "startup1.txt $&carrier 1 0.4" > runs.txt
+.endc
+.end

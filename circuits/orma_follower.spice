@@ -1,0 +1,16 @@
+* ------------------------------------------------------------------------------
+* orma_follower.spice : rail source follower, replica and rail capacitor
+* ------------------------------------------------------------------------------
+
+.subckt orma_follower vdd fg g tap rail vss
+
+* follower and replica
+* MR runs at MF's current density, so its Vgs cancels MF's and the rail sits
+* near the tap. Both use 5 um fingers and the same length to keep that match.
+xmf   vdd fg rail vss  sg13_lv_nmos  w=100u l=1u   ng=20   ; 4.7 uA/um at 0.47 mA, Vgs 0.46 V tt and 0.50 V ss_cold, gm/gds 40 to 51 high range, Cgd 40 fF
+xmr   g   g  tap  vss  sg13_lv_nmos  w=10u  l=1u   ng=2    ; MF/10, 16 um2 gate, 1/gm low enough to damp the rail's load step
+
+* rail capacitor and bleeder
+xcr   rail vss      cap_cmim  w=81.6u l=81.6u m=4         ; 40 pF, 28 ns fall into the 700 ohm switch load
+xrbl  rail vss vss  rppd      w=1u l=121u                 ; 31 kohm, 10 uA at the high rail with the carrier off
+.ends orma_follower

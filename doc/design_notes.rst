@@ -1,0 +1,97 @@
+.. ------------------------------------------------------------------------------
+.. design_notes.rst : design failures met while building ORMA
+.. ------------------------------------------------------------------------------
+
+=====================
+ORMA design notes
+=====================
+
+Each note gives what failed, its cause and the fix. Figures name the bench
+and corner that showed them; all come from schematic simulation.
+
+1. Switch and match
+===================
+
+1.1 Match resistance moved with the capacitor corner
+   The first network, centred at 125 ohm, fell to 118.9 ohm at the slow corners,
+   where cap_cmim is 10% high, and left the 120 to 170 ohm window. The L-section
+   was re-centred at 128 to 129 ohm with a lower Q, which holds 121 to 136 ohm over
+   corners and both band edges (switch bench).
+
+1.2 Second-harmonic rejection at the fast corner
+   With L1 at 15 nH the network rejected 2fc by only 12.9 dB at ff_cold and
+   2.402 GHz. L1 was raised to 17 nH, which gives 14.5 dB for 0.12 dB more loss.
+
+1.3 MH width at the rail's high limit
+   At 210 to 220 um, MH met 0.2 times the transformed resistance only with the
+   rail limit at 0.356 V. At the final limit of 0.3595 V it read 24.4 ohm against
+   24.3 ohm, so MH went to 240 um (21.3 ohm at ss_cold, switch bench).
+
+1.4 Switch-node capacitance over its budget
+   The node reads 230 to 243 fF against the 150 fF budget. MH alone adds about
+   0.6 fF/um off and 0.9 fF/um on, and the width that the on-resistance needs at
+   ss_cold sets it. The budget was written for a 100 to 150 um MH. The cost, about
+   0.2 mW of rail power at tt, is inside the supply power limit, so the budget is
+   left exceeded and the supply power row judges it.
+
+1.5 Gate power read low in the switch bench
+   Ramp sources return the gate charge on the falling edge, so the first reading
+   was 125 uW. The bench now counts the charge drawn on each rising edge times
+   VDDD (0.98 mW at tt).
+
+2. Pre-driver
+=============
+
+2.1 Aligning latch fought the input stage
+   A latch tying the two paths together at their first node held the weak input
+   stage near 0.7 V. It was removed.
+
+2.2 One input stage for both paths stalled at ss_cold
+   Loaded by both paths, a single split-gate stage did not switch at ss_cold with
+   a 0.2 V carrier. Each path now has its own lightly loaded split-gate stage.
+
+2.3 Long chains made the delay follow the supply
+   Mirror-image chains of three inverters gave a raw delay slope near 530 ps/V at
+   ss_cold and would have needed about 11 nF of CD. The replica-biased input stage
+   barely moves with VDDD, so GH was taken one inverter from it, which cut the raw
+   slope to 122 ps/V (predriver bench, ss_cold).
+
+2.4 VDDD drop at the fast corner
+   RD sized at tt dropped 45 mV at ff_cold, where CD's gate leakage is about five
+   times its typical value. RD was lowered to 19 ohm and CD cut from 5.0 to
+   3.8 nF.
+
+2.5 Edge pairing in the sensitivity measurement
+   Pairing carrier and GH edges across half periods gave a false 3850 ps/V. Each
+   GH edge is now timed from the carrier crossing of the same sense.
+
+3. Rail path
+============
+
+3.1 Rail above the low tap
+   With MF at 200/1 um the rail sat 20 mV above the low tap, because MF works at
+   a drain voltage of VDD less the rail while MR works at its own Vgs, and MF's
+   gm/gds was only about 35. MF moved to L = 1.6 um and the taps were retuned.
+
+3.2 Rail ripple above 1 mV
+   The first follower left 1.12 mV of rail ripple from 20 mV on VDD, through Cgd
+   into FG, IR's own supply sensitivity, and the gate of the high tap switch at
+   VDD. MF's width was halved, CR raised to 40 pF and the high tap switch cut to
+   4 um (0.76 to 0.81 mV, rail bench).
+
+3.3 A state with no replica current
+   With no current, G rests at the tap and the device that senses IR stays off,
+   which is stable. A start-up branch now turns the mirror on until G passes the
+   NMOS threshold.
+
+3.4 Gate pole slower than its formula
+   The formula time constant is 19 to 32 ns, but the measured pole from VREF to
+   FG is 46 to 82 ns, because IR follows G in a positive loop and part of MF's
+   Cgs loads FG. A separate IR replica, an RC on the sensing gate and a capacitor
+   on its source were tried; each cost ripple or settling. The range steps still
+   settle inside 200 ns at every corner (rail bench, 158 ns worst at ss_hot).
+
+3.5 Corner parameters in early runs
+   signoff appends each corner's .param after a deck's own defaults. Hand runs
+   without that ran every corner at 1.2 V, so they were discarded, and every
+   corner figure comes from signoff sim.

@@ -1,0 +1,144 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst : review findings of the ORMA plan and their cover
+.. ------------------------------------------------------------------------------
+
+====================
+ORMA design review
+====================
+
+1. Findings
+===========
+
+The plan was reviewed before design work by reviewers who worked concrete cases
+through it by hand. The table below keeps each finding with its failing case,
+its severity, the fix taken and the test or run in this repository that covers
+it. DR-1 to DR-11 come from the first review; R2-1 and R2-2 from a second
+reading of the plan and the specification. Runs named here are
+``signoff sim signoff/orma.toml BENCH`` or ``signoff run signoff/orma.toml``
+on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 33 8 27 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - DR-1
+     - AM and PM sidebands added as a root sum of squares. The VDDD filter
+       delays the PM path by about 80 degrees at 10 MHz while the rail ripple
+       stays near the phase of VDD, so the worse sideband is close to the
+       linear sum and is 2 dB worse than planned.
+     - serious
+     - The spur budget adds AM and PM linearly. The ripple bench measures each
+       sideband from the complex envelope and reports the worse.
+     - ripple bench (lsb_dbc, usb_dbc, spur_dbc); test
+       ``Sidebands.test_am_and_pm`` (AM and PM in quadrature give sidebands
+       9.5 dB apart). The model that carries both paths is not built yet
+       (model_spur is pending).
+   * - DR-2
+     - The pre-driver's delay slope against VDD near 1.0 V at ss_cold is 1.6 to
+       2.6 %/%, so a 14 dB filter leaves 66 to 104 ps/V and a spur of -34 to
+       -39 dBc.
+     - serious
+     - S after the filter is held at 30 ps/V at every corner. GH is driven one
+       inverter after the replica-biased input stage, whose delay barely moves
+       with VDDD, and RD with CD gives about 14 dB at 10 MHz.
+     - predriver bench (s_raw_ps_per_v, filter_db, s_ps_per_v) at every corner;
+       spur row at every corner and both band edges.
+   * - DR-3
+     - The divider may draw only 20 uA from VREF, so the replica current it can
+       absorb slews the follower's gate at 0.04 V/us, and a range step takes
+       microseconds.
+     - serious
+     - IR is sourced into G and sunk again out of TAP by a matched mirror, and
+       follows the tap voltage, so it scales with RANGE. The gate time constant
+       is 12 to 24 ns by formula.
+     - range bench (up_ns, down_ns) at every corner and both band edges, saving
+       G, FG and RAIL; startup bench; rail bench (tau_ns, slew_v_us, iref_ua).
+   * - DR-4
+     - MH has about 45 mV of overdrive at ss_cold, so a 25 ohm MH grows to about
+       190 um, and its gate charge puts the supply power over 3.0 mW.
+     - serious
+     - MH is sized at ss_cold with the rail 12% high. The transformed resistance
+       is 129 ohm, near the low end of the 120 to 170 ohm window, because MH's
+       on-resistance falls with the rail. The ron table shows that the plan's
+       width estimate was low; MH is 240 um.
+     - switch bench (rh_ohm, rl_ohm) at every corner; psupply row at tt;
+       pout_high row at every corner.
+   * - DR-5
+     - A self-biased inverter has no headroom at ss_cold, where VTN + abs(VTP)
+       is about 1.12 V against about 1.03 V of VDDD.
+     - serious
+     - The input stage couples RFIN to separate NMOS and PMOS gates, each biased
+       from its own diode-connected replica.
+     - input bench (0.2 V peak, 2.480 GHz) at every corner; startup row.
+   * - DR-6
+     - A current pushed into RAIL charges CR toward VDD, and with the carrier
+       running the switching ripple on CR reads as a large overshoot of a small
+       step.
+     - serious
+     - The stability bench draws 50 uA from RAIL with the carrier running, and
+       measures the rail averaged over whole carrier periods.
+     - test ``Transients.test_overshoot_with_carrier_ripple``; stability row at
+       every corner.
+   * - DR-7
+     - CB blocks all DC, so without switching RAIL has no load and floats up on
+       leakage.
+     - minor
+     - RBL, an rppd bleeder of 31 kohm, holds RAIL. Benches other than startup
+       start VDDD and RAIL from .ic at their loaded values.
+     - startup row; the project's row power_settled holds the drift of VDDD,
+       RAIL and FG over the power window to 1%.
+   * - DR-8
+     - The switch-node charge comes from VDD through the follower, about
+       160 uW, and soft switching cannot be assumed.
+     - minor
+     - The power table counts it; no soft switching is assumed.
+     - psupply row at tt; the power bench prints the rail's mean voltage.
+       Supply current by block is not printed yet.
+   * - DR-9
+     - A rail 13% low costs 1.21 dB, and in the low range a 25% replica current
+       error and 3-sigma Vth mismatch overspent the rail's share.
+     - minor
+     - The rail share is +12%/-11%. IR tracks the follower's current density
+       (rail bench, within 14%), and the replica's gate area is 10 um2.
+     - pout_low row at every corner and pout_low_mc, printing rail_low_v; rail
+       bench (density_err_pct).
+   * - DR-10
+     - CD drawn as small unit cells would extract to over 1,000 PSP instances and
+       slow every run several times.
+     - minor
+     - CD is two large devices.
+     - wall time of one power run at tt, recorded in the README (schematic; the
+       extracted core is not drawn yet).
+   * - DR-11
+     - MH's on-resistance was budgeted at typical only, and is over twice as
+       large at ss.
+     - minor
+     - As DR-4.
+     - As DR-4.
+   * - R2-1
+     - CD drawn as ten devices of about 158 um square: at 10 MHz the channel
+       charge reaches only about 22 um in from the source and drain, so CD looks
+       like 27 ohm instead of 5 ohm and the spur rises by 12 dB. A quasi-static
+       model and capacitance-only extraction both hide it.
+     - serious
+     - CD's channel length is at most 10 um, with source and drain along both
+       sides of every finger (two devices of 1550 fingers, 10 um by 10 um each).
+       The distributed channel resistance L/(12 W mu Cox Vov) is then 0.074 ohm
+       at ss_cold against 4.2 ohm of CD's reactance at 10 MHz, under 2%, so the
+       quasi-static model is kept and no resistance is added.
+     - predriver bench (filter_db). The 0.074 ohm comes from a triode
+       simulation of one 10 um by 10 um finger at ss_cold, not from a bench.
+   * - R2-2
+     - Every bench applied 0.4 V, though the IP must work from 0.2 V. A 90 mV
+       switching offset gives a 15% duty error at 0.2 V and H2 near -24 dBc.
+     - serious
+     - The power and ripple benches run each state at 0.4 V and at 0.2 V at every
+       corner and print both values under the row's figure, so each row takes
+       the worse of the two levels.
+     - rows function, pout_low, pout_high, h2 and h3 in both ranges, psupply,
+       spur, pout_low_mc and h2_high_mc.

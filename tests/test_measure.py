@@ -1,0 +1,197 @@
+# ------------------------------------------------------------------------------
+# test_measure.py : measurement code against known signals
+# ------------------------------------------------------------------------------
+
+import contextlib
+import io
+import math
+import tempfile
+import tomllib
+import unittest
+from pathlib import Path
+
+import numpy as np
+
+from orma import measure, post
+
+CASES = Path(__file__).parent / "cases"
+SIGNALS = tomllib.loads((CASES / "signals.toml").read_text())
+
+
+def simulator_time(stop, seed, step=3e-12):
+    """Time points with uneven steps between 1 and 4 ps, as a transient gives."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(step / 3, step * 4 / 3, int(stop / step * 1.2))
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time[time <= stop]
+
+
+def write_record(path, time, columns):
+    names = ["time", *columns]
+    rows = np.column_stack([time, *columns.values()])
+    np.savetxt(path, rows, fmt="%.12e", header=" ".join(names), comments="")
+
+
+def within(test, value, expected, tolerance, what):
+    test.assertLessEqual(abs(value - expected), tolerance, f"{what}: {value:.4f} against {expected:.4f}")
+
+
+# ==============================================================================
+# Tones and harmonics
+# ==============================================================================
+
+def tone_record(case, stop=150e-9, scale=1.0):
+    time = simulator_time(stop, seed=1)
+    carrier, amplitude = case["carrier"], case["amplitude"] * scale
+    values = amplitude * (np.cos(2 * math.pi * carrier * time)
+                          + 10 ** (case["h2_dbc"] / 20) * np.cos(4 * math.pi * carrier * time + 0.7)
+                          + 10 ** (case["h3_dbc"] / 20) * np.sin(6 * math.pi * carrier * time))
+    return time, values + 0.05  # the DC at the antenna must not count
+
+
+class Tones(unittest.TestCase):
+    def test_power_and_harmonics(self):
+        for case in SIGNALS["tone"]:
+            time, values = tone_record(case)
+            found = measure.harmonics(time, values, case["carrier"], 50e-9, time[-1])
+            within(self, measure.dbm(found[1]), case["dbm"], 0.02, case["name"])
+            within(self, measure.dbc(found[2], found[1]), case["h2_dbc"], 0.1, case["name"])
+            within(self, measure.dbc(found[3], found[1]), case["h3_dbc"], 0.1, case["name"])
+
+    def test_halved_amplitude_is_caught(self):
+        case = SIGNALS["tone"][0]
+        time, values = tone_record(case, scale=0.5)
+        found = measure.dbm(measure.harmonics(time, values, case["carrier"], 50e-9, time[-1])[1])
+        within(self, found, case["dbm"] - 6.02, 0.02, "halved amplitude")
+        self.assertGreater(abs(found - case["dbm"]), 2.0, "a halved amplitude would pass a 2 dB window")
+
+
+# ==============================================================================
+# Sidebands
+# ==============================================================================
+
+def sideband_record(carrier, lsb_dbc, usb_dbc, stop=520e-9):
+    time = simulator_time(stop, seed=2)
+    offset = post.RIPPLE_HZ
+    values = (0.1 * np.cos(2 * math.pi * carrier * time)
+              + 0.1 * 10 ** (lsb_dbc / 20) * np.cos(2 * math.pi * (carrier - offset) * time + 0.3)
+              + 0.1 * 10 ** (usb_dbc / 20) * np.cos(2 * math.pi * (carrier + offset) * time - 1.1))
+    return time, values
+
+
+class Sidebands(unittest.TestCase):
+    def test_each_sideband_and_the_worse(self):
+        for case in SIGNALS["sidebands"]:
+            time, values = sideband_record(case["carrier"], case["lsb_dbc"], case["usb_dbc"])
+            lower, upper = measure.sidebands(time, values, case["carrier"], post.RIPPLE_HZ, time[-1] - 400e-9, time[-1])
+            within(self, lower, case["lsb_dbc"], 0.1, case["name"] + ", lower")
+            within(self, upper, case["usb_dbc"], 0.1, case["name"] + ", upper")
+            within(self, post.worse(lower, upper), -40.0, 0.1, case["name"] + ", worse")
+
+    def test_worse_in_both_orders(self):
+        self.assertEqual(post.worse(-40.0, -46.0), -40.0)
+        self.assertEqual(post.worse(-46.0, -40.0), -40.0)
+
+    def test_swapped_sidebands_are_told_apart(self):
+        first, second = SIGNALS["sidebands"]
+        time, values = sideband_record(first["carrier"], second["lsb_dbc"], second["usb_dbc"])
+        lower, upper = measure.sidebands(time, values, first["carrier"], post.RIPPLE_HZ, time[-1] - 400e-9, time[-1])
+        self.assertGreater(abs(lower - first["lsb_dbc"]), 5.0, "swapped sidebands read as the original")
+        self.assertGreater(abs(upper - first["usb_dbc"]), 5.0, "swapped sidebands read as the original")
+
+    def test_am_and_pm(self):
+        for case in SIGNALS["modulation"]:
+            time = simulator_time(520e-9, seed=3)
+            offset, carrier = post.RIPPLE_HZ, case["carrier"]
+            envelope = 1 + case["am_index"] * np.cos(2 * math.pi * offset * time)
+            phase = case["pm_peak"] * np.cos(2 * math.pi * offset * time - math.radians(case["phase"]))
+            values = 0.1 * envelope * np.cos(2 * math.pi * carrier * time + phase)
+            lower, upper = measure.sidebands(time, values, carrier, offset, time[-1] - 400e-9, time[-1])
+            within(self, lower, case["lsb_dbc"], 0.1, case["name"] + ", lower")
+            within(self, upper, case["usb_dbc"], 0.1, case["name"] + ", upper")
+        quadrature = SIGNALS["modulation"][0]
+        self.assertGreater(abs(quadrature["usb_dbc"] - quadrature["lsb_dbc"]), 6.0)
+
+
+# ==============================================================================
+# Settling and overshoot
+# ==============================================================================
+
+class Transients(unittest.TestCase):
+    def test_overshoot_with_carrier_ripple(self):
+        case = SIGNALS["step"][0]
+        time = simulator_time(400e-9, seed=4)
+        zeta = -math.log(case["overshoot"] / 100) / math.hypot(math.pi, math.log(case["overshoot"] / 100))
+        omega = 2 * math.pi * case["natural_hz"]
+        damped = omega * math.sqrt(1 - zeta ** 2)
+        after = np.maximum(time - 150e-9, 0)
+        response = 1 - np.exp(-zeta * omega * after) * (np.cos(damped * after) + zeta / math.sqrt(1 - zeta ** 2) * np.sin(damped * after))
+        rail = case["initial"] + (case["final"] - case["initial"]) * response
+        rail = rail + case["ripple"] * np.sin(2 * math.pi * case["carrier"] * time)
+        found, step = measure.overshoot(time, rail, case["carrier"], 150e-9, 90e-9, time[-1], 30e-9)
+        within(self, found, case["overshoot"], 1.0, case["name"])
+        within(self, step * 1e3, (case["final"] - case["initial"]) * 1e3, 0.05, "step")
+        raw = (rail[time > 150e-9].min() - case["final"]) / (case["final"] - case["initial"]) * 100
+        self.assertGreater(raw, 2 * case["overshoot"], "the ripple should spoil an unaveraged reading")
+
+    def test_settle_time(self):
+        for case in SIGNALS["settle"]:
+            time = simulator_time(600e-9, seed=5)
+            start, end = 10 ** (case["before"] / 20), 10 ** (case["after"] / 20)
+            amplitude = np.where(time < 100e-9, start, end + (start - end) * np.exp(-(time - 100e-9) / case["tau"]))
+            values = 0.1 * amplitude * np.cos(2 * math.pi * case["carrier"] * time)
+            found = measure.settle_time(time, values, case["carrier"], 100e-9, 80e-9, time[-1], 50e-9)
+            bound = 10 ** ((-1 if end > start else 1) / 20)
+            expected = case["tau"] * math.log(abs(start - end) / abs(end * bound - end))
+            within(self, found * 1e9, expected * 1e9, 1.0, case["name"])
+
+    def test_unsettled_record_fails(self):
+        time = simulator_time(300e-9, seed=6)
+        values = 0.1 * np.exp(-time / 100e-9) * np.cos(2 * math.pi * 2.441e9 * time)
+        with self.assertRaises(measure.RecordError):
+            measure.settle_time(time, values, 2.441e9, 0.0, 0.0, time[-1], 50e-9)
+
+
+# ==============================================================================
+# Records
+# ==============================================================================
+
+class Records(unittest.TestCase):
+    def test_bad_records_fail(self):
+        for name in ("garbled_record.txt", "short_record.txt", "no_column_record.txt", "nan_record.txt", "absent_record.txt"):
+            with self.subTest(name), self.assertRaises(measure.RecordError):
+                measure.read_record(CASES / name, ["v(ant)", "i(vdd)"])
+
+    def test_window_outside_record_fails(self):
+        time = simulator_time(50e-9, seed=7)
+        with self.assertRaises(measure.RecordError):
+            measure.harmonics(time, np.cos(2 * math.pi * 2.441e9 * time), 2.441e9, -10e-9, 40e-9)
+
+    def test_post_reads_power_runs(self):
+        case = SIGNALS["tone"][0]
+        with tempfile.TemporaryDirectory() as folder:
+            time, values = tone_record(case)
+            steady = np.ones_like(time)
+            write_record(Path(folder, "power1.txt"), time, {
+                "v(ant)": values, "i(vdd)": -2e-3 * steady, "v(vdd)": 1.2 * steady,
+                "v(xorma.vddd)": 1.17 * steady, "v(xorma.rail)": 0.32 * steady, "v(xorma.fg)": 0.9 * steady,
+                post.FOLLOWER: 0.5e-3 * steady})
+            Path(folder, "runs.txt").write_text(f"power1.txt {case['carrier']} 1 0.4\n")
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                post.power(folder)
+            figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
+            within(self, float(figures["pout_high_dbm"]), -10.0, 0.02, "pout_high_dbm")
+            within(self, float(figures["psupply_high_mw"]), 2.4, 0.001, "psupply_high_mw")
+            within(self, float(figures["eff_high_pct"]), 100 * 0.1 / 2.4, 0.01, "eff_high_pct")
+            within(self, float(figures["irest_high_ma"]), 1.5, 0.001, "irest_high_ma")
+
+    def test_post_without_run_list_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            self.assertEqual(post.main(["post", "power", folder]), 1)
+            Path(folder, "runs.txt").write_text("power1.txt 2.441e9 high\n")
+            self.assertEqual(post.main(["post", "power", folder]), 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
