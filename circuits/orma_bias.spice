@@ -7,31 +7,31 @@
 * ==============================================================================
 * Reference divider
 * ==============================================================================
-* tap_high and tap_low are the divider voltages, not the rail. They were set by
-* the rail testbench so that the rail is centred on 0.32 V and 0.10 V over the
-* four corners. The rail sits above the tap (about 2 mV high range, 16 mV low
-* range at tt) because MF works at a Vds of VDD minus the rail while MR works at
-* its own Vgs. To retune, move a target by the rail error wanted; the total
-* length, and so the current from VREF, stays put.
-.param tap_high   = 0.318
-.param tap_low    = 0.084
+* tap_high and tap_low are the divider voltages, not the rail. They were set
+* with the power bench so that the output power is centred in its window over
+* the four corners. The rail sits above the tap (about 2 mV in the high range,
+* 16 mV in the low range at tt) because MF works at a Vds of VDD less the rail
+* while MR works at its own Vgs. To retune, move a target by the rail error
+* wanted; the total length, and so the current from VREF, stays put.
+.param tap_high   = 0.333
+.param tap_low    = 0.082
 .param div_total  = 138u                                 ; 35.5 kohm, 16.6 uA from VREF at tt, 18.5 uA at ff_cold
 .param div_pin    = 0.584                                ; VREF pin behind the 1 kohm source
 .param len_bot    = {div_total*tap_low/div_pin}
 .param len_mid    = {div_total*(tap_high-tap_low)/div_pin}
 .param len_top    = {div_total-len_bot-len_mid}
 
-xrtop   vref  high  vss  rppd  w=1u l={len_top}
-xrmid   high  low   vss  rppd  w=1u l={len_mid}
-xrbot   low   vss   vss  rppd  w=1u l={len_bot}
+xrtop   vref  high  vss  rppd  w=1u l={len_top}                 ; lengths from div_total and the taps
+xrmid   high  low   vss  rppd  w=1u l={len_mid}                 ; as xrtop
+xrbot   low   vss   vss  rppd  w=1u l={len_bot}                 ; as xrtop
 
 * ==============================================================================
 * RANGE buffer and tap switches
 * ==============================================================================
-xbn1    rangeb  range   vss  vss  sg13_lv_nmos  w=1u  l=0.13u
-xbp1    rangeb  range   vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u
-xbn2    select  rangeb  vss  vss  sg13_lv_nmos  w=1u  l=0.13u
-xbp2    select  rangeb  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u
+xbn1    rangeb  range   vss  vss  sg13_lv_nmos  w=1u  l=0.13u   ; static control, minimum drive
+xbp1    rangeb  range   vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u   ; twice the NMOS for a mid-rail threshold
+xbn2    select  rangeb  vss  vss  sg13_lv_nmos  w=1u  l=0.13u   ; drives two small switch gates
+xbp2    select  rangeb  vdd  vdd  sg13_lv_pmos  w=2u  l=0.13u   ; as xbp1
 
 * The high switch is kept small because its gate sits at VDD and couples
 * supply ripple into the tap.
@@ -43,7 +43,7 @@ xswl    low   rangeb  tap  vss  sg13_lv_nmos  w=4u  l=0.13u   ; 280 ohm at ss_co
 * ==============================================================================
 * MS copies MR at the same density, so its source sits at the tap voltage and
 * IR is V(tap)/RS. IR therefore follows RANGE in step with the follower's
-* current, and RS is 20 times the rail load (700 ohm beside the bleeder). The
+* current, and RS is 10 times the rail load (700 ohm beside the bleeder). The
 * loop through MS is positive feedback with a gain of 1/(1 + gm RS), about 0.2
 * at the high tap and 0.4 at the low tap.
 xms     pgate  g      sense   vss  sg13_lv_nmos  w=10u  l=1u   ng=2 ; copy of MR
@@ -51,26 +51,26 @@ xrs     sense  vss    vss     rppd               w=2u   l=52.5u     ; 6.8 kohm, 
 
 * source into G
 xp0     pgate  pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; 1 uA/um, Vsd(sat) 0.15 V against 0.28 V free at ss_cold
-xp1     g      pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8
-xp2     sink   pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8
+xp1     g      pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; copy of xp0, IR into G
+xp2     sink   pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; copy of xp0, IR for the sink
 
 * matched sink out of TAP
 * XNC holds the drain of XN0 at the tap voltage, so XN0 and XN1 see the same
 * Vds and the mismatch left to the divider stays small.
 xnc     sink   g      mirror  vss  sg13_lv_nmos  w=10u  l=1u   ng=2 ; MR density, source at the tap voltage
 xn0     mirror sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2  ; 32 um2, Vgs 0.5 to 0.6 V keeps XNC saturated at the high tap
-xn1     tap    sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2
+xn1     tap    sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2  ; copy of xn0, sinks IR out of TAP
 
 * start-up
 * With no current G rests near the tap and MS stays off. KICK turns the mirror
 * on until G passes the NMOS threshold, then falls to a few mV.
-xkn     kick   g      vss     vss  sg13_lv_nmos  w=2u     l=0.5u
+xkn     kick   g      vss     vss  sg13_lv_nmos  w=2u     l=0.5u    ; pulls KICK low once G passes the threshold
 xkp     kick   vss    vdd     vdd  sg13_lv_pmos  w=0.15u  l=20u     ; tens of nA pull-up
-xkick   pgate  kick   vss     vss  sg13_lv_nmos  w=0.5u   l=1u
+xkick   pgate  kick   vss     vss  sg13_lv_nmos  w=0.5u   l=1u      ; weak, only starts the mirror
 
 * ==============================================================================
 * Gate filter
 * ==============================================================================
-xrf     g      fg     vss     rppd               w=1u   l=3u        ; 0.84 kohm, small beside 1/gm of MR (5 to 10 kohm) and the tap (6 to 10 kohm)
-xcf     fg     vss    cap_cmim                   w=31u  l=31u       ; 1.44 pF, 36 times Cgd of MF, 24 ns formula time constant at tt
+xrf     g      fg     vss     rppd               w=1u   l=3u        ; 0.84 kohm, small beside 1/gm of MR (2 to 5 kohm) and the tap (6 to 10 kohm)
+xcf     fg     vss    cap_cmim                   w=31u  l=31u       ; 1.44 pF, over 20 times Cgd of MF, 19 ns formula time constant at tt (rail bench)
 .ends orma_bias

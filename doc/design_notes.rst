@@ -25,10 +25,12 @@ and corner that showed them; all come from schematic simulation.
 1.3 MH width at the rail's high limit
    At 210 to 220 um, MH met 0.2 times the transformed resistance only with the
    rail limit at 0.356 V. At the final limit of 0.3595 V it read 24.4 ohm against
-   24.3 ohm, so MH went to 240 um (21.3 ohm at ss_cold, switch bench).
+   24.3 ohm, so MH went to 240 um (21.3 ohm at ss_cold, switch bench). The
+   drivers of note 2.6 give a full gate swing, and MH is now 220 um (23.3 ohm).
 
 1.4 Switch-node capacitance over its budget
-   The node reads 230 to 243 fF against the 150 fF budget. MH alone adds about
+   The node read 230 to 243 fF, and reads 210 to 223 fF with the final switches,
+   against the 150 fF budget. MH alone adds about
    0.6 fF/um off and 0.9 fF/um on, and the width that the on-resistance needs at
    ss_cold sets it. The budget was written for a 100 to 150 um MH. The cost, about
    0.2 mW of rail power at tt, is inside the supply power limit, so the budget is
@@ -65,6 +67,44 @@ and corner that showed them; all come from schematic simulation.
    Pairing carrier and GH edges across half periods gave a false 3850 ps/V. Each
    GH edge is now timed from the carrier crossing of the same sense.
 
+2.6 High-range power lost at the slow corners
+   The first whole-circuit runs gave -12.1 dBm at ss_hot and ss_cold with a
+   0.4 V carrier and -13.2 dBm with 0.2 V (power bench), against -10.2 dBm for
+   the same rail with ideal gate drives (switch bench). GH came from a single
+   inverter whose input did not swing fully at 0.2 V, its edges were slow into
+   MH, and the GL path had one more inverter than the GH path, so the
+   non-overlap at the GH fall grew from 18 ps at tt to 46 ps at ss. Every driver
+   is now an inverter whose NMOS and PMOS gates are coupled from the stage before
+   and biased apart, so each stage switches at the mean of its input and the
+   duty holds at 0.2 V. The ss corners now give -10.8 to -11.2 dBm.
+
+2.7 Non-overlap budget and the second harmonic
+   With ideal drives, H2 at the load rose from -47 dBc at 5 ps of non-overlap
+   to -21 dBc at 30 ps (switch bench, tt), because the switch node floats while
+   both gates are low. The plan's 10 to 40 ps is too wide, so the drivers aim at
+   5 to 12 ps at both edges.
+
+2.8 Non-overlap spread over corners
+   With plain inverters the GH-fall non-overlap spread by about 30 ps over
+   corners, because the GL rise is a PMOS edge and the GH fall an NMOS edge. The
+   GH driver's NMOS gate is biased at a fixed fraction of VDDD, which gives it
+   less overdrive at ss and more at ff, so both edges move together.
+
+2.9 Phase splitter and second input stage
+   An inverter beside a transmission gate raised the raw delay slope to
+   230 ps/V, and a second split-gate stage to 128 ps/V for 0.2 mW more. Both were
+   dropped.
+
+2.10 Gate leakage of an NMOS CD
+   An NMOS CD of this area leaked 106 uA at tt and 530 uA at ff_cold, which
+   dropped VDDD by more than 40 mV at ff_cold. CD is inverted PMOS gate
+   capacitance, which leaks 11 uA at tt.
+
+2.11 VDDD ripple in MH's gate drive
+   With RD at 16 ohm the spur at ss_cold, 2.480 GHz and 0.2 V was -42.9 dBc,
+   because VDDD ripple also moves MH's gate level and so its on-resistance,
+   which adds AM. RD went to 20 ohm (-45.1 dBc).
+
 3. Rail path
 ============
 
@@ -95,3 +135,20 @@ and corner that showed them; all come from schematic simulation.
    signoff appends each corner's .param after a deck's own defaults. Hand runs
    without that ran every corner at 1.2 V, so they were discarded, and every
    corner figure comes from signoff sim.
+
+3.6 Rail overshoot under a load step
+   The stability bench gave 21.7% at ff_cold against 20%. The cycle-averaged
+   rail showed no ringing: FG dipped with the rail through MF's Cgs, which was
+   about 40% of FG's capacitance, and then recovered with the gate's time
+   constant. Doubling IR and MR alone changed nothing. MF's length was cut from
+   1.6 um to 1 um, which cut Cgs, with MR, its current copy and the sink's cascode
+   following (14.8% at ff_cold, 12.5% at tt). The rail ripple from VDD rose from
+   0.8 mV to 1.0 mV.
+
+4. Benches
+==========
+
+4.1 Time step
+   The whole-circuit benches limit the step to 4 ps. Against 2 ps, the power
+   bench at tt moved output power by 0.03 dB and H2 and H3 by 0.3 dB, and the
+   ripple bench moved the spur by 0.03 dB, for less than half the run time.

@@ -43,9 +43,10 @@ on the schematic.
        2.6 %/%, so a 14 dB filter leaves 66 to 104 ps/V and a spur of -34 to
        -39 dBc.
      - serious
-     - S after the filter is held at 30 ps/V at every corner. GH is driven one
-       inverter after the replica-biased input stage, whose delay barely moves
-       with VDDD, and RD with CD gives about 14 dB at 10 MHz.
+     - S after the filter is held at 30 ps/V at every corner. Every driver
+       stage has its NMOS and PMOS gates coupled from the stage before and
+       biased apart, so its delay barely moves with VDDD (raw slope 32 to
+       84 ps/V), and RD with CD gives 13 to 14 dB at 10 MHz.
      - predriver bench (s_raw_ps_per_v, filter_db, s_ps_per_v) at every corner;
        spur row at every corner and both band edges.
    * - DR-3
@@ -55,7 +56,7 @@ on the schematic.
      - serious
      - IR is sourced into G and sunk again out of TAP by a matched mirror, and
        follows the tap voltage, so it scales with RANGE. The gate time constant
-       is 12 to 24 ns by formula.
+       is 15 to 24 ns by formula.
      - range bench (up_ns, down_ns) at every corner and both band edges, saving
        G, FG and RAIL; startup bench; rail bench (tau_ns, slew_v_us, iref_ua).
    * - DR-4
@@ -65,7 +66,7 @@ on the schematic.
      - MH is sized at ss_cold with the rail 12% high. The transformed resistance
        is 129 ohm, near the low end of the 120 to 170 ohm window, because MH's
        on-resistance falls with the rail. The ron table shows that the plan's
-       width estimate was low; MH is 240 um.
+       width estimate was low; MH is 220 um (23.3 ohm at ss_cold).
      - switch bench (rh_ohm, rl_ohm) at every corner; psupply row at tt;
        pout_high row at every corner.
    * - DR-5
@@ -97,8 +98,9 @@ on the schematic.
        160 uW, and soft switching cannot be assumed.
      - minor
      - The power table counts it; no soft switching is assumed.
-     - psupply row at tt; the power bench prints the rail's mean voltage.
-       Supply current by block is not printed yet.
+     - psupply row at tt; the power bench prints the supply current, the
+       follower's share (irail) and the rest, pre-driver and bias (irest), in
+       each range.
    * - DR-9
      - A rail 13% low costs 1.21 dB, and in the low range a 25% replica current
        error and 3-sigma Vth mismatch overspent the rail's share.
@@ -127,12 +129,14 @@ on the schematic.
        model and capacitance-only extraction both hide it.
      - serious
      - CD's channel length is at most 10 um, with source and drain along both
-       sides of every finger (two devices of 1550 fingers, 10 um by 10 um each).
-       The distributed channel resistance L/(12 W mu Cox Vov) is then 0.074 ohm
-       at ss_cold against 4.2 ohm of CD's reactance at 10 MHz, under 2%, so the
-       quasi-static model is kept and no resistance is added.
-     - predriver bench (filter_db). The 0.074 ohm comes from a triode
-       simulation of one 10 um by 10 um finger at ss_cold, not from a bench.
+       sides of every finger (two inverted PMOS devices of 1550 fingers, each
+       10 um by 10 um). The distributed channel resistance
+       L/(12 W mu Cox Vov) is then 0.42 ohm at ss_cold against 4.3 ohm of CD's
+       reactance at 10 MHz. In series with CD it would change the filter's
+       attenuation by under 0.2 dB (by calculation), so the quasi-static model
+       is kept and no resistance is added.
+     - predriver bench (cd_channel_ohm, cd_reactance_ohm, cd_channel_pct) at
+       every corner, from a bench copy of one finger.
    * - R2-2
      - Every bench applied 0.4 V, though the IP must work from 0.2 V. A 90 mV
        switching offset gives a 15% duty error at 0.2 V and H2 near -24 dBc.

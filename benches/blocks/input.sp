@@ -5,10 +5,7 @@ ORMA pre-driver input stage testbench
 
 .param vdd=1.2 vref=0.6 fc=2.480e9
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
+* models and corner parameters come from the signoff header
 .include ../../circuits/orma_predriver.spice
 .include ../../circuits/orma_switch.spice
 .include ../../circuits/orma_match.spice
@@ -27,6 +24,7 @@ rsource  src    rfin 50
 
 * VDDD is held by vforce through rforce to find its loaded level, then released
 * (rforce open) and started from .ic at that level.
+* Each run skips its first 6 ns, while the coupled driver gates settle.
 vforce   force  0    {vforce}
 rforce   force  vddd {rforce}
 .ic v(vddd)={vforce}
@@ -44,11 +42,11 @@ save v(vdd) v(vddd) v(gh) v(gl) i(vsupply) i(vforce)
 * ==============================================================================
 * Loaded VDDD
 * ==============================================================================
-tran 2p 8n
-meas tran vdd_avg  avg v(vdd)     from=4n to=8n
-meas tran vddd_avg avg v(vddd)    from=4n to=8n
-meas tran i_supply avg i(vsupply) from=4n to=8n
-meas tran i_force  avg i(vforce)  from=4n to=8n
+tran 2p 12n
+meas tran vdd_avg  avg v(vdd)     from=6n to=12n
+meas tran vddd_avg avg v(vddd)    from=6n to=12n
+meas tran i_supply avg i(vsupply) from=6n to=12n
+meas tran i_force  avg i(vforce)  from=6n to=12n
 let r_d   = (vdd_avg - vddd_avg)/(-i_supply)
 let level = vdd_avg - (-i_supply - i_force)*r_d
 alterparam vforce = $&level
@@ -58,13 +56,13 @@ reset
 * ==============================================================================
 * Free run
 * ==============================================================================
-tran 2p 8n
-meas tran vddd_avg avg v(vddd) from=4n to=8n
+tran 2p 12n
+meas tran vddd_avg avg v(vddd) from=6n to=12n
 let vmid = vddd_avg/2
-meas tran t_ghr when v(gh)=$&vmid rise=1 td=5n
+meas tran t_ghr when v(gh)=$&vmid rise=1 td=8n
 meas tran t_ghf when v(gh)=$&vmid fall=1 td=$&t_ghr
 meas tran t_ghn when v(gh)=$&vmid rise=1 td=$&t_ghf
-meas tran t_glr when v(gl)=$&vmid rise=1 td=5n
+meas tran t_glr when v(gl)=$&vmid rise=1 td=8n
 meas tran t_glf when v(gl)=$&vmid fall=1 td=$&t_glr
 meas tran t_gln when v(gl)=$&vmid rise=1 td=$&t_glf
 

@@ -5,10 +5,7 @@ ORMA pre-driver block testbench
 
 .param vdd=1.2 vref=0.6 fc=2.441e9
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerCAP.lib cap_typ
-
+* models and corner parameters come from the signoff header
 .include ../../circuits/orma_predriver.spice
 .include ../../circuits/orma_switch.spice
 .include ../../circuits/orma_match.spice
@@ -39,6 +36,12 @@ rforce   force  vddd {rforce}
 .csparam fripple={fripple}
 
 xpre     vdd vddd rfin gh gl 0  orma_predriver
+
+* One 10 um square finger of CD, 10 mV across its channel, gives the channel's
+* conductance per square at the loaded VDDD.
+vcps     cps    0    {vforce}
+vcpd     cpd    0    {vforce-0.01}
+xcdprobe cps 0 cpd cps  sg13_lv_pmos  w=10u l=10u
 vrail    rail   0    {vrail}
 xsw      rail gh gl sw 0        orma_switch
 xmatch   sw ant 0               orma_match
@@ -46,7 +49,7 @@ rant     ant    0    50
 
 .control
 set num_threads=1
-save v(src) v(vdd) v(vddd) v(gh) v(gl) i(vsupply) i(vforce)
+save v(src) v(vdd) v(vddd) v(gh) v(gl) i(vsupply) i(vforce) i(vcpd)
 
 * ==============================================================================
 * Static runs
@@ -54,28 +57,29 @@ save v(src) v(vdd) v(vddd) v(gh) v(gl) i(vsupply) i(vforce)
 * The load current is the supply's current plus the forcing source's, and RD
 * follows from its own current, so the loaded VDDD needs no resistor corner.
 * Run 1 finds the loaded level, run 2 measures at it and run 3 at 50 mV below.
+* Each run skips its first 6 ns, while the coupled driver gates settle.
 let period = 1/fcarrier
 set period = "$&period"
 let step_v = 0.05
 set step_v = "$&step_v"
 
 * run 1, near the loaded level
-tran 2p 8n
-meas tran vdd_avg  avg v(vdd)     from=4n to=8n
-meas tran vddd_avg avg v(vddd)    from=4n to=8n
-meas tran i_supply avg i(vsupply) from=4n to=8n
-meas tran i_force  avg i(vforce)  from=4n to=8n
+tran 2p 12n
+meas tran vdd_avg  avg v(vdd)     from=6n to=12n
+meas tran vddd_avg avg v(vddd)    from=6n to=12n
+meas tran i_supply avg i(vsupply) from=6n to=12n
+meas tran i_force  avg i(vforce)  from=6n to=12n
 let r_d   = (vdd_avg - vddd_avg)/(-i_supply)
 let level = vdd_avg - (-i_supply - i_force)*r_d
 alterparam vforce = $&level
 reset
 
 * run 2, at the loaded level
-tran 2p 8n
-meas tran vdd_avg  avg v(vdd)     from=4n to=8n
-meas tran vddd_avg avg v(vddd)    from=4n to=8n
-meas tran i_supply avg i(vsupply) from=4n to=8n
-meas tran i_force  avg i(vforce)  from=4n to=8n
+tran 2p 12n
+meas tran vdd_avg  avg v(vdd)     from=6n to=12n
+meas tran vddd_avg avg v(vddd)    from=6n to=12n
+meas tran i_supply avg i(vsupply) from=6n to=12n
+meas tran i_force  avg i(vforce)  from=6n to=12n
 let i_load = -i_supply - i_force
 let r_d    = (vdd_avg - vddd_avg)/(-i_supply)
 let drop   = i_load*r_d
@@ -83,12 +87,21 @@ let power  = vdd_avg*i_load
 set loaded = "$&vddd_avg"
 set drop   = "$&drop"
 set power  = "$&power"
+set r_d    = "$&r_d"
+
+* distributed channel resistance of CD, L/(12 W mu Cox Vov), both devices
+meas tran i_probe avg i(vcpd) from=6n to=12n
+let per_square = abs(i_probe)/0.01
+let cd_width   = @n.xpre.xcd1.nsg13_lv_pmos[w] + @n.xpre.xcd2.nsg13_lv_pmos[w]
+let cd_length  = @n.xpre.xcd1.nsg13_lv_pmos[l]
+let r_channel  = cd_length/cd_width/(12*per_square)
+set r_channel  = "$&r_channel"
 
 * GH is in phase with the carrier, so each GH edge is timed from the source's
 * zero crossing of the same sense.
 let vmid = vddd_avg/2
-meas tran t_src_r when v(src)=0 rise=1 td=5n
-meas tran t_src_f when v(src)=0 fall=1 td=5n
+meas tran t_src_r when v(src)=0 rise=1 td=8n
+meas tran t_src_f when v(src)=0 fall=1 td=8n
 meas tran t_gh_r  when v(gh)=$&vmid rise=1 td=$&t_src_r
 meas tran t_gh_f  when v(gh)=$&vmid fall=1 td=$&t_src_f
 let delay_r = t_gh_r - t_src_r
@@ -96,10 +109,10 @@ let delay_f = t_gh_f - t_src_f
 set delay_r = "$&delay_r"
 set delay_f = "$&delay_f"
 
-meas tran t_ghr when v(gh)=$&vmid rise=1 td=5n
+meas tran t_ghr when v(gh)=$&vmid rise=1 td=8n
 meas tran t_ghf when v(gh)=$&vmid fall=1 td=$&t_ghr
 meas tran t_ghn when v(gh)=$&vmid rise=1 td=$&t_ghf
-meas tran t_glr when v(gl)=$&vmid rise=1 td=5n
+meas tran t_glr when v(gl)=$&vmid rise=1 td=8n
 meas tran t_glf when v(gl)=$&vmid fall=1 td=$&t_glr
 meas tran t_gln when v(gl)=$&vmid rise=1 td=$&t_glf
 let duty_gh = (t_ghf - t_ghr)/(t_ghn - t_ghr)*100
@@ -122,11 +135,11 @@ alterparam vforce = $&level
 reset
 
 * run 3, 50 mV below
-tran 2p 8n
-meas tran vddd_avg avg v(vddd) from=4n to=8n
+tran 2p 12n
+meas tran vddd_avg avg v(vddd) from=6n to=12n
 let vmid = vddd_avg/2
-meas tran t_src_r when v(src)=0 rise=1 td=5n
-meas tran t_src_f when v(src)=0 fall=1 td=5n
+meas tran t_src_r when v(src)=0 rise=1 td=8n
+meas tran t_src_f when v(src)=0 fall=1 td=8n
 meas tran t_gh_r  when v(gh)=$&vmid rise=1 td=$&t_src_r
 meas tran t_gh_f  when v(gh)=$&vmid fall=1 td=$&t_src_f
 
@@ -184,6 +197,9 @@ let delay_ps           = ($delay_r + $delay_f)/2*1e12
 let s_raw_ps_per_v     = $s_raw*1e12
 let filter_db          = -20*log10(gain)
 let s_ps_per_v         = abs($s_raw)*gain*1e12
+let cd_reactance_ohm   = $r_d/sqrt(1/gain^2 - 1)
+let cd_channel_ohm     = $r_channel
+let cd_channel_pct     = 100*$r_channel/cd_reactance_ohm
 echo "vddd_v = $loaded"
 echo "vddd_drop_mv = $&vddd_drop_mv"
 echo "p_predriver_mw = $&p_predriver_mw"
@@ -195,6 +211,9 @@ echo "delay_ps = $&delay_ps"
 echo "s_raw_ps_per_v = $&s_raw_ps_per_v"
 echo "filter_db = $&filter_db"
 echo "s_ps_per_v = $&s_ps_per_v"
+echo "cd_reactance_ohm = $&cd_reactance_ohm"
+echo "cd_channel_ohm = $&cd_channel_ohm"
+echo "cd_channel_pct = $&cd_channel_pct"
 .endc
 
 .end
