@@ -92,7 +92,8 @@ on the schematic.
      - RBL, an rppd bleeder of 31 kohm, holds RAIL. Benches other than startup
        start VDDD and RAIL from .ic at their loaded values.
      - startup row; the project's row power_settled holds the drift of VDDD,
-       RAIL and FG over the power window to 1%.
+       RAIL and FG over the power window to 1%; the ripple, range and stability
+       benches print their own drift_pct.
    * - DR-8
      - The switch-node charge comes from VDD through the follower, about
        160 uW, and soft switching cannot be assumed.

@@ -116,6 +116,15 @@ def ripple(folder):
         for name, label in ((RAIL, "rail"), (VDDD, "vddd")):
             amplitude = abs(measure.tone(time, data[name], RIPPLE_HZ, start, stop, step=10e-12))
             say(f"{label}_ripple_mv", amplitude * 1e3)
+        say("drift_pct", max(ripple_drift_pct(time, data[name], start, stop) for name in (VDDD, RAIL)))
+
+
+def ripple_drift_pct(time, values, start, stop):
+    """Change of the mean over one ripple period between the window's first and last period, in percent."""
+    period = 1 / RIPPLE_HZ
+    first = measure.mean_over(time, values, start, start + period)
+    last = measure.mean_over(time, values, stop - period, stop)
+    return abs(last - first) / abs(last) * 100
 
 
 # RANGE falls at 100 ns and rises at 550 ns; each state is held 450 ns.
@@ -130,6 +139,7 @@ def range_change(folder):
         up = measure.settle_time(time, data[ANT], carrier, RANGE_RISE, RANGE_RISE - 20e-9, time[-1], FINAL_WINDOW)
         say("down_ns", down * 1e9)
         say("up_ns", up * 1e9)
+        say("drift_pct", drift_pct(time, data[RAIL], carrier, time[0], RANGE_FALL))
 
 
 # 50 uA is drawn from the rail from 150 ns to 275 ns.
@@ -145,6 +155,7 @@ def stability(folder):
         say("overshoot_off_pct", off)
         say("overshoot_pct", worse(on, off))
         say("step_mv", abs(step_on) * 1e3)
+        say("drift_pct", drift_pct(time, data[RAIL], carrier, time[0], STEP_ON))
 
 
 STARTUP_FINAL = 100e-9

@@ -145,6 +145,19 @@ class Transients(unittest.TestCase):
             expected = case["tau"] * math.log(abs(start - end) / abs(end * bound - end))
             within(self, found * 1e9, expected * 1e9, 1.0, case["name"])
 
+    def test_drift_under_ripple(self):
+        time = simulator_time(520e-9, seed=8)
+        stop, slope = time[-1], 0.01 / 1e-6
+        rail = 0.32 + slope * time + 0.002 * np.sin(2 * math.pi * 2.441e9 * time)
+        found = post.drift_pct(time, rail, 2.441e9, stop - 400e-9, stop)
+        span = 400e-9 - 1 / 2.441e9
+        expected = slope * 0.9 * span / (0.32 + slope * (stop - span / 20 - 0.5 / 2.441e9)) * 100
+        within(self, found, expected, 0.02, "drift under carrier ripple")
+        vddd = 1.17 - slope * time + 0.004 * np.sin(2 * math.pi * post.RIPPLE_HZ * time + 0.4)
+        found = post.ripple_drift_pct(time, vddd, stop - 400e-9, stop)
+        expected = slope * 300e-9 / (1.17 - slope * (stop - 50e-9)) * 100
+        within(self, found, expected, 0.01, "drift under supply ripple")
+
     def test_unsettled_record_fails(self):
         time = simulator_time(300e-9, seed=6)
         values = 0.1 * np.exp(-time / 100e-9) * np.cos(2 * math.pi * 2.441e9 * time)

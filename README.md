@@ -29,19 +29,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 | orma_match | circuits/orma_match.spice | L1 and CB in series, CM to ground, L2 to the antenna (Q = 10 inductors) |
 | orma | circuits/orma.spice | top level, with the estimated wire loads of circuits/orma_wires.spice |
 
-## 2 Ports
-
-The ports of the top cell `orma` are listed below.
-
-| Port | Direction | Level |
-|---|---|---|
-| RFIN | input | carrier sine, 2.402 to 2.480 GHz, 0.4 V peak open-circuit behind 50 ohm; works from 0.2 V peak |
-| RANGE | input | 1.2 V CMOS; high selects -10 dBm, low selects -20 dBm |
-| VREF | input | 0.600 V through 1 kohm; the IP draws at most 20 uA |
-| ANT | output | 50 ohm antenna, no DC path to the switch |
-| VDD, VSS | supply | 1.08 to 1.32 V |
-
-## 3 Results
+## 2 Results
 
 The figures below come from `signoff run signoff/orma.toml` on 2026-12-19, on the schematic with the estimated wire loads of `circuits/orma_wires.spice` (the core is not drawn yet, so no figure is from an extracted layout, and the model is not built, so none is from the model). Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred.
 
@@ -77,6 +65,18 @@ The plots below come from the same run, on the schematic at tt.
 
 ![Range change](doc/range.png)
 
+## 3 Ports
+
+The ports of the top cell `orma` are listed below.
+
+| Port | Direction | Level |
+|---|---|---|
+| RFIN | input | carrier sine, 2.402 to 2.480 GHz, 0.4 V peak open-circuit behind 50 ohm; works from 0.2 V peak |
+| RANGE | input | 1.2 V CMOS; high selects -10 dBm, low selects -20 dBm |
+| VREF | input | 0.600 V through 1 kohm; the IP draws at most 20 uA |
+| ANT | output | 50 ohm antenna, no DC path to the switch |
+| VDD, VSS | supply | 1.08 to 1.32 V |
+
 ## 4 Verification
 
 ### 4.1 Set-up
@@ -97,18 +97,18 @@ Every bench is a plain ngspice deck in `benches/` that instantiates `orma`. The 
 | Bench | What it does | Simulated time |
 |---|---|---|
 | power | both ranges, each at 0.4 V and at 0.2 V carrier; output power, H2, H3, supply power and current, efficiency, drift of VDDD, RAIL and FG | 4 x 200 ns |
-| ripple | high range with 20 mV peak at 10 MHz on VDD, at 0.4 V and 0.2 V carrier; both sidebands and the worse, rail and VDDD ripple | 2 x 500 ns |
-| range | RANGE falls at 100 ns and rises at 550 ns with 100 ps edges; time to within 1 dB of the final output power | 1000 ns |
-| stability | 50 uA drawn from RAIL from 150 ns to 275 ns, carrier running; overshoot of the rail averaged over whole carrier periods | 400 ns |
+| ripple | high range with 20 mV peak at 10 MHz on VDD, at 0.4 V and 0.2 V carrier; both sidebands and the worse, rail and VDDD ripple, drift of VDDD and RAIL | 2 x 500 ns |
+| range | RANGE falls at 100 ns and rises at 550 ns with 100 ps edges; time to within 1 dB of the final output power, drift of RAIL before the first edge | 1000 ns |
+| stability | 50 uA drawn from RAIL from 150 ns to 275 ns, carrier running; overshoot of the rail averaged over whole carrier periods, drift of RAIL before the step | 400 ns |
 | startup | VDD, VREF and RANGE ramp from zero in 100 ns, no .ic; time to within 1 dB of the final output power | 1500 ns |
 
-The power, ripple, stability and range benches start VDDD and RAIL from .ic at their loaded values. In the power, ripple and stability benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V.
+The power, ripple, stability and range benches start VDDD and RAIL from .ic at their loaded values, and each prints `drift_pct`, the change of the cycle-averaged VDDD, RAIL or FG over its settled window, to show that the start holds. The project's row power_settled holds the power bench's drift to 1%. In the power, ripple and stability benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V.
 
 The block benches in `benches/blocks/` are not bound to rows. `make blocks` runs them at the four corners and writes `build/blocks.txt`.
 
 ### 4.3 Measurement tests
 
-`make test` runs `tests/test_measure.py` on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, and garbled, short, missing and non-finite records, which must fail.
+`make test` runs `tests/test_measure.py` on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the drift of a ramp under carrier and supply ripple, and garbled, short, missing and non-finite records, which must fail.
 
 ### 4.4 Block figures
 
