@@ -141,7 +141,7 @@ The pre-driver power, the switch-node capacitance, the rail ripple at the slow c
 
 ### 4.5 Run times
 
-One power run at tt (four transients of 200 ns) took 144 s of wall time on its own (`signoff sim signoff/orma.toml power --corner tt --samples 0 --at fc=2.441e9 -j 1`). The whole `signoff run signoff/orma.toml -j 8` took 20 minutes on 8 cores, of which the spec check took 17 minutes and the planted fault 3 minutes. CI_TIME
+One power run at tt (four transients of 200 ns) took 144 s of wall time on its own (`signoff sim signoff/orma.toml power --corner tt --samples 0 --at fc=2.441e9 -j 1`). The whole `signoff run signoff/orma.toml -j 8` took 20 minutes on 8 cores, of which the spec check took 17 minutes and the planted fault 3 minutes. The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 1229 s, and its sign-off ended SIGNOFF OPEN with the same figures as section 2.
 
 ## 5 Open items
 
