@@ -7,7 +7,7 @@
 .include orma_follower.spice
 
 .subckt orma_core vdd vddd rfin tap g fg rail sw vss
-xpre  vdd vddd rfin gh gl vss  orma_predriver
+xpre  vddd rfin gh gl vss      orma_predriver
 xsw   rail gh gl sw vss        orma_switch
 xfol  vdd fg g tap rail vss    orma_follower
 .ends orma_core

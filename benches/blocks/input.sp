@@ -6,6 +6,7 @@ ORMA pre-driver input stage testbench
 .param vdd=1.2 vref=0.6 fc=2.480e9
 
 * models and corner parameters come from the signoff header
+.include ../../circuits/orma_filter.spice
 .include ../../circuits/orma_predriver.spice
 .include ../../circuits/orma_switch.spice
 .include ../../circuits/orma_match.spice
@@ -29,7 +30,8 @@ vforce   force  0    {vforce}
 rforce   force  vddd {rforce}
 .ic v(vddd)={vforce}
 
-xpre     vdd vddd rfin gh gl 0  orma_predriver
+xfilt    vdd vddd 0             orma_filter
+xpre     vddd rfin gh gl 0      orma_predriver
 vrail    rail   0    {vrail}
 xsw      rail gh gl sw 0        orma_switch
 xmatch   sw ant 0               orma_match

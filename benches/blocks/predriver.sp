@@ -6,6 +6,7 @@ ORMA pre-driver block testbench
 .param vdd=1.2 vref=0.6 fc=2.441e9
 
 * models and corner parameters come from the signoff header
+.include ../../circuits/orma_filter.spice
 .include ../../circuits/orma_predriver.spice
 .include ../../circuits/orma_switch.spice
 .include ../../circuits/orma_match.spice
@@ -35,7 +36,8 @@ rforce   force  vddd {rforce}
 .csparam fcarrier={fc}
 .csparam fripple={fripple}
 
-xpre     vdd vddd rfin gh gl 0  orma_predriver
+xfilt    vdd vddd 0             orma_filter
+xpre     vddd rfin gh gl 0      orma_predriver
 
 * One 10 um square finger of CD, 10 mV across its channel, gives the channel's
 * conductance per square at the loaded VDDD.
@@ -92,8 +94,8 @@ set r_d    = "$&r_d"
 * distributed channel resistance of CD, L/(12 W mu Cox Vov), both devices
 meas tran i_probe avg i(vcpd) from=6n to=12n
 let per_square = abs(i_probe)/0.01
-let cd_width   = @n.xpre.xcd1.nsg13_lv_pmos[w] + @n.xpre.xcd2.nsg13_lv_pmos[w]
-let cd_length  = @n.xpre.xcd1.nsg13_lv_pmos[l]
+let cd_width   = @n.xfilt.xcd1.nsg13_lv_pmos[w] + @n.xfilt.xcd2.nsg13_lv_pmos[w]
+let cd_length  = @n.xfilt.xcd1.nsg13_lv_pmos[l]
 let r_channel  = cd_length/cd_width/(12*per_square)
 set r_channel  = "$&r_channel"
 
