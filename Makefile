@@ -6,10 +6,12 @@ VENV     := .venv
 PYTHON   := $(VENV)/bin/python
 CONFIG   := signoff/orma.toml
 CORNERS  := tt,ss_hot,ss_cold,ff_cold
+CROSSED  := signoff/crossed/orma_crossed.toml
+CROSSED_CORNERS := ff_hot_lv,ss_cold_hv,sf_hot_lv,sf_cold_hv,fs_hot_lv,fs_cold_hv,ss_bcs_hot,ss_bcs_cold,ff_wcs_cold,ff_wcs_hot
 JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff test tables blocks plots clean
+.PHONY: all signoff test tables blocks ripple-sweep crossed plots clean
 
 all: signoff
 
@@ -37,6 +39,23 @@ signoff: tables $(VENV)/done
 blocks: $(VENV)/done
 	mkdir -p build
 	signoff sim $(CONFIG) predriver input switch rail --corner $(CORNERS) -j $(JOBS) | tee build/blocks.txt
+
+# ripple from 1 to 30 MHz at both band edges and every corner, in build/ripple_sweep.txt
+# A failed run stays in the table as failed, so the make target still succeeds.
+ripple-sweep: $(VENV)/done
+	mkdir -p build
+	-signoff sim $(CONFIG) ripple --corner $(CORNERS) --at fripple=1e6,3e6,10e6,30e6 --at fc=2.402e9,2.480e9 \
+		-j $(JOBS) --out build/ripple_sweep > build/ripple_sweep.log
+	$(PYTHON) -m orma.post sweep build/ripple_sweep/spec/ripple | tee build/ripple_sweep.txt
+
+# block, power and ripple benches at the crossed corners, in build/crossed.txt
+crossed: $(VENV)/done
+	mkdir -p build
+	-signoff sim $(CROSSED) predriver input switch rail --corner $(CROSSED_CORNERS) -j $(JOBS) \
+		--out build/crossed_blocks > build/crossed.txt
+	-signoff sim $(CROSSED) power ripple --corner $(CROSSED_CORNERS) --at fc=2.402e9,2.480e9 -j $(JOBS) \
+		--out build/crossed_whole >> build/crossed.txt
+	cat build/crossed.txt
 
 # datasheet plots from the last sign-off run
 plots: $(VENV)/done

@@ -1,21 +1,21 @@
 * ORMA output power, harmonics and supply power
 * ------------------------------------------------------------------------------
-* power.sp : both ranges at 0.4 V and 0.2 V carrier, loaded state from .ic
+* power.sp : both ranges at 0.4 V and 0.2 V carrier from a loaded start
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
-.param rng=1 arf=0.4
-.param rail_high=0.32 rail_low=0.10 vddd_drop=0.03
+.param rng=1 arf=0.4 steady=1
+.param vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .csparam carrier={fc}
-.csparam high={rng}
-.csparam level={arf}
+.csparam newton={steady}
 .include ../circuits/orma.spice
 
 * supply, reference and range
 vdd     vdd     0       {vdd}
 vref    vref0   0       {vref}
 rref    vref0   vref    1k
-vrange  range   0       {rng*vdd}
+vrange  range0  0       {rng*vdd}
+rrange  range0  range   1k
 
 * carrier and antenna
 vrf     rf0     0       sin(0 {arf} {fc})
@@ -24,45 +24,80 @@ rant    ant     0       50
 
 xorma   vdd 0 rfin vref range ant  orma
 
-* loaded state
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rng*rail_high+(1-rng)*rail_low}
+* start forces
+* They hold VDDD and RAIL through 0.1 ohm in the short runs that find the
+* loaded start, and are left open (1 Tohm) in the measuring runs.
+vfvddd  fvddd   0       {vdd-vddd_drop}
+rfvddd  fvddd   xorma.vddd  {rforce}
+vfrail  frail   0       {rail_start}
+rfrail  frail   xorma.rail  {rforce}
+
+.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* MF's drain current is saved to split the supply current into the rail's
-* share and the rest (pre-driver, input stage and bias).
+* cases: range, carrier level and the rail's first guess
+set ranges = ( 1 0 0 1 )
+set levels = ( 0.4 0.4 0.2 0.2 )
+set guesses = ( 0.32 0.10 0.10 0.32 )
+echo "" > runs.txt
 
-* high range, 0.4 V
-save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-tran 1p 200n 90n 4p
-wrdata power1.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-echo "power1.txt $&carrier $&high $&level" > runs.txt
+foreach case 1 2 3 4
+  alterparam rng = $ranges[$case]
+  alterparam arf = $levels[$case]
+  alterparam rail_start = $guesses[$case]
+  alterparam vddd_drop = 0.03
 
-* low range, 0.4 V
-alterparam rng=0
-reset
-save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-tran 1p 200n 90n 4p
-wrdata power2.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-echo "power2.txt $&carrier $&high $&level" >> runs.txt
+* loaded start
+* Two 10 ns runs hold VDDD and RAIL at two levels 15 mV and 10 mV apart.
+* The mean force current is zero at the loaded value, so one secant step on
+* it gives the start. steady=0 keeps the fixed guesses.
+  if $&newton
+    alterparam rforce = 0.1
+    reset
+    save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+    tran 1p 10n 0 4p
+    let from = 10n - 10/$&carrier
+    meas tran vddd1 avg v(xorma.vddd) from=$&from to=10n
+    meas tran rail1 avg v(xorma.rail) from=$&from to=10n
+    meas tran iddd1 avg i(vfvddd) from=$&from to=10n
+    meas tran irail1 avg i(vfrail) from=$&from to=10n
+    meas tran supply avg v(vdd) from=$&from to=10n
+    set vddd1 = "$&vddd1"
+    set rail1 = "$&rail1"
+    set iddd1 = "$&iddd1"
+    set irail1 = "$&irail1"
+    set supply = "$&supply"
 
-* low range, 0.2 V
-alterparam arf=0.2
-reset
-save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-tran 1p 200n 90n 4p
-wrdata power3.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-echo "power3.txt $&carrier $&high $&level" >> runs.txt
+    alterparam vddd_drop = 0.045
+    let lower = $guesses[$case] - 0.01
+    alterparam rail_start = $&lower
+    reset
+    save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+    tran 1p 10n 0 4p
+    let from = 10n - 10/$&carrier
+    meas tran vddd2 avg v(xorma.vddd) from=$&from to=10n
+    meas tran rail2 avg v(xorma.rail) from=$&from to=10n
+    meas tran iddd2 avg i(vfvddd) from=$&from to=10n
+    meas tran irail2 avg i(vfrail) from=$&from to=10n
+    let vddd0 = $vddd1 - $iddd1*(vddd2 - $vddd1)/(iddd2 - $iddd1)
+    let rail0 = $rail1 - $irail1*(rail2 - $rail1)/(irail2 - $irail1)
+    let drop0 = $supply - vddd0
+    echo "start $case: vddd $&vddd0 rail $&rail0"
+    alterparam vddd_drop = $&drop0
+    alterparam rail_start = $&rail0
+    alterparam rforce = 1e12
+  end
 
-* high range, 0.2 V
-alterparam rng=1
-reset
-save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-tran 1p 200n 90n 4p
-wrdata power4.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg) @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]
-echo "power4.txt $&carrier $&high $&level" >> runs.txt
+* measuring run
+  reset
+  save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+  tran 1p 200n 90n 4p
+  wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+  echo "power{$case}.txt $&carrier $ranges[$case] $levels[$case]" >> runs.txt
+end
 .endc
 .end

@@ -1,18 +1,20 @@
 * ORMA range change
 * ------------------------------------------------------------------------------
-* range.sp : RANGE falls at 100 ns and rises at 550 ns, 100 ps edges
+* range.sp : RANGE falls at 100 ns and rises at 550 ns, 1 ns edges
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
-.param rail_high=0.32 vddd_drop=0.03
+.param steady=1 vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .csparam carrier={fc}
+.csparam newton={steady}
 .include ../circuits/orma.spice
 
 * supply, reference and range
 vdd     vdd     0       {vdd}
 vref    vref0   0       {vref}
 rref    vref0   vref    1k
-vrange  range   0       pwl(0 {vdd} 100n {vdd} 100.1n 0 550n 0 550.1n {vdd})
+vrange  range0  0       pwl(0 {vdd} 100n {vdd} 101n 0 550n 0 551n {vdd})
+rrange  range0  range   1k
 
 * carrier and antenna
 vrf     rf0     0       sin(0 0.4 {fc})
@@ -21,16 +23,65 @@ rant    ant     0       50
 
 xorma   vdd 0 rfin vref range ant  orma
 
-* loaded state of the high range
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_high}
+* start forces
+* They hold VDDD and RAIL through 0.1 ohm in the short runs that find the
+* loaded start, and are left open (1 Tohm) in the measuring run.
+vfvddd  fvddd   0       {vdd-vddd_drop}
+rfvddd  fvddd   xorma.vddd  {rforce}
+vfrail  frail   0       {rail_start}
+rfrail  frail   xorma.rail  {rforce}
+
+.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(ant) v(xorma.rail) v(xorma.g) v(xorma.fg)
+* loaded start of the high range
+* Two 10 ns runs hold VDDD and RAIL at two levels 15 mV and 10 mV apart.
+* The mean force current is zero at the loaded value, so one secant step on
+* it gives the start. steady=0 keeps the fixed guesses.
+if $&newton
+  alterparam rforce = 0.1
+  reset
+  save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+  tran 1p 10n 0 4p
+  let from = 10n - 10/$&carrier
+  meas tran vddd1 avg v(xorma.vddd) from=$&from to=10n
+  meas tran rail1 avg v(xorma.rail) from=$&from to=10n
+  meas tran iddd1 avg i(vfvddd) from=$&from to=10n
+  meas tran irail1 avg i(vfrail) from=$&from to=10n
+  meas tran supply avg v(vdd) from=$&from to=10n
+  set vddd1 = "$&vddd1"
+  set rail1 = "$&rail1"
+  set iddd1 = "$&iddd1"
+  set irail1 = "$&irail1"
+  set supply = "$&supply"
+
+  alterparam vddd_drop = 0.045
+  alterparam rail_start = 0.31
+  reset
+  save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+  tran 1p 10n 0 4p
+  let from = 10n - 10/$&carrier
+  meas tran vddd2 avg v(xorma.vddd) from=$&from to=10n
+  meas tran rail2 avg v(xorma.rail) from=$&from to=10n
+  meas tran iddd2 avg i(vfvddd) from=$&from to=10n
+  meas tran irail2 avg i(vfrail) from=$&from to=10n
+  let vddd0 = $vddd1 - $iddd1*(vddd2 - $vddd1)/(iddd2 - $iddd1)
+  let rail0 = $rail1 - $irail1*(rail2 - $rail1)/(irail2 - $irail1)
+  let drop0 = $supply - vddd0
+  echo "start: vddd $&vddd0 rail $&rail0"
+  alterparam vddd_drop = $&drop0
+  alterparam rail_start = $&rail0
+  alterparam rforce = 1e12
+  reset
+end
+
+* measuring run
+save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
 tran 1p 1000n 75n 4p
-wrdata range1.txt v(ant) v(xorma.rail) v(xorma.g) v(xorma.fg)
+wrdata range1.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
 echo "range1.txt $&carrier 1 0.4" > runs.txt
 .endc
 .end

@@ -1,20 +1,29 @@
 * ORMA ripple spur
 * ------------------------------------------------------------------------------
-* ripple.sp : 20 mV peak at 10 MHz on VDD, high range, both carrier levels
+* ripple.sp : 20 mV peak ripple on VDD, high range, both carrier levels
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
-.param arf=0.4 ripple=0.02 fripple=10e6
-.param rail_high=0.32 vddd_drop=0.03
+.param arf=0.4 ripple=0.02 fripple=10e6 window={max(400n, 2/fripple)} lead=60n
+.param rippled=1 steady=1
+.param vddd_drop=0.03 rail_start=0.32 rforce=1e12
+.param cd=3.8n                  ; CD's design value, for the ripple's start only
 .csparam carrier={fc}
-.csparam level={arf}
+.csparam offset={fripple}
+.csparam span={window}
+.csparam stop={lead+window}
+.csparam newton={steady}
+.csparam swing_peak={ripple}
+.csparam capacitance={cd}
+.csparam first={lead-2n}
 .include ../circuits/orma.spice
 
 * rippled supply, reference and range
-vdd     vdd     0       sin({vdd} {ripple} {fripple})
+vdd     vdd     0       sin({vdd} {ripple*rippled} {fripple})
 vref    vref0   0       {vref}
 rref    vref0   vref    1k
-vrange  range   0       {vdd}
+vrange  range0  0       {vdd}
+rrange  range0  range   1k
 
 * carrier and antenna
 vrf     rf0     0       sin(0 {arf} {fc})
@@ -23,26 +32,84 @@ rant    ant     0       50
 
 xorma   vdd 0 rfin vref range ant  orma
 
-* loaded state
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_high}
+* start forces
+* They hold VDDD and RAIL through 0.1 ohm in the short runs that find the
+* loaded start, and are left open (1 Tohm) in the measuring runs.
+vfvddd  fvddd   0       {vdd-vddd_drop}
+rfvddd  fvddd   xorma.vddd  {rforce}
+vfrail  frail   0       {rail_start}
+rfrail  frail   xorma.rail  {rforce}
+
+.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* 0.4 V carrier
-save v(ant) v(xorma.rail) v(xorma.vddd)
-tran 1p 500n 95n 4p
-wrdata ripple1.txt v(ant) v(xorma.rail) v(xorma.vddd)
-echo "ripple1.txt $&carrier 1 $&level" > runs.txt
+set levels = ( 0.4 0.2 )
+echo "" > runs.txt
 
-* 0.2 V carrier
-alterparam arf=0.2
-reset
-save v(ant) v(xorma.rail) v(xorma.vddd)
-tran 1p 500n 95n 4p
-wrdata ripple2.txt v(ant) v(xorma.rail) v(xorma.vddd)
-echo "ripple2.txt $&carrier 1 $&level" >> runs.txt
+foreach case 1 2
+  alterparam arf = $levels[$case]
+  alterparam rail_start = 0.32
+  alterparam vddd_drop = 0.03
+
+* loaded start
+* Two 10 ns runs on a steady supply hold VDDD and RAIL at two levels. The
+* mean force current is zero at the loaded value, so one secant step on it
+* gives the start. Its slope is also VDDD's conductance G, so VDDD starts
+* on the ripple's steady state through RD and CD, which at t = 0 lies
+* (A/RD) wCD / (G^2 + (wCD)^2) below the mean.
+  if $&newton
+    alterparam rforce = 0.1
+    alterparam rippled = 0
+    reset
+    save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+    tran 1p 10n 0 4p
+    let from = 10n - 10/$&carrier
+    meas tran vddd1 avg v(xorma.vddd) from=$&from to=10n
+    meas tran rail1 avg v(xorma.rail) from=$&from to=10n
+    meas tran iddd1 avg i(vfvddd) from=$&from to=10n
+    meas tran irail1 avg i(vfrail) from=$&from to=10n
+    meas tran supply avg v(vdd) from=$&from to=10n
+    set vddd1 = "$&vddd1"
+    set rail1 = "$&rail1"
+    set iddd1 = "$&iddd1"
+    set irail1 = "$&irail1"
+    set supply = "$&supply"
+    let rd = @n.xorma.xfilt.xrd.nr1[r_dc]
+    set rd = "$&rd"
+
+    alterparam vddd_drop = 0.045
+    alterparam rail_start = 0.31
+    reset
+    save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+    tran 1p 10n 0 4p
+    let from = 10n - 10/$&carrier
+    meas tran vddd2 avg v(xorma.vddd) from=$&from to=10n
+    meas tran rail2 avg v(xorma.rail) from=$&from to=10n
+    meas tran iddd2 avg i(vfvddd) from=$&from to=10n
+    meas tran irail2 avg i(vfrail) from=$&from to=10n
+    let vddd0 = $vddd1 - $iddd1*(vddd2 - $vddd1)/(iddd2 - $iddd1)
+    let rail0 = $rail1 - $irail1*(rail2 - $rail1)/(irail2 - $irail1)
+    let conductance = -(iddd2 - $iddd1)/(vddd2 - $vddd1)
+    let wcd = 2*pi*$&offset*$&capacitance
+    let swing = $&swing_peak/$rd*wcd/(conductance^2 + wcd^2)
+    let drop0 = $supply - vddd0 + swing
+    echo "start $case: vddd $&vddd0 less $&swing, rail $&rail0, rd $rd"
+    alterparam vddd_drop = $&drop0
+    alterparam rail_start = $&rail0
+    alterparam rforce = 1e12
+    alterparam rippled = 1
+  end
+
+* measuring run
+  reset
+  save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+  tran 1p $&stop $&first 4p
+  wrdata ripple{$case}.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+  echo "ripple{$case}.txt $&carrier 1 $levels[$case] fripple=$&offset window=$&span" >> runs.txt
+end
 .endc
 .end

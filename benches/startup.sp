@@ -11,7 +11,8 @@
 vdd     vdd     0       pwl(0 0 100n {vdd})
 vref    vref0   0       pwl(0 0 100n {vref})
 rref    vref0   vref    1k
-vrange  range   0       pwl(0 0 100n {vdd})
+vrange  range0  0       pwl(0 0 100n {vdd})
+rrange  range0  range   1k
 
 * carrier and antenna
 vrf     rf0     0       sin(0 0.4 {fc})

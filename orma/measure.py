@@ -109,6 +109,40 @@ def mean_over(time, values, start, stop):
     return np.trapezoid(np.interp(grid, time, values), grid) / (stop - start)
 
 
+def charge(time, current, start, stop):
+    """Charge that a current carries over a window, by the trapezoidal rule."""
+    return mean_over(time, current, start, stop) * (stop - start)
+
+
+# ==============================================================================
+# Storage
+# ==============================================================================
+# A node's charge over a window is its capacitance times the change of its
+# mean from the window's first period to its last, so a ripple or carrier of
+# that period cancels.
+
+def storage_share(time, nodes, capacitance, current, period, start, stop):
+    """Charge given or taken by the storage over a window, in percent of the supply's.
+
+    nodes maps a node to its values and capacitance maps it to farads. current
+    is the supply current drawn by the circuit. The charges of the nodes are
+    added by magnitude, so charge moved between them still counts. Returns
+    (percent, {node: coulombs, positive when the node charges}).
+    """
+    if set(nodes) != set(capacitance):
+        raise RecordError(f"nodes {sorted(nodes)} and capacitances {sorted(capacitance)} differ")
+    if period <= 0 or stop - start < 2 * period:
+        raise RecordError(f"the window {start:.4g} to {stop:.4g} s holds fewer than two periods of {period:.4g} s")
+    drawn = charge(time, current, start, stop)
+    if drawn <= 0:
+        raise RecordError("the circuit draws no charge from the supply over the window")
+    stored = {}
+    for name, values in nodes.items():
+        change = mean_over(time, values, stop - period, stop) - mean_over(time, values, start, start + period)
+        stored[name] = capacitance[name] * change
+    return sum(abs(value) for value in stored.values()) / drawn * 100, stored
+
+
 # ==============================================================================
 # Envelope
 # ==============================================================================

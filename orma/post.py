@@ -5,15 +5,16 @@
 
 Reads the records that a bench deck wrote in FOLDER (default $SIGNOFF_DIR) and
 prints its figures as 'name = number' lines. Any missing or garbled record
-stops it with a non-zero exit.
+stops it with a non-zero exit. 'sweep FOLDER' prints the table of a ripple
+sweep from the run folders under FOLDER, failed runs included.
 """
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
-import numpy as np
 
 from . import measure
 
@@ -23,23 +24,40 @@ VDDD = "v(xorma.vddd)"
 FG = "v(xorma.fg)"
 SUPPLY_CURRENT = "i(vdd)"
 SUPPLY = "v(vdd)"
-FOLLOWER = "@n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]"
 LOAD = 50.0
 RIPPLE_HZ = 10e6
 
+# storage, design values (CD two 1.9 nF PMOS gates, CR four 10 pF MIM, CF 1.44 pF MIM)
+STORAGE = {
+    VDDD: 3.8e-9,
+    RAIL: 40e-12,
+    FG:   1.44e-12,
+}
 
-def runs(folder, bench):
-    """The runs that the deck listed in runs.txt: (record, carrier, range, level)."""
+
+def runs(folder, bench, settings=()):
+    """The runs that the deck listed in runs.txt: (record, carrier, range, level, {setting: value}).
+
+    A line is 'record carrier range level' followed by one 'name=value' word
+    for each of the bench's settings. Blank lines are skipped.
+    """
     path = Path(folder, "runs.txt")
     if not path.exists():
         raise measure.RecordError(f"{path}: missing, so the deck listed no run")
     found = []
     for number, line in enumerate(path.read_text().splitlines(), start=1):
         words = line.split()
-        if len(words) != 4 or not words[0].startswith(bench):
-            raise measure.RecordError(f"{path}:{number}: '{line.strip()}' is not 'record carrier range level'")
+        if not words:
+            continue
+        if len(words) != 4 + len(settings) or not words[0].startswith(bench):
+            wanted = " ".join(["record carrier range level", *(f"{name}=value" for name in settings)])
+            raise measure.RecordError(f"{path}:{number}: '{line.strip()}' is not '{wanted}'")
+        pairs = [word.split("=", 1) for word in words[4:]]
+        if [pair[0] for pair in pairs] != list(settings) or any(len(pair) != 2 for pair in pairs):
+            raise measure.RecordError(f"{path}:{number}: '{line.strip()}' does not give {', '.join(settings)} in order")
         try:
-            found.append((Path(folder, words[0]), float(words[1]), int(float(words[2])), float(words[3])))
+            values = {name: float(value) for name, value in pairs}
+            found.append((Path(folder, words[0]), float(words[1]), int(float(words[2])), float(words[3]), values))
         except ValueError:
             raise measure.RecordError(f"{path}:{number}: '{line.strip()}' holds a word that is not a number") from None
     if not found:
@@ -53,13 +71,11 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
-def drift_pct(time, values, carrier, start, stop):
-    """Change of the cycle-averaged value between the first and last tenth of a window, in percent."""
-    grid, average = measure.cycle_average(time, values, carrier, start, stop)
-    tenth = (grid[-1] - grid[0]) / 10
-    first = average[grid <= grid[0] + tenth].mean()
-    last = average[grid >= grid[-1] - tenth].mean()
-    return abs(last - first) / abs(last) * 100
+def storage_pct(time, data, period, start, stop):
+    """Charge that CD, CR and CF give or take over a window, in percent of the supply's."""
+    nodes = {name: data[name] for name in STORAGE}
+    share, _ = measure.storage_share(time, nodes, STORAGE, -data[SUPPLY_CURRENT], period, start, stop)
+    return share
 
 
 def worse(*values):
@@ -76,8 +92,8 @@ POWER_WINDOW = 100e-9
 
 
 def power(folder):
-    for record, carrier, high, level in runs(folder, "power"):
-        time, data = measure.read_record(record, [ANT, SUPPLY_CURRENT, SUPPLY, VDDD, RAIL, FG, FOLLOWER])
+    for record, carrier, high, level, _ in runs(folder, "power"):
+        time, data = measure.read_record(record, [ANT, SUPPLY_CURRENT, SUPPLY, VDDD, RAIL, FG])
         stop = time[-1]
         start = stop - POWER_WINDOW
         amplitudes = measure.harmonics(time, data[ANT], carrier, start, stop)
@@ -92,39 +108,27 @@ def power(folder):
         say(f"rail_{word}_v", measure.mean_over(time, data[RAIL], start, stop))
         say(f"vddd_{word}_v", measure.mean_over(time, data[VDDD], start, stop))
         say(f"pout_{word}_{level * 1000:.0f}mv_dbm", pout)
-        total = measure.mean_over(time, -data[SUPPLY_CURRENT], start, stop) * 1e3
-        rail = measure.mean_over(time, np.abs(data[FOLLOWER]), start, stop) * 1e3
-        say(f"isupply_{word}_ma", total)
-        say(f"irail_{word}_ma", rail)
-        say(f"irest_{word}_ma", total - rail)
-        say("drift_pct", max(drift_pct(time, data[name], carrier, start, stop) for name in (VDDD, RAIL, FG)))
 
-
-RIPPLE_WINDOW = 400e-9
+        # The core's devices are not reachable in its extracted netlist, so
+        # the rail's share of the supply current is no longer split out.
+        say(f"isupply_{word}_ma", measure.mean_over(time, -data[SUPPLY_CURRENT], start, stop) * 1e3)
+        say("storage_pct", storage_pct(time, data, 1 / carrier, start, stop))
 
 
 def ripple(folder):
-    for record, carrier, high, level in runs(folder, "ripple"):
-        time, data = measure.read_record(record, [ANT, RAIL, VDDD])
-        stop = time[-1]
-        lower, upper = measure.sidebands(time, data[ANT], carrier, RIPPLE_HZ, stop - RIPPLE_WINDOW, stop)
+    for record, carrier, high, level, settings in runs(folder, "ripple", ("fripple", "window")):
+        offset = settings["fripple"]
+        time, data = measure.read_record(record, [ANT, SUPPLY_CURRENT, VDDD, RAIL, FG])
+        start, stop = measure.whole_periods(time[-1] - settings["window"], time[-1], offset)
+        lower, upper = measure.sidebands(time, data[ANT], carrier, offset, start, stop)
         say("lsb_dbc", lower)
         say("usb_dbc", upper)
         say("spur_dbc", worse(lower, upper))
         say(f"spur_{level * 1000:.0f}mv_dbc", worse(lower, upper))
-        start, stop = measure.whole_periods(stop - RIPPLE_WINDOW, stop, RIPPLE_HZ)
         for name, label in ((RAIL, "rail"), (VDDD, "vddd")):
-            amplitude = abs(measure.tone(time, data[name], RIPPLE_HZ, start, stop, step=10e-12))
+            amplitude = abs(measure.tone(time, data[name], offset, start, stop, step=10e-12))
             say(f"{label}_ripple_mv", amplitude * 1e3)
-        say("drift_pct", max(ripple_drift_pct(time, data[name], start, stop) for name in (VDDD, RAIL)))
-
-
-def ripple_drift_pct(time, values, start, stop):
-    """Change of the mean over one ripple period between the window's first and last period, in percent."""
-    period = 1 / RIPPLE_HZ
-    first = measure.mean_over(time, values, start, start + period)
-    last = measure.mean_over(time, values, stop - period, stop)
-    return abs(last - first) / abs(last) * 100
+        say("storage_pct", storage_pct(time, data, 1 / offset, start, stop))
 
 
 # RANGE falls at 100 ns and rises at 550 ns; each state is held 450 ns.
@@ -133,13 +137,13 @@ FINAL_WINDOW = 50e-9
 
 
 def range_change(folder):
-    for record, carrier, high, level in runs(folder, "range"):
-        time, data = measure.read_record(record, [ANT, RAIL])
+    for record, carrier, high, level, _ in runs(folder, "range"):
+        time, data = measure.read_record(record, [ANT, SUPPLY_CURRENT, VDDD, RAIL, FG])
         down = measure.settle_time(time, data[ANT], carrier, RANGE_FALL, RANGE_FALL - 20e-9, RANGE_RISE, FINAL_WINDOW)
         up = measure.settle_time(time, data[ANT], carrier, RANGE_RISE, RANGE_RISE - 20e-9, time[-1], FINAL_WINDOW)
         say("down_ns", down * 1e9)
         say("up_ns", up * 1e9)
-        say("drift_pct", drift_pct(time, data[RAIL], carrier, time[0], RANGE_FALL))
+        say("storage_pct", storage_pct(time, data, 1 / carrier, time[0], RANGE_FALL))
 
 
 # 50 uA is drawn from the rail from 150 ns to 275 ns.
@@ -147,28 +151,93 @@ STEP_ON, STEP_OFF, SETTLED = 150e-9, 275e-9, 30e-9
 
 
 def stability(folder):
-    for record, carrier, high, level in runs(folder, "stability"):
-        time, data = measure.read_record(record, [RAIL])
+    for record, carrier, high, level, _ in runs(folder, "stability"):
+        time, data = measure.read_record(record, [SUPPLY_CURRENT, VDDD, RAIL, FG])
         on, step_on = measure.overshoot(time, data[RAIL], carrier, STEP_ON, STEP_ON - 60e-9, STEP_OFF, SETTLED)
         off, step_off = measure.overshoot(time, data[RAIL], carrier, STEP_OFF, STEP_ON, time[-1], SETTLED)
         say("overshoot_on_pct", on)
         say("overshoot_off_pct", off)
         say("overshoot_pct", worse(on, off))
         say("step_mv", abs(step_on) * 1e3)
-        say("drift_pct", drift_pct(time, data[RAIL], carrier, time[0], STEP_ON))
+        say("storage_pct", storage_pct(time, data, 1 / carrier, time[0], STEP_ON))
+
+
+# The carrier stops at 50 ns and returns at 350 ns, with 1 ns edges.
+PAUSE_OFF, PAUSE_ON, PAUSE_FINAL, PAUSE_IDLE = 50e-9, 350e-9, 40e-9, 100e-9
+
+
+def pause(folder):
+    for record, carrier, high, level, _ in runs(folder, "pause"):
+        time, data = measure.read_record(record, [ANT, SUPPLY_CURRENT, RAIL])
+        settle = measure.settle_time(time, data[ANT], carrier, PAUSE_ON, PAUSE_ON - 20e-9, time[-1], PAUSE_FINAL)
+        say("settle_ns", settle * 1e9)
+        say("idle_ma", measure.mean_over(time, -data[SUPPLY_CURRENT], PAUSE_ON - PAUSE_IDLE, PAUSE_ON) * 1e3)
+        say("rail_idle_v", measure.mean_over(time, data[RAIL], PAUSE_ON - 10e-9, PAUSE_ON))
 
 
 STARTUP_FINAL = 100e-9
 
 
 def startup(folder):
-    for record, carrier, high, level in runs(folder, "startup"):
+    for record, carrier, high, level, _ in runs(folder, "startup"):
         time, data = measure.read_record(record, [ANT, RAIL, VDDD])
         settle = measure.settle_time(time, data[ANT], carrier, 0.0, 0.0, time[-1], STARTUP_FINAL)
         say("settle_ns", settle * 1e9)
 
 
-BENCHES = {"power": power, "ripple": ripple, "range": range_change, "stability": stability, "startup": startup}
+# ==============================================================================
+# Ripple sweep
+# ==============================================================================
+# signoff names each run folder of the sweep after the corner and the swept
+# parameters (tt_fc_2402000000.0_fripple_1000000.0); the folder holds the
+# deck's run list and the post log.
+
+SWEEP_COLUMNS = ("lsb_dbc", "usb_dbc", "spur_dbc", "storage_pct")
+
+
+def sweep_rows(folder):
+    """One row per carrier level of every run under folder: (corner, carrier, ripple, level, figures or error)."""
+    found = []
+    for run in sorted(path for path in Path(folder).iterdir() if path.is_dir()):
+        corner = re.split(r"_(?:fc|fripple|window)_", run.name)[0]
+        try:
+            listed = runs(run, "ripple", ("fripple", "window"))
+        except measure.RecordError as error:
+            found.append((corner, math.nan, math.nan, math.nan, f"failed: {error}"))
+            continue
+        figures = []
+        log = Path(run, "post.log")
+        for line in (log.read_text().splitlines() if log.exists() else []):
+            name, _, value = line.partition(" = ")
+            if name == SWEEP_COLUMNS[0]:
+                figures.append({})
+            if figures and name in SWEEP_COLUMNS:
+                figures[-1][name] = float(value)
+        for number, (record, carrier, high, level, settings) in enumerate(listed):
+            if number < len(figures) and set(figures[number]) == set(SWEEP_COLUMNS):
+                result = figures[number]
+            else:
+                result = f"failed: no figures in {log}"
+            found.append((corner, carrier, settings["fripple"], level, result))
+    if not found:
+        raise measure.RecordError(f"{folder}: holds no run")
+    return found
+
+
+def sweep(folder):
+    print(f"{'corner':<12} {'carrier GHz':>11} {'ripple MHz':>10} {'level mV':>8} {'LSB dBc':>8} {'USB dBc':>8} "
+          f"{'worse dBc':>9} {'storage %':>9}")
+    for corner, carrier, offset, level, result in sweep_rows(folder):
+        head = f"{corner:<12} {carrier / 1e9:>11.3f} {offset / 1e6:>10.0f} {level * 1e3:>8.0f}"
+        if isinstance(result, str):
+            print(f"{head} {result}")
+        else:
+            print(f"{head} {result['lsb_dbc']:>8.2f} {result['usb_dbc']:>8.2f} {result['spur_dbc']:>9.2f} "
+                  f"{result['storage_pct']:>9.3f}")
+
+
+BENCHES = {"power": power, "ripple": ripple, "range": range_change, "stability": stability, "startup": startup,
+           "pause": pause, "sweep": sweep}
 
 
 def main(argv):

@@ -145,24 +145,58 @@ class Transients(unittest.TestCase):
             expected = case["tau"] * math.log(abs(start - end) / abs(end * bound - end))
             within(self, found * 1e9, expected * 1e9, 1.0, case["name"])
 
-    def test_drift_under_ripple(self):
-        time = simulator_time(520e-9, seed=8)
-        stop, slope = time[-1], 0.01 / 1e-6
-        rail = 0.32 + slope * time + 0.002 * np.sin(2 * math.pi * 2.441e9 * time)
-        found = post.drift_pct(time, rail, 2.441e9, stop - 400e-9, stop)
-        span = 400e-9 - 1 / 2.441e9
-        expected = slope * 0.9 * span / (0.32 + slope * (stop - span / 20 - 0.5 / 2.441e9)) * 100
-        within(self, found, expected, 0.02, "drift under carrier ripple")
-        vddd = 1.17 - slope * time + 0.004 * np.sin(2 * math.pi * post.RIPPLE_HZ * time + 0.4)
-        found = post.ripple_drift_pct(time, vddd, stop - 400e-9, stop)
-        expected = slope * 300e-9 / (1.17 - slope * (stop - 50e-9)) * 100
-        within(self, found, expected, 0.01, "drift under supply ripple")
-
     def test_unsettled_record_fails(self):
         time = simulator_time(300e-9, seed=6)
         values = 0.1 * np.exp(-time / 100e-9) * np.cos(2 * math.pi * 2.441e9 * time)
         with self.assertRaises(measure.RecordError):
             measure.settle_time(time, values, 2.441e9, 0.0, 0.0, time[-1], 50e-9)
+
+
+# ==============================================================================
+# Storage
+# ==============================================================================
+
+class Storage(unittest.TestCase):
+    def test_charge_of_each_node_and_the_share(self):
+        time = simulator_time(200e-9, seed=9)
+        carrier, start, stop = 2.441e9, 100e-9, time[-1]
+        slope = -0.01 / 1e-6
+        vddd = 1.165 + slope * time + 0.004 * np.sin(2 * math.pi * carrier * time)
+        rail = 0.33 - 2 * slope * time + 0.02 * np.cos(2 * math.pi * carrier * time)
+        current = 2.5e-3 + 1e-3 * np.sin(2 * math.pi * carrier * time)
+        capacitance = {"vddd": 3.8e-9, "rail": 40e-12}
+        share, stored = measure.storage_share(time, {"vddd": vddd, "rail": rail}, capacitance, current,
+                                              1 / carrier, start, stop)
+        span = stop - start - 1 / carrier
+        within(self, stored["vddd"] * 1e12, 3.8e-9 * slope * span * 1e12, 0.01, "CD's charge in pC")
+        within(self, stored["rail"] * 1e12, -40e-12 * 2 * slope * span * 1e12, 0.001, "CR's charge in pC")
+        drawn = 2.5e-3 * (stop - start)
+        expected = (abs(stored["vddd"]) + abs(stored["rail"])) / drawn * 100
+        within(self, share, expected, 0.01, "share")
+        within(self, share, (3.8e-9 + 80e-12) * abs(slope) * span / drawn * 100, 0.02, "share from the slopes")
+
+    def test_opposite_charges_do_not_cancel(self):
+        time = simulator_time(120e-9, seed=10)
+        up, down = 0.3 + 1e4 * time, 0.9 - 1e4 * time
+        current = np.full_like(time, 1e-3)
+        for first, second in ((up, down), (down, up)):
+            share, stored = measure.storage_share(time, {"a": first, "b": second}, {"a": 1e-9, "b": 1e-9},
+                                                  current, 1e-9, 20e-9, 120e-9)
+            self.assertAlmostEqual(stored["a"], -stored["b"], delta=1e-15)
+            within(self, share, 2 * 1e-9 * 1e4 * 99e-9 / (1e-3 * 100e-9) * 100, 0.05, "both charges by magnitude")
+
+    def test_bad_inputs_fail(self):
+        time = simulator_time(100e-9, seed=11)
+        flat, current = np.full_like(time, 1.0), np.full_like(time, 1e-3)
+        cases = {
+            "capacitance missing": ({"a": flat}, {"b": 1e-9}, current, 1e-9, 10e-9, 90e-9),
+            "no charge drawn": ({"a": flat}, {"a": 1e-9}, -current, 1e-9, 10e-9, 90e-9),
+            "window shorter than two periods": ({"a": flat}, {"a": 1e-9}, current, 50e-9, 10e-9, 90e-9),
+            "window outside the record": ({"a": flat}, {"a": 1e-9}, current, 1e-9, 10e-9, 150e-9),
+        }
+        for name, arguments in cases.items():
+            with self.subTest(name), self.assertRaises(measure.RecordError):
+                measure.storage_share(time, *arguments)
 
 
 # ==============================================================================
@@ -185,10 +219,10 @@ class Records(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             time, values = tone_record(case)
             steady = np.ones_like(time)
+            vddd = 1.165 - 1e4 * (time - 100e-9)
             write_record(Path(folder, "power1.txt"), time, {
                 "v(ant)": values, "i(vdd)": -2e-3 * steady, "v(vdd)": 1.2 * steady,
-                "v(xorma.vddd)": 1.17 * steady, "v(xorma.rail)": 0.32 * steady, "v(xorma.fg)": 0.9 * steady,
-                post.FOLLOWER: 0.5e-3 * steady})
+                "v(xorma.vddd)": vddd, "v(xorma.rail)": 0.32 * steady, "v(xorma.fg)": 0.9 * steady})
             Path(folder, "runs.txt").write_text(f"power1.txt {case['carrier']} 1 0.4\n")
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
@@ -197,7 +231,66 @@ class Records(unittest.TestCase):
             within(self, float(figures["pout_high_dbm"]), -10.0, 0.02, "pout_high_dbm")
             within(self, float(figures["psupply_high_mw"]), 2.4, 0.001, "psupply_high_mw")
             within(self, float(figures["eff_high_pct"]), 100 * 0.1 / 2.4, 0.01, "eff_high_pct")
-            within(self, float(figures["irest_high_ma"]), 1.5, 0.001, "irest_high_ma")
+            within(self, float(figures["isupply_high_ma"]), 2.0, 0.001, "isupply_high_ma")
+            window = post.POWER_WINDOW
+            start = time[-1] - window
+            expected = 3.8e-9 * 1e4 * (window - 1 / case["carrier"]) / (2e-3 * window) * 100
+            within(self, float(figures["storage_pct"]), expected, 0.01, "storage_pct")
+
+    def test_run_settings(self):
+        with tempfile.TemporaryDirectory() as folder:
+            Path(folder, "runs.txt").write_text("\nripple1.txt 2.441e9 1 0.4 fripple=1e6 window=2e-6\n")
+            found = post.runs(folder, "ripple", ("fripple", "window"))
+            self.assertEqual(len(found), 1)
+            self.assertEqual(found[0][4], {"fripple": 1e6, "window": 2e-6})
+            for line in ("ripple1.txt 2.441e9 1 0.4 window=2e-6 fripple=1e6",
+                         "ripple1.txt 2.441e9 1 0.4 fripple=1e6",
+                         "ripple1.txt 2.441e9 1 0.4 fripple=fast window=2e-6",
+                         "ripple1.txt 2.441e9 1 0.4 fripple window=2e-6"):
+                Path(folder, "runs.txt").write_text(line + "\n")
+                with self.subTest(line), self.assertRaises(measure.RecordError):
+                    post.runs(folder, "ripple", ("fripple", "window"))
+            Path(folder, "runs.txt").write_text("\n\n")
+            with self.assertRaises(measure.RecordError):
+                post.runs(folder, "ripple", ("fripple", "window"))
+
+    def test_post_reads_pause_run(self):
+        carrier = 2.441e9
+        with tempfile.TemporaryDirectory() as folder:
+            time = simulator_time(600e-9, seed=12)
+            amplitude = np.where((time > post.PAUSE_OFF) & (time < post.PAUSE_ON), 0.0, 0.1)
+            recovery = time >= post.PAUSE_ON
+            amplitude[recovery] = 0.1 * (1 + 0.5 * np.exp(-(time[recovery] - post.PAUSE_ON) / 30e-9))
+            current = np.where((time > post.PAUSE_OFF) & (time < post.PAUSE_ON), -0.6e-3, -2.4e-3)
+            write_record(Path(folder, "pause1.txt"), time, {
+                "v(ant)": amplitude * np.cos(2 * math.pi * carrier * time), "i(vdd)": current,
+                "v(xorma.rail)": np.full_like(time, 0.5)})
+            Path(folder, "runs.txt").write_text(f"pause1.txt {carrier} 1 0.4\n")
+            printed = io.StringIO()
+            with contextlib.redirect_stdout(printed):
+                post.pause(folder)
+            figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
+            expected = 30e-9 * math.log(0.5 / (10 ** (1 / 20) - 1))
+            within(self, float(figures["settle_ns"]), expected * 1e9, 1.0, "settle_ns")
+            within(self, float(figures["idle_ma"]), 0.6, 0.001, "idle_ma")
+
+    def test_sweep_table_keeps_failures(self):
+        with tempfile.TemporaryDirectory() as folder:
+            good = Path(folder, "tt_fc_2441000000.0_fripple_1000000.0")
+            bad = Path(folder, "ss_hot_fc_2441000000.0_fripple_1000000.0")
+            good.mkdir()
+            bad.mkdir()
+            line = "ripple{} 2.441e9 1 {} fripple=1e6 window=2e-6\n"
+            Path(good, "runs.txt").write_text(line.format(1, 0.4) + line.format(2, 0.2))
+            Path(bad, "runs.txt").write_text(line.format(1, 0.4))
+            figures = "lsb_dbc = {}\nusb_dbc = {}\nspur_dbc = {}\nspur_400mv_dbc = -1\nstorage_pct = 0.01\n"
+            Path(good, "post.log").write_text(figures.format(-45, -41, -41) + figures.format(-39, -47, -39))
+            rows = {(row[0], row[3]): row[4] for row in post.sweep_rows(folder)}
+            self.assertEqual(rows[("tt", 0.4)]["lsb_dbc"], -45)
+            self.assertEqual(rows[("tt", 0.4)]["spur_dbc"], -41)
+            self.assertEqual(rows[("tt", 0.2)]["usb_dbc"], -47)
+            self.assertEqual(rows[("tt", 0.2)]["spur_dbc"], -39)
+            self.assertTrue(rows[("ss_hot", 0.4)].startswith("failed"))
 
     def test_post_without_run_list_fails(self):
         with tempfile.TemporaryDirectory() as folder:
