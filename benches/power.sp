@@ -27,6 +27,8 @@ xorma   vdd 0 rfin vref range ant  orma
 * start forces
 * They hold VDDD and RAIL through 0.1 ohm in the short runs that find the
 * loaded start, and are left open (1 Tohm) in the measuring runs.
+* FG needs no force, since its operating point is already its loaded value
+* (no DC flows in RF, and the replica that sets G does not see the carrier).
 vfvddd  fvddd   0       {vdd-vddd_drop}
 rfvddd  fvddd   xorma.vddd  {rforce}
 vfrail  frail   0       {rail_start}
@@ -61,16 +63,16 @@ foreach case 1 2 3 4
     save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
     tran 1p 10n 0 4p
     let from = 10n - 10/$&carrier
-    meas tran vddd1 avg v(xorma.vddd) from=$&from to=10n
-    meas tran rail1 avg v(xorma.rail) from=$&from to=10n
-    meas tran iddd1 avg i(vfvddd) from=$&from to=10n
-    meas tran irail1 avg i(vfrail) from=$&from to=10n
-    meas tran supply avg v(vdd) from=$&from to=10n
-    set vddd1 = "$&vddd1"
-    set rail1 = "$&rail1"
-    set iddd1 = "$&iddd1"
-    set irail1 = "$&irail1"
-    set supply = "$&supply"
+    meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n
+    meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n
+    meas tran force_iddd1 avg i(vfvddd) from=$&from to=10n
+    meas tran force_irail1 avg i(vfrail) from=$&from to=10n
+    meas tran force_supply avg v(vdd) from=$&from to=10n
+    set force_vddd1 = "$&force_vddd1"
+    set force_rail1 = "$&force_rail1"
+    set force_iddd1 = "$&force_iddd1"
+    set force_irail1 = "$&force_irail1"
+    set force_supply = "$&force_supply"
 
     alterparam vddd_drop = 0.045
     let lower = $guesses[$case] - 0.01
@@ -79,13 +81,13 @@ foreach case 1 2 3 4
     save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
     tran 1p 10n 0 4p
     let from = 10n - 10/$&carrier
-    meas tran vddd2 avg v(xorma.vddd) from=$&from to=10n
-    meas tran rail2 avg v(xorma.rail) from=$&from to=10n
-    meas tran iddd2 avg i(vfvddd) from=$&from to=10n
-    meas tran irail2 avg i(vfrail) from=$&from to=10n
-    let vddd0 = $vddd1 - $iddd1*(vddd2 - $vddd1)/(iddd2 - $iddd1)
-    let rail0 = $rail1 - $irail1*(rail2 - $rail1)/(irail2 - $irail1)
-    let drop0 = $supply - vddd0
+    meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n
+    meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n
+    meas tran force_iddd2 avg i(vfvddd) from=$&from to=10n
+    meas tran force_irail2 avg i(vfrail) from=$&from to=10n
+    let vddd0 = $force_vddd1 - $force_iddd1*(force_vddd2 - $force_vddd1)/(force_iddd2 - $force_iddd1)
+    let rail0 = $force_rail1 - $force_irail1*(force_rail2 - $force_rail1)/(force_irail2 - $force_irail1)
+    let drop0 = $force_supply - vddd0
     echo "start $case: vddd $&vddd0 rail $&rail0"
     alterparam vddd_drop = $&drop0
     alterparam rail_start = $&rail0
