@@ -42,18 +42,19 @@ set wr_vecnames
 * loaded start of the high range
 * Two 10 ns runs hold VDDD and RAIL at two levels 15 mV and 10 mV apart.
 * The mean force current is zero at the loaded value, so one secant step on
-* it gives the start. steady=0 keeps the fixed guesses.
+* it gives the start. steady=0 keeps the fixed guesses. The start's
+* measurements go to start.log, not among the figures.
 if $&newton
   alterparam rforce = 0.1
   reset
   save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
   tran 1p 10n 0 4p
   let from = 10n - 10/$&carrier
-  meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n
-  meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n
-  meas tran force_iddd1 avg i(vfvddd) from=$&from to=10n
-  meas tran force_irail1 avg i(vfrail) from=$&from to=10n
-  meas tran force_supply avg v(vdd) from=$&from to=10n
+  meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
+  meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
+  meas tran force_iddd1 avg i(vfvddd) from=$&from to=10n >> start.log
+  meas tran force_irail1 avg i(vfrail) from=$&from to=10n >> start.log
+  meas tran force_supply avg v(vdd) from=$&from to=10n >> start.log
   set force_vddd1 = "$&force_vddd1"
   set force_rail1 = "$&force_rail1"
   set force_iddd1 = "$&force_iddd1"
@@ -66,10 +67,10 @@ if $&newton
   save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
   tran 1p 10n 0 4p
   let from = 10n - 10/$&carrier
-  meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n
-  meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n
-  meas tran force_iddd2 avg i(vfvddd) from=$&from to=10n
-  meas tran force_irail2 avg i(vfrail) from=$&from to=10n
+  meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
+  meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
+  meas tran force_iddd2 avg i(vfvddd) from=$&from to=10n >> start.log
+  meas tran force_irail2 avg i(vfrail) from=$&from to=10n >> start.log
   let vddd0 = $force_vddd1 - $force_iddd1*(force_vddd2 - $force_vddd1)/(force_iddd2 - $force_iddd1)
   let rail0 = $force_rail1 - $force_irail1*(force_rail2 - $force_rail1)/(force_irail2 - $force_irail1)
   let drop0 = $force_supply - vddd0
