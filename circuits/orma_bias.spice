@@ -41,25 +41,27 @@ xswl    low   rangeb  tap  vss  sg13_lv_nmos  w=4u  l=0.13u   ; 280 ohm at ss_co
 * ==============================================================================
 * Replica current IR
 * ==============================================================================
-* MS copies MR at the same density, so its source sits at the tap voltage and
-* IR is V(tap)/RS. IR therefore follows RANGE in step with the follower's
-* current, and RS is 10 times the rail load (700 ohm beside the bleeder). The
+* MS runs at MR's density at half of IR, so its source sits at the tap voltage
+* and IR/2 is V(tap)/RS. IR therefore follows RANGE in step with the follower's
+* current, and RS is 20 times the rail load (700 ohm beside the bleeder). The
 * loop through MS is positive feedback with a gain of 1/(1 + gm RS), about 0.2
-* at the high tap and 0.4 at the low tap.
-xms     pgate  g      sense   vss  sg13_lv_nmos  w=10u  l=1u   ng=2 ; copy of MR
-xrs     sense  vss    vss     rppd               w=2u   l=52.5u     ; 6.8 kohm, 46 uA at 0.32 V
+* at the high tap and 0.4 at the low tap. The sense and sink branches carry
+* half of IR to save 56 uW at tt. Their fingers match MR's and xn1's, so the
+* rails and IR moved by under 1 mV and 1 % against equal branches (rail bench).
+xms     pgate  g      sense   vss  sg13_lv_nmos  w=5u   l=1u        ; MR's density at IR/2, 5 um fingers as MR
+xrs     sense  vss    vss     rppd               w=1u   l=52.5u     ; 13.6 kohm, 23 uA at 0.32 V
 
 * source into G
-xp0     pgate  pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; 1 uA/um, Vsd(sat) 0.15 V against 0.28 V free at ss_cold
-xp1     g      pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; copy of xp0, IR into G
-xp2     sink   pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; copy of xp0, IR for the sink
+xp0     pgate  pgate  vdd     vdd  sg13_lv_pmos  w=24u  l=1u ng=4   ; 1 uA/um, Vsd(sat) 0.15 V against 0.28 V free at ss_cold
+xp1     g      pgate  vdd     vdd  sg13_lv_pmos  w=48u  l=1u ng=8   ; twice xp0, IR into G
+xp2     sink   pgate  vdd     vdd  sg13_lv_pmos  w=24u  l=1u ng=4   ; copy of xp0, IR/2 for the sink
 
 * matched sink out of TAP
 * XNC holds the drain of XN0 at the tap voltage, so XN0 and XN1 see the same
 * Vds and the mismatch left to the divider stays small.
-xnc     sink   g      mirror  vss  sg13_lv_nmos  w=10u  l=1u   ng=2 ; MR density, source at the tap voltage
-xn0     mirror sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2  ; 32 um2, Vgs 0.5 to 0.6 V keeps XNC saturated at the high tap
-xn1     tap    sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2  ; copy of xn0, sinks IR out of TAP
+xnc     sink   g      mirror  vss  sg13_lv_nmos  w=5u   l=1u        ; MR density, source at the tap voltage
+xn0     mirror sink   vss     vss  sg13_lv_nmos  w=4u   l=4u        ; 16 um2, Vgs 0.5 to 0.6 V keeps XNC saturated at the high tap
+xn1     tap    sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2  ; twice xn0, sinks IR out of TAP
 
 * start-up
 * With no current G rests near the tap and MS stays off. KICK turns the mirror

@@ -5,6 +5,14 @@
 .subckt orma_predriver vddd rfin gh gl vss
 
 * ==============================================================================
+* Local decoupling
+* ==============================================================================
+* The drivers draw about 0.6 pC a carrier period at tt, about half of it in the
+* GH rise. xcdec gives that edge its charge beside the drivers with a step of
+* about 20 mV, so the carrier's current stays off the wiring to the VDDD filter.
+xcdec  vddd vss             cap_cmim      w=70u    l=70u   m=2          ; 14.7 pF, 4 ohm at 2.44 GHz
+
+* ==============================================================================
 * Input stage
 * ==============================================================================
 
@@ -13,18 +21,25 @@ xcn    rfin gn              cap_cmim      w=20u    l=20u                ; 600 fF
 xcp    rfin gp              cap_cmim      w=20u    l=20u                ; 600 fF, 87% of the carrier at gp at tt
 
 * replicas
-xrrn   vddd bn   vss        rppd          w=0.5u   l=50u                ; 26 kohm, 16 uA at ss_cold
-xmnr   bn   bn   vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; 16 uA/um at ss_cold, vgs near 0.65 V (gmid table)
-xrrp   bp   vss  vss        rppd          w=0.5u   l=50u                ; 26 kohm, as xrrn
-xmpr   bp   bp   vddd vddd  sg13_lv_pmos  w=2u     l=0.13u              ; twice xmnr, PMOS carries half per um (gmid table, 0.6 V)
+xrrn   vddd bn   vss        rppd          w=0.5u   l=100u               ; 52 kohm, 8 uA at ss_cold
+xmnr   bn   bn   vss  vss   sg13_lv_nmos  w=0.5u   l=0.13u              ; 16 uA/um at ss_cold, vgs near 0.65 V (gmid table)
+xrrp   bp   vss  vss        rppd          w=0.5u   l=100u               ; 52 kohm, as xrrn
+xmpr   bp   bp   vddd vddd  sg13_lv_pmos  w=1u     l=0.13u              ; twice xmnr, PMOS carries half per um (gmid table, 0.6 V)
+
+* The replicas run at half the first cut's current and width, so bn and bp
+* keep their levels for 50 uW less. Without xcbn and xcbp, bn and bp carried
+* 80 to 100 mV of carrier from the coupled gates, which fed back through every
+* bias resistor.
+xcbn   bn   vss             cap_cmim      w=26u    l=26u                ; 1.0 pF, carrier on bn under 3 mV (predriver bench)
+xcbp   bp   vddd            cap_cmim      w=26u    l=26u                ; 1.0 pF, carrier on bp under 6 mV
 
 * gate bias
 xrbn   bn   gn   vss        rppd          w=0.5u   l=40u                ; 21 kohm, 13 MHz corner with xcn
 xrbp   bp   gp   vss        rppd          w=0.5u   l=40u                ; 21 kohm, 13 MHz corner with xcp
 
 * split-gate inverter, shared by both paths
-xmn    sx   gn   vss  vss   sg13_lv_nmos  w=16.5u  l=0.13u ng=4         ; sx swings 83% of VDDD at ss_hot and 0.2 V
-xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=41u    l=0.13u ng=9         ; 2.5:1, equal pull at the crossing
+xmn    sx   gn   vss  vss   sg13_lv_nmos  w=11.5u  l=0.13u ng=3         ; 0.7 of the first cut, its load is mostly the coupling plates
+xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=28.7u  l=0.13u ng=6         ; 2.5:1, equal pull at the crossing
 
 * ==============================================================================
 * Gate drivers
@@ -33,36 +48,40 @@ xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=41u    l=0.13u ng=9         ; 2.5:1,
 * stage before and biased apart, as in the input stage. Each stage then
 * switches at the mean of its input, so the duty cycle holds at 0.2 V, and the
 * delay barely moves with VDDD. Each coupling capacitor is about 5 um2 per um
-* of the gate it drives.
+* of the gate it drives. The stages that drive no switch gate were cut first
+* for supply power.
 
 * high side
-xchn   sx   ghn             cap_cmim      w=8.5u   l=8.5u               ; 108 fF, 5 um2 per um of xnh
-xchp   sx   ghp             cap_cmim      w=11.8u  l=11.8u              ; 209 fF, 5 um2 per um of xph
+xchn   sx   ghn             cap_cmim      w=7.6u   l=7.6u               ; 87 fF, 4 um2 per um of xnh, lighter load on sx
+xchp   sx   ghp             cap_cmim      w=10.6u  l=10.6u              ; 169 fF, 4 um2 per um of xph
 xrht   vddd ghn  vss        rppd          w=0.5u   l=112u               ; with xrhb, ghn at 0.535 VDDD (see below)
 xrhb   ghn  vss  vss        rppd          w=0.5u   l=130u               ; 31 kohm seen from ghn, 3.4 ns with xchn, 9 uA at tt
 xrhp   bp   ghp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 3 ns with xchp
-xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; GH falls in 50 to 60 ps into MH (220 um)
-xph    gh   ghp  vddd vddd  sg13_lv_pmos  w=28u    l=0.13u ng=6         ; GH within 65 mV of VDDD at ss_hot and 0.2 V
+xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; GH falls in 34 to 55 ps (80 to 20 %) into MH at 0.4 V
+xph    gh   ghp  vddd vddd  sg13_lv_pmos  w=28u    l=0.13u ng=6         ; kept, since GH's top sets MH's drive at ss_hot and 0.2 V
 
 * ghn is biased from VDDD rather than from the NMOS replica. A fixed fraction
-* of VDDD gives less overdrive at ss and more at ff, so the GH fall (an NMOS
-* edge) slows with the corner like the GL rise (a PMOS edge). With the NMOS
-* replica there, the GH-fall non-overlap spread over 30 ps across corners.
+* of VDDD gives less overdrive at ss and more at ff. At ss_hot with a 0.2 V
+* carrier the NMOS must be fully off for GH to reach VDDD, which MH's drive
+* needs more than a fast GH fall. Biased at 0.92 of bn instead, the raw delay
+* slope fell to 36 to 40 ps/V at ss, but the slow GH fall left 13 fC a period
+* of overlap at tt, which sagged the low rail and raised H2 in the low range
+* to -28.6 dBc (power bench).
 
 * low side, inverse
-xcln   sx   lbn             cap_cmim      w=7u     l=7u                 ; 74 fF, smallest plate used here
-xclp   sx   lbp             cap_cmim      w=11.1u  l=11.1u              ; 185 fF, 5 um2 per um of xpl1
+xcln   sx   lbn             cap_cmim      w=5.9u   l=5.9u               ; 52 fF, 7 um2 per um of xnl1 as in the first cut
+xclp   sx   lbp             cap_cmim      w=9.3u   l=9.3u               ; 130 fF, 5 um2 per um of xpl1
 xrln   bn   lbn  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 1.2 ns with xcln
 xrlp   bp   lbp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 3 ns with xclp
-xnl1   glb  lbn  vss  vss   sg13_lv_nmos  w=6.9u   l=0.13u ng=2         ; slow fall of glb sets the GH-fall non-overlap
-xpl1   glb  lbp  vddd vddd  sg13_lv_pmos  w=25u    l=0.13u ng=5         ; fast rise of glb, so GL falls 5 ps or more before GH rises
+xnl1   glb  lbn  vss  vss   sg13_lv_nmos  w=4.8u   l=0.13u ng=1         ; 0.7 of the first cut; at 0.5 GL came 10 ps late on both edges
+xpl1   glb  lbp  vddd vddd  sg13_lv_pmos  w=17.5u  l=0.13u ng=4         ; 0.7 of the first cut, glb rises before GH does
 
 * low side, driver
-xc2n   glb  gln             cap_cmim      w=9u     l=9u                 ; 122 fF, 5 um2 per um of xnl2
-xc2p   glb  glp             cap_cmim      w=9u     l=9u                 ; 122 fF, 5 um2 per um of xpl2
+xc2n   glb  gln             cap_cmim      w=6.7u   l=6.7u               ; 67 fF, 5 um2 per um of xnl2
+xc2p   glb  glp             cap_cmim      w=6.7u   l=6.7u               ; 67 fF, 5 um2 per um of xpl2
 xr2n   bn   gln  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 1.9 ns with xc2n
 xr2p   bp   glp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 1.9 ns with xc2p
-xnl2   gl   gln  vss  vss   sg13_lv_nmos  w=15.5u  l=0.13u ng=4         ; 1:1 against the 1:2 of the bias, so GL is the narrower pulse
-xpl2   gl   glp  vddd vddd  sg13_lv_pmos  w=16.2u  l=0.13u ng=4         ; GL rises within 12 ps of the GH fall into ML (40 um)
+xnl2   gl   gln  vss  vss   sg13_lv_nmos  w=8.5u   l=0.13u ng=2         ; 0.55 of the first cut, 1:1 against the 1:2 of the bias
+xpl2   gl   glp  vddd vddd  sg13_lv_pmos  w=8.9u   l=0.13u ng=2         ; 0.55 of the first cut, ML's gate sets most of its power
 
 .ends orma_predriver

@@ -23,6 +23,8 @@ vsupply  vdd    0    {vdd}
 vcarrier src    0    dc 0 sin(0 {amplitude} {fc})
 rsource  src    rfin 50
 
+.csparam fcarrier={fc}
+
 * VDDD is held by vforce through rforce to find its loaded level, then released
 * (rforce open) and started from .ic at that level.
 * Each run skips its first 6 ns, while the coupled driver gates settle.
@@ -54,6 +56,7 @@ let level = vdd_avg - (-i_supply - i_force)*r_d
 alterparam vforce = $&level
 alterparam rforce = 1e12
 reset
+save v(vdd) v(vddd) v(gh) v(gl) v(ant)
 
 * ==============================================================================
 * Free run
@@ -67,6 +70,21 @@ meas tran t_ghn when v(gh)=$&vmid rise=1 td=$&t_ghf
 meas tran t_glr when v(gl)=$&vmid rise=1 td=8n
 meas tran t_glf when v(gl)=$&vmid fall=1 td=$&t_glr
 meas tran t_gln when v(gl)=$&vmid rise=1 td=$&t_glf
+
+* GH's top against VDDD, which sets MH's drive at the slow corners
+meas tran gh_max max v(gh) from=8n to=12n
+let gh_short = vddd_avg - gh_max
+
+* output power into the antenna with the rail held, over whole periods
+let period = 1/fcarrier
+let t_c    = 12n - 14*period
+let omega  = 2*pi*fcarrier
+let ant_c  = v(ant)*cos(omega*time)
+let ant_s  = v(ant)*sin(omega*time)
+meas tran p_c integ ant_c from=$&t_c to=12n
+meas tran p_s integ ant_s from=$&t_c to=12n
+let ant_amp = 2*sqrt(p_c^2 + p_s^2)/(14*period)
+let pout    = 10*log10(ant_amp^2/2/50/1m)
 
 * levels in the middle of each half cycle
 let t_gh_hi = (t_ghr + t_ghf)/2
@@ -90,6 +108,9 @@ echo "swing_gh_v = $&swing_gh_v"
 echo "swing_gl_v = $&swing_gl_v"
 echo "duty_gh_pct = $&duty_gh_pct"
 echo "duty_gl_pct = $&duty_gl_pct"
+let gh_short_mv = gh_short*1e3
+echo "gh_short_mv = $&gh_short_mv"
+echo "pout_dbm = $&pout"
 .endc
 
 .end
