@@ -34,6 +34,7 @@ rforce   force  vddd {rforce}
 .ic v(vddd)={vforce}
 
 .csparam fcarrier={fc}
+.csparam carrier_level={amplitude}
 .csparam fripple={fripple}
 
 xfilt    vdd vddd 0             orma_filter
@@ -230,7 +231,7 @@ set i_idle = "$&i_idle"
 * 20 mV at 10 MHz on VDD with the pre-driver switching and VDDD released from
 * .ic at its loaded level. The 10 MHz component of each supply is taken over two
 * ripple periods, after the slow drift of VDDD is removed.
-alterparam amplitude = 0.4
+alterparam amplitude = $&carrier_level
 alterparam rforce = 1e12
 alterparam ripple = 0.02
 reset
