@@ -40,21 +40,27 @@ blocks: $(VENV)/done
 	mkdir -p build
 	signoff sim $(CONFIG) predriver input switch rail --corner $(CORNERS) -j $(JOBS) | tee build/blocks.txt
 
-# ripple from 1 to 30 MHz at both band edges and every corner, in build/ripple_sweep.txt
+# ripple from 1 to 30 MHz at every corner, in build/ripple_sweep.txt
 # A failed run stays in the table as failed, so the make target still succeeds.
+SWEEP_FC ?= 2.402e9,2.480e9
+
 ripple-sweep: $(VENV)/done
 	mkdir -p build
-	-signoff sim $(CONFIG) ripple --corner $(CORNERS) --at fripple=1e6,3e6,10e6,30e6 --at fc=2.402e9,2.480e9 \
+	-signoff sim $(CONFIG) ripple --corner $(CORNERS) --at fripple=1e6,3e6,10e6,30e6 --at fc=$(SWEEP_FC) \
 		-j $(JOBS) --out build/ripple_sweep > build/ripple_sweep.log
 	$(PYTHON) -m orma.post sweep build/ripple_sweep/spec/ripple | tee build/ripple_sweep.txt
 
 # block, power and ripple benches at the crossed corners, in build/crossed.txt
+CROSSED_RIPPLE_FC ?= 2.402e9,2.480e9
+
 crossed: $(VENV)/done
 	mkdir -p build
 	-signoff sim $(CROSSED) predriver input switch rail --corner $(CROSSED_CORNERS) -j $(JOBS) \
 		--out build/crossed_blocks > build/crossed.txt
-	-signoff sim $(CROSSED) power ripple --corner $(CROSSED_CORNERS) --at fc=2.402e9,2.480e9 -j $(JOBS) \
-		--out build/crossed_whole >> build/crossed.txt
+	-signoff sim $(CROSSED) power --corner $(CROSSED_CORNERS) --at fc=2.402e9,2.480e9 -j $(JOBS) \
+		--out build/crossed_power >> build/crossed.txt
+	-signoff sim $(CROSSED) ripple --corner $(CROSSED_CORNERS) --at fc=$(CROSSED_RIPPLE_FC) -j $(JOBS) \
+		--out build/crossed_ripple >> build/crossed.txt
 	cat build/crossed.txt
 
 # datasheet plots from the last sign-off run
