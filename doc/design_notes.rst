@@ -105,6 +105,47 @@ and corner that showed them; all come from schematic simulation.
    because VDDD ripple also moves MH's gate level and so its on-resistance,
    which adds AM. RD went to 20 ohm (-45.1 dBc).
 
+2.12 GH driver bias tied to the NMOS replica
+   Biasing the GH driver's NMOS gate near bn (bn plus 5% of the rest of VDDD,
+   0.9 bn, then 0.92 bn) roughly halved the raw delay slope (31 to 40 ps/V at
+   tt, ss_hot and ss_cold), which would bring the 1 MHz sidebands to about
+   -45 dBc by the PM formula. Each version cost output power instead. Biased
+   high, xnh kept conducting while GH should be high, and GH's top fell 77 mV
+   short of VDDD at ss_hot with a 0.2 V carrier (-11.20 dBm into the block
+   bench's match, against -10.43 dBm). Biased low, GH fell late and the
+   channels overlapped by 13 fC a period at tt, which sagged the low rail and
+   raised low-range H2 to -28.6 dBc (power bench, tt, 2.480 GHz). A narrower
+   xnh (0.7) delayed the GH fall and raised the slope to 53 to 59 ps/V, and
+   the low range at ss_hot and 0.2 V fell to -25.6 dBm. The bias stays at
+   0.535 of VDDD and the slope at 33 to 82 ps/V, so the 1 MHz ripple case
+   stays open.
+
+2.13 GL path at half width
+   With the GLB stage and the GL driver both at half width, GL came about
+   10 ps late on both edges, with a 16 ps gap at the GH fall and 24 ps of
+   overlap at the GH rise, and the low range at ss_hot read -21.26 dBm. The
+   GLB stage went back to 0.7 of the first cut, which gives 3.4 fC of overlap
+   at tt.
+
+2.14 Replica current cut by resistor length
+   Halving the replicas' current by doubling their resistors alone lowered bn
+   by about 40 mV and cost 1.5 dB at ss_hot with a 0.2 V carrier. The replica
+   devices were halved in width along with their current, which keeps their
+   Vgs.
+
+2.15 IR mirror ratio
+   A 1:4 sense and sink ratio with 2.5 um fingers left the rail 25 mV low,
+   because the narrow fingers do not match MR's 5 um fingers. The sense and
+   sink branches carry IR/2 at a 1:2 ratio with matched 5 um fingers, within
+   1 mV of the former rail levels (rail bench at tt, ss_hot and ss_cold).
+
+2.16 Pre-driver power against output margin
+   The cuts bring the steady-state supply power at tt to 2.61 to 2.69 mW on
+   the schematic, but the slow corners lose 0.2 to 0.3 dB with a 0.2 V
+   carrier. An input stage at 0.8 instead of 0.7 gained 0.1 to 0.3 dB at
+   ss_hot for 2.73 mW at tt. The 0.7 sizing was kept so that the drawn core's
+   wiring fits under the 3.0 mW limit.
+
 3. Rail path
 ============
 
@@ -152,3 +193,23 @@ and corner that showed them; all come from schematic simulation.
    The whole-circuit benches limit the step to 4 ps. Against 2 ps, the power
    bench at tt moved output power by 0.03 dB and H2 and H3 by 0.3 dB, and the
    ripple bench moved the spur by 0.03 dB, for less than half the run time.
+
+4.2 Supply power read on a settling start
+   The benches started VDDD 30 mV below VDD while the loaded drop at tt was
+   35 to 36 mV, so CD handed back 1.7 to 2.8% of the supply's charge over the
+   power window and the supply power read 2.96 mW instead of 3.02 mW (first
+   cut, 2.480 GHz). The benches now find the loaded start at each corner with a
+   secant step, and the storage rows hold the charge that CD, CR and CF give
+   or take to 0.5% of the supply's.
+
+4.3 Start measurements among the figures
+   The start runs' measurements printed as 'name = value' and pushed the
+   bench's own figures past the 30 names that signoff sim prints. They now go to
+   start.log in the run's folder.
+
+4.4 Control-block traps
+   ngspice read ``power$case.txt`` as the variable ``case.txt``, so no record
+   was written; ``power{$case}.txt`` works. In the predriver bench, ``reset``
+   drops the saved vectors, so each run saves its own list, and a ``>`` inside a
+   ``let`` line was read as a redirection, so the bench uses ``gt`` and ``lt``.
+

@@ -13,7 +13,9 @@ The plan was reviewed before design work by reviewers who worked concrete cases
 through it by hand. The table below keeps each finding with its failing case,
 its severity, the fix taken and the test or run in this repository that covers
 it. DR-1 to DR-11 come from the first review; R2-1 and R2-2 from a second
-reading of the plan and the specification. Runs named here are
+reading of the plan and the specification; R3-1 to R3-9 from a review of the
+first cut, which re-ran its benches with extra probes at tt, ss_cold and ten
+crossed corners. Runs named here are
 ``signoff sim signoff/orma.toml BENCH`` or ``signoff run signoff/orma.toml``
 on the schematic.
 
@@ -147,3 +149,89 @@ on the schematic.
        the worse of the two levels.
      - rows function, pout_low, pout_high, h2 and h3 in both ranges, psupply,
        spur, pout_low_mc and h2_high_mc.
+   * - R3-1
+     - The power bench started VDDD 30 mV below VDD, but the loaded drop was
+       35 to 36 mV at tt. With RD and CD near 76 ns, CD supplied about 42 uA
+       over the window, so the supply power read 2.96 mW where the steady state
+       gives 3.01 mW, and the row power_settled (1% drift) could not see it.
+     - serious
+     - Every settled bench (power, ripple, range, stability, pause) finds its
+       start at each corner with two 10 ns runs that hold VDDD and RAIL at two
+       levels, and one secant step on the mean holding current. The rows
+       power_storage, ripple_storage, range_storage and stability_storage
+       hold the charge that CD, CR and CF give or take over the window to
+       0.5% of the supply's. The old start reads 1.7 to 2.8% at tt.
+     - the four storage rows at every corner; tests ``Storage`` in
+       tests/test_measure.py; ``signoff sim signoff/orma.toml power
+       --corner tt --at steady=0`` shows the old start failing.
+   * - R3-2
+     - Supply power had no margin for the layout. In steady state at tt the
+       pre-driver took 2.19 mW of 3.01 mW.
+     - serious
+     - The input stage was cut to 0.7, the GH coupling plates to 4 um2 per um,
+       the GLB stage to 0.7, the GL driver to 0.55 and the replicas to half
+       their current; the IR mirrors of orma_bias carry IR/2 in their sense
+       and sink branches. The GH driver keeps its size. The schematic reads
+       2.61 to 2.69 mW at tt.
+     - psupply row at tt and both band edges, on the extracted core.
+   * - R3-3
+     - GH fell slowly at ss_cold, because the bias of the GH driver's NMOS gate
+       is a fixed share of VDDD and sat 83 mV below the NMOS replica there.
+     - minor
+     - Not mended. Every bias that sped the GH fall at the slow corners either
+       lowered GH's top with a 0.2 V carrier, which costs MH's drive, or made
+       the channels overlap (13 fC a period at tt, low-range H2 -28.6 dBc).
+       The 0.535 VDDD bias stays (design note 2.12). The 1 dB margin that
+       was aimed for is not reached at ss_hot and ss_cold (section 2 of the
+       README gives the worst figures).
+     - pout_high and pout_low rows at every corner and both band edges.
+   * - R3-4
+     - The non-overlap was timed at 50% of VDDD, but MH conducts from about
+       0.4 V with its source at ground, so the channels overlapped about 10 ps
+       a period at tt.
+     - minor
+     - The predriver bench times the overlap and the gap on the channel
+       currents of MH and ML (above 20 uA) and prints the overlap charge.
+     - predriver bench (overlap_ps, overlap_fc, gap_ps) at every corner.
+   * - R3-5
+     - Nothing covered the carrier being absent. The pre-driver then idles in
+       class A, both switches are off and RAIL rises to about 0.51 V.
+     - minor
+     - The pause bench stops the carrier for 300 ns and resumes it. The
+       project row pause_settle holds the output power within 1 dB of its
+       final value within 200 ns of the carrier's return, and the bench prints
+       the supply current while the carrier is absent. The smaller replicas cut
+       the pre-driver's idle current at tt from 1.38 to 1.10 mA (predriver
+       bench).
+     - pause_settle row at every corner; pause bench (idle_ma).
+   * - R3-6
+     - The replica nodes bn and bp carried 80 to 100 mV peak-to-peak of
+       carrier, fed back through the gate-bias resistors.
+     - minor
+     - xcbn and xcbp (1 pF each) decouple them to 3 and 6 mV.
+     - predriver bench (bn_pp_mv, bp_pp_mv).
+   * - R3-7
+     - RANGE was driven by an ideal source.
+     - minor
+     - Every whole-circuit bench feeds RANGE through 1 kohm, and the range
+       bench gives it 1 ns edges.
+     - range and startup benches.
+   * - R3-8
+     - The ripple spur's worst case lay outside the locked corners (ss with bcs
+       resistors and capacitors, 1.08 V, 70 C: -44.3 dBc, and low-range H2 2.9 dB
+       worse than the worst locked corner).
+     - minor
+     - Recorded with the crossed corners in the README.
+     - ``make crossed`` (outside CI).
+   * - R3-9
+     - Ripple below the VDDD filter's corner was not covered. With 20 mV at
+       1 MHz the filter passes about 18 mV, and the sidebands read -38.7 dBc at
+       ss_hot and 2.480 GHz, almost all phase modulation.
+     - serious
+     - ``make ripple-sweep`` runs the ripple bench at 1, 3, 10 and 30 MHz at
+       the four corners from a settled start over at least two ripple periods,
+       and the README records the table. The pre-driver's raw delay slope
+       stays at 33 to 82 ps/V; three attempts to lower it are recorded in
+       design note 2.12, and the case stands in signoff/pending.
+     - ``make ripple-sweep`` (outside CI).
+
