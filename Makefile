@@ -9,7 +9,7 @@ CORNERS  := tt,ss_hot,ss_cold,ff_cold
 JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff test tables blocks plots clean
+.PHONY: all signoff test tables blocks plots layout extract layout-plot clean
 
 all: signoff
 
@@ -30,8 +30,9 @@ test: $(VENV)/done
 	$(PYTHON) -m unittest discover -s tests -v
 
 # sign-off of every configuration
-signoff: tables $(VENV)/done
+signoff: tables extract $(VENV)/done
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/orma_core.toml -j $(JOBS)
 
 # block benches at every corner, recorded in build/blocks.txt
 blocks: $(VENV)/done
@@ -41,6 +42,24 @@ blocks: $(VENV)/done
 # datasheet plots from the last sign-off run
 plots: $(VENV)/done
 	$(PYTHON) -m orma.plots
+
+# drawn core: GDS, merged extraction and picture
+LAYOUT := build/layout/orma_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/orma_core.py layout/devices.py layout/pcells.py $(VENV)/done
+	mkdir -p build/layout
+	$(PYTHON) layout/orma_core.py $@
+
+extract: $(LAYOUT) layout/merge.py
+	signoff extract signoff/orma_core.toml orma_core
+	$(PYTHON) layout/merge.py build/extracted/orma_core.spice build/layout/orma_core.merged.spice
+
+layout-plot: doc/layout.png
+
+doc/layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON) layout/plot.py $(LAYOUT) $@
 
 clean:
 	rm -rf build $(VENV)

@@ -13,6 +13,6 @@ xmf   vdd fg rail vss  sg13_lv_nmos  w=100u l=1u   ng=20   ; 4.7 uA/um at 0.47 m
 xmr   g   g  tap  vss  sg13_lv_nmos  w=10u  l=1u   ng=2    ; MF/10 at IR, 10 um2 gate, 1/gm low enough to damp the rail's load step
 
 * rail capacitor and bleeder
-xcr   rail vss      cap_cmim  w=81.6u l=81.6u m=4         ; 40 pF, 28 ns fall into the 700 ohm switch load
+xcr   rail vss      cap_cmim  w=73u   l=73u   m=5         ; 40 pF, 28 ns fall into the 700 ohm switch load; 73 um plates, MIM.g allows 5625 um2 each
 xrbl  rail vss vss  rppd      w=1u l=121u                 ; 31 kohm, 10 uA at the high rail with the carrier off
 .ends orma_follower

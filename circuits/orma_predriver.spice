@@ -65,4 +65,12 @@ xr2p   bp   glp  vss        rppd          w=0.5u   l=30u                ; 16 koh
 xnl2   gl   gln  vss  vss   sg13_lv_nmos  w=15.5u  l=0.13u ng=4         ; 1:1 against the 1:2 of the bias, so GL is the narrower pulse
 xpl2   gl   glp  vddd vddd  sg13_lv_pmos  w=16.2u  l=0.13u ng=4         ; GL rises within 12 ps of the GH fall into ML (40 um)
 
+* ==============================================================================
+* Local decoupling and bias filters (provisional size)
+* ==============================================================================
+
+xcdec  vddd vss             cap_cmim      w=70.7u  l=70.7u  m=2         ; provisional size, 15 pF beside the GH and GL drivers
+xcbn   bn   vss             cap_cmim      w=25.8u  l=25.8u              ; provisional size, 1 pF on the NMOS bias
+xcbp   bp   vddd            cap_cmim      w=25.8u  l=25.8u              ; provisional size, 1 pF on the PMOS bias
+
 .ends orma_predriver

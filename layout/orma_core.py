@@ -1,0 +1,533 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# orma_core.py : floor plan and wiring of the ORMA core
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import gdstk
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from devices import (Device, generate, label, microns, mim, mos, rect,  # noqa: E402
+                     resistor, via, wire)
+
+BUILD = "build/layout"
+
+# ==============================================================================
+# Device sizes
+# ==============================================================================
+# Names and sizes as in the netlists. MOS rows give w, l and ng; a MIM gives its
+# side and m; a resistor gives w and its straight length l. The pre-driver's
+# rows are provisional and change only here.
+
+PREDRIVER = {
+    # name      kind     w       l       ng/m
+    "xmnr":   ("nmos",   1.0,    0.13,   1),
+    "xmpr":   ("pmos",   2.0,    0.13,   1),
+    "xmn":    ("nmos",  16.5,    0.13,   4),
+    "xmp":    ("pmos",  41.0,    0.13,   9),
+    "xnh":    ("nmos",  14.7,    0.13,   3),
+    "xph":    ("pmos",  28.0,    0.13,   6),
+    "xnl1":   ("nmos",   6.9,    0.13,   2),
+    "xpl1":   ("pmos",  25.0,    0.13,   5),
+    "xnl2":   ("nmos",  15.5,    0.13,   4),
+    "xpl2":   ("pmos",  16.2,    0.13,   4),
+    "xcn":    ("cmim",  20.0,    20.0,   1),
+    "xcp":    ("cmim",  20.0,    20.0,   1),
+    "xchn":   ("cmim",   8.5,     8.5,   1),
+    "xchp":   ("cmim",  11.8,    11.8,   1),
+    "xcln":   ("cmim",   7.0,     7.0,   1),
+    "xclp":   ("cmim",  11.1,    11.1,   1),
+    "xc2n":   ("cmim",   9.0,     9.0,   1),
+    "xc2p":   ("cmim",   9.0,     9.0,   1),
+    "xcbn":   ("cmim",  25.8,    25.8,   1),
+    "xcbp":   ("cmim",  25.8,    25.8,   1),
+    "xcdec":  ("cmim",  70.7,    70.7,   2),
+    "xrrn":   ("rppd",   0.5,    50.0,   1),
+    "xrrp":   ("rppd",   0.5,    50.0,   1),
+    "xrbn":   ("rppd",   0.5,    40.0,   1),
+    "xrbp":   ("rppd",   0.5,    40.0,   1),
+    "xrht":   ("rppd",   0.5,   112.0,   1),
+    "xrhb":   ("rppd",   0.5,   130.0,   1),
+    "xrhp":   ("rppd",   0.5,    30.0,   1),
+    "xrln":   ("rppd",   0.5,    30.0,   1),
+    "xrlp":   ("rppd",   0.5,    30.0,   1),
+    "xr2n":   ("rppd",   0.5,    30.0,   1),
+    "xr2p":   ("rppd",   0.5,    30.0,   1),
+}
+
+CORE = {
+    # name      kind     w       l       ng/m
+    "xmh":    ("nmos", 220.0,    0.13,  44),
+    "xml":    ("nmos",  40.0,    0.13,  10),
+    "xmf":    ("nmos", 100.0,    1.0,   20),
+    "xmr":    ("nmos",  10.0,    1.0,    2),
+    "xcr":    ("cmim",  73.0,    73.0,   5),
+    "xrbl":   ("rppd",   1.0,   121.0,   1),
+}
+
+# Resistors are folded once. LVS counts the bend as ps + 2 w of length, the
+# kit's model as ps + 2 weff / 1.85; each leg is cut by the mean of the two,
+# so both stay within 0.8 % of the netlist's length from 30 um up.
+LEG_SPACE = 0.18   # the PCell's ps
+
+
+
+def leg(w, l):
+    return round((l - LEG_SPACE - w - (w + 0.006) / 1.85) / 2, 3)
+
+
+# MF and MR share one row of 5 um fingers of equal length and orientation:
+# MR's two fingers sit symmetric about the centre, with a dummy at each end.
+#   dummy | MF x5 | MR | MF x10 | MR | MF x5 | dummy
+FOLLOWER = [("dummy", 1), ("mf", 5), ("mr", 1), ("mf", 10), ("mr", 1), ("mf", 5), ("dummy", 1)]
+
+# ==============================================================================
+# Floor plan
+# ==============================================================================
+# The pre-driver fills the column left of x = 78: one row of driver pairs at
+# the bottom, a channel of Metal4 tracks above it, then the folded resistors
+# and the small MIMs. The switches and the follower sit right of it under a
+# grid of large MIM plates (decoupling and CR), whose Metal5 bottom plates
+# form the VSS plane.
+
+SLOT      = 80.0          # plate 73 um, Metal5 74.2 um, room for the top-plate islands
+GRID_X    = 80.0
+PLATE     = 4.0           # plate above its slot's corner
+DRAIN_Y   = 7.0           # drain buses of the driver pairs
+GH_Y      = 0.0           # GH route under the pairs
+GL_Y      = 10.0          # GL route over the pairs
+SWITCH_X  = 86.0
+SWITCH_Y  = 10.5          # MH's top edge of diffusion, the SW bus just above
+FOLLOW_X  = 110.0
+HEADS_Y   = 35.5          # origin of the folded resistors
+BANK_X    = 1.0
+BANK_PITCH = 2.5
+
+# slot of every large plate, column and row
+PLATES = {
+    "xcdec_0": (0, 0), "xcdec_1": (0, 1),
+    "xcr_0": (1, 0), "xcr_1": (2, 0), "xcr_2": (3, 0), "xcr_3": (1, 1), "xcr_4": (2, 1),
+}
+
+# pre-driver nets on Metal4 tracks, bottom to top: (y, width)
+TRACK = {
+    "vss":  (12.5, 1.0),
+    "gn":   (14.0, 0.5), "gp":   (15.2, 0.5),
+    "sx":   (16.4, 0.5),
+    "bn":   (17.6, 0.5), "bp":   (18.8, 0.5),
+    "ghn":  (20.0, 0.5), "ghp":  (21.2, 0.5),
+    "lbn":  (22.4, 0.5), "lbp":  (23.6, 0.5),
+    "glb":  (24.8, 0.5),
+    "gln":  (26.0, 0.5), "glp":  (27.2, 0.5),
+    "rfin": (28.4, 0.5),
+    "vddd": (30.2, 1.0),
+}
+
+# driver pairs left to right: NMOS, PMOS, gate nets, output, left edge
+PAIRS = [
+    ("xmnr", "xmpr", ("bn", "bp"),   None,  2.0),
+    ("xmn",  "xmp",  ("gn", "gp"),   "sx",  12.0),
+    ("xnl1", "xpl1", ("lbn", "lbp"), "glb", 27.0),
+    ("xnh",  "xph",  ("ghn", "ghp"), "gh",  40.0),
+    ("xnl2", "xpl2", ("gln", "glp"), "gl",  53.0),
+]
+
+# folded resistors left to right, heads (a, b) and their nets
+BANK = [
+    ("xrrn", "vddd", "bn"), ("xrrp", "bp", "vss"),
+    ("xrbn", "bn", "gn"),   ("xrbp", "bp", "gp"),
+    ("xrht", "vddd", "ghn"), ("xrhb", "ghn", "vss"),
+    ("xrhp", "bp", "ghp"),
+    ("xrln", "bn", "lbn"),  ("xrlp", "bp", "lbp"),
+    ("xr2n", "bn", "gln"),  ("xr2p", "bp", "glp"),
+]
+
+# small MIMs: x, y of the plate corner, (top net, x), (bottom net, x);
+# drops between resistors use the free lanes of the bank
+LANE = [BANK_X + k * BANK_PITCH + 1.85 for k in range(len(BANK))]
+SMALL = {
+    "xcbn": (1.0,  42.0, ("bn",   LANE[1] - 1.0),  ("vss",  LANE[8] - 1.0)),
+    "xcbp": (29.0, 42.0, ("bp",   2.0),            ("vddd", 20.0)),
+    "xcn":  (57.5, 42.0, ("rfin", 3.0),            ("gn",   14.0)),
+    "xcp":  (1.0,  73.5, ("rfin", LANE[0] - 1.0),  ("gp",   LANE[6] - 1.0)),
+    "xchp": (24.0, 73.5, ("sx",   LANE[9] - 24.0), ("ghp",  11.0)),
+    "xclp": (38.0, 73.5, ("sx",   2.0),            ("lbp",  8.0)),
+    "xc2n": (51.0, 73.5, ("glb",  2.0),            ("gln",  7.0)),
+    "xc2p": (62.0, 73.5, ("glb",  2.0),            ("glp",  7.0)),
+    "xchn": (3.0,  99.0, ("sx",   LANE[2] - 3.0),  ("ghn",  LANE[3] - 3.0)),
+    "xcln": (40.0, 99.0, ("sx",   2.0),            ("lbn",  5.0)),
+}
+
+
+# ==============================================================================
+# PCell requests
+# ==============================================================================
+
+def requests():
+    entries = []
+    sizes = dict(PREDRIVER)
+    sizes.update(CORE)
+    for name, (kind, w, l, count) in sizes.items():
+        if name in ("xmf", "xmr"):
+            continue
+        if kind in ("nmos", "pmos"):
+            params = {"w": microns(w), "l": microns(l), "ng": count}
+        elif kind == "cmim":
+            params = {"w": microns(w), "l": microns(l)}
+        else:
+            params = {"w": microns(w), "l": microns(leg(w, l)), "b": 1}
+        entries.append({"name": name, "pcell": kind, "params": params})
+
+    # follower groups of 5 um fingers
+    finger = CORE["xmf"][1] / CORE["xmf"][3]
+    for count in (1, 5, 10):
+        entries.append({"name": f"finger_{count}", "pcell": "nmos",
+                        "params": {"w": microns(finger * count), "l": microns(CORE["xmf"][2]), "ng": count}})
+
+    # ties, 1 um wide (NBL.a)
+    entries.append({"name": "ptap", "pcell": "ptap1", "params": {"w": "1u", "l": "1u"}})
+    entries.append({"name": "ntap", "pcell": "ntap1", "params": {"w": "1u", "l": "1u"}})
+    return entries
+
+
+# ==============================================================================
+# Metal3 drops to the tracks
+# ==============================================================================
+
+DROPS = []
+TURN_Y = 36.6   # drops from the upper MIM rows turn from Metal3 to Metal5 here
+
+
+def drop(top, net, pin, x, layer, turn=False):
+    """Via stack on a pin at x, then a vertical line to the net's track.
+
+    Drops from the driver row below the channel run on Metal3, those from
+    the resistors and MIMs above it on Metal5, so the two sides never meet.
+    turn=True runs Metal3 under the lower MIM row first, down to TURN_Y."""
+    x0, y0, x1, y1 = pin
+    if layer in ("Metal2", "Metal3") and x1 - x0 < 2.5:
+        pad = pin
+        x = (x0 + x1) / 2
+    else:
+        x = min(max(x, x0 + 0.25), x1 - 0.25)
+        pad = (x - 0.25, y0, x + 0.25, y1)
+    y_pin = (y0 + y1) / 2
+    y_track = TRACK[net][0]
+    below = y_pin < y_track
+    line = "Metal3" if below else "Metal5"
+    via(top, pad, layer, line)
+    for metal in ("Metal3", "Metal4", "Metal5"):
+        DROPS.append((net, metal, *pad))
+    if turn:
+        wire(top, net, "Metal3", [(x, y_pin), (x, TURN_Y)], 0.3)
+        DROPS.append((net, "Metal3", x - 0.15, TURN_Y, x + 0.15, y_pin))
+        bend = via(top, (x - 0.25, TURN_Y - 0.25, x + 0.25, TURN_Y + 0.25), "Metal3", "Metal5")
+        for metal in ("Metal3", "Metal4", "Metal5"):
+            DROPS.append((net, metal, *bend))
+        y_pin = TURN_Y
+    wire(top, net, line, [(x, y_pin), (x, y_track)], 0.3)
+    low, high = sorted((y_pin, y_track))
+    DROPS.append((net, line, x - 0.15, low, x + 0.15, high))
+    landing = (x - 0.25, y_track - 0.25, x + 0.25, y_track + 0.25)
+    via(top, landing, *(("Metal3", "Metal4") if below else ("Metal4", "Metal5")))
+    DROPS.append((net, "Metal4", *landing))
+    DROPS.append((net, line, *landing))
+    return x
+
+
+def check_drops():
+    """Two drops of different nets on one metal closer than its space are a short."""
+    clashes = []
+    for index, (net, layer, x0, y0, x1, y1) in enumerate(DROPS):
+        for other, layer_b, u0, v0, u1, v1 in DROPS[index + 1:]:
+            if net != other and layer == layer_b and \
+                    x0 < u1 + 0.21 and u0 < x1 + 0.21 and y0 < v1 + 0.21 and v0 < y1 + 0.21:
+                clashes.append(f"{layer}: {net} at x {(x0 + x1) / 2:.2f} and {other} at x {(u0 + u1) / 2:.2f}")
+    if clashes:
+        sys.exit("orma_core: drops clash:\n  " + "\n  ".join(clashes))
+
+
+def tracks(top):
+    """Each track spans its drops."""
+    for net, (y, width) in TRACK.items():
+        xs = [x0 for n, _, x0, _, x1, _ in DROPS if n == net] + \
+             [x1 for n, _, x0, _, x1, _ in DROPS if n == net]
+        if net == "vss":
+            xs.append(82.0)
+        if net == "vddd":
+            xs.append(86.0)
+        wire(top, net, "Metal4", [(min(xs), y), (max(xs), y)], width)
+
+
+# ==============================================================================
+# Switches
+# ==============================================================================
+
+def switches(top, cells):
+    """MH below ML with one shared SW bus; GH enters MH from below, GL ML from above."""
+    mh = mos("xmh", cells["xmh"], bus=2.0, gate="d")
+    mh.place(top, SWITCH_X, SWITCH_Y, flip="y")
+    ml = mos("xml", cells["xml"], bus=2.0, gate="s", tap_cell=cells["ptap"])
+    ml.place(top, SWITCH_X, SWITCH_Y + 0.3 + 6.3, flip="y")
+
+    # SW, wide and short, from Metal1 to Metal4
+    sw = via(top, mh.pins["s"], "Metal1", "Metal4")
+    label(top, "sw", "Metal4", sw)
+
+    # RAIL bus of MH, strapped to Metal3 and carried on to the follower
+    via(top, mh.pins["d"], "Metal1", "Metal3")
+
+    # gates strapped on Metal2 for the GH and GL routes
+    via(top, mh.pins["g"], "Metal1", "Metal2")
+    via(top, ml.pins["g"], "Metal1", "Metal2")
+
+    # VSS bus of ML up to the Metal5 plane
+    via(top, ml.pins["s"], "Metal1", "Metal5")
+    return mh, ml
+
+
+# ==============================================================================
+# Follower and replica
+# ==============================================================================
+
+def follower(top, cells, rail_y):
+    """MF, MR and the dummies in one row of 5 um fingers, D F5 R F10 R F5 D."""
+    x = FOLLOW_X
+    y = rail_y[1] + 0.3
+    chunks = []
+    for index, (kind, count) in enumerate(FOLLOWER):
+        name = {"dummy": f"xdum_{index}", "mf": f"xmf_{index}", "mr": f"xmr_{index}"}[kind]
+        pcell = cells[f"finger_{count}"]
+        if kind == "dummy":
+            device = mos(name, pcell, bus=2.0, gate="s", tap_cell=cells["ptap"], dummy=True)
+        else:
+            device = mos(name, pcell, bus=2.0, gate="s")
+        if index == 0:
+            (bx0, _), (bx1, _) = device.cell.bounding_box()
+            device.place(top, x + bx1, y, flip="x")
+        else:
+            device.place(top, x - pcell.bounding_box()[0][0], y)
+        x = device.bbox()[2] + 0.6
+        chunks.append((kind, device))
+
+    mf = [device for kind, device in chunks if kind == "mf"]
+    mr = [device for kind, device in chunks if kind == "mr"]
+
+    # MF: VDD drains, RAIL sources and FG gates on Metal3 bands
+    for device in mf:
+        via(top, device.pins["d"], "Metal1", "Metal3")
+        via(top, device.pins["s"], "Metal1", "Metal3")
+        via(top, device.pins["g"], "Metal1", "Metal3")
+    left, right = mf[0].pins["s"][0], mf[-1].pins["s"][2]
+    vdd = rect(top, "Metal3", left, mf[0].pins["d"][1], right, mf[0].pins["d"][3])
+    rect(top, "Metal3", SWITCH_X, rail_y[0], right, rail_y[1])
+    fg = rect(top, "Metal3", left, mf[0].pins["g"][1], right, mf[0].pins["g"][3])
+    label(top, "vdd", "Metal3", vdd)
+    label(top, "fg", "Metal3", fg)
+
+    # MR: diode on Metal2 up to the G line, source down to the TAP line
+    g_y, tap_y = vdd[3] + 2.0, 0.0
+    for device in mr:
+        gx = device.pins["g"][0] + 0.25
+        tx = device.pins["s"][2] - 0.35
+        via(top, (gx - 0.25, *device.pins["g"][1:2], gx + 0.25, device.pins["g"][3]), "Metal1", "Metal2")
+        via(top, (gx - 0.25, device.pins["d"][1], gx + 0.25, device.pins["d"][3]), "Metal1", "Metal2")
+        wire(top, "g", "Metal2", [(gx, device.pins["g"][1]), (gx, g_y)], 0.4)
+        via(top, (tx - 0.25, device.pins["s"][1], tx + 0.25, device.pins["s"][3]), "Metal1", "Metal2")
+        wire(top, "tap", "Metal2", [(tx, device.pins["s"][3]), (tx, tap_y)], 0.4)
+    g_line = (mr[0].pins["g"][0] - 0.2, g_y - 0.3, mr[-1].pins["g"][0] + 0.7, g_y + 0.3)
+    rect(top, "Metal2", *g_line)
+    tap_line = (mr[0].pins["s"][2] - 0.8, tap_y - 0.3, mr[-1].pins["s"][2] + 0.1, tap_y + 0.3)
+    rect(top, "Metal2", *tap_line)
+    label(top, "g", "Metal2", g_line)
+    label(top, "tap", "Metal2", tap_line)
+    return chunks
+
+
+# ==============================================================================
+# Rail capacitor, decoupling and bleeder
+# ==============================================================================
+
+def plates(top, cells, rail_y):
+    """Large plates on the grid; CR's top plates drop to RAIL, the decoupling's to VDDD."""
+    side = CORE["xcr"][1]
+    placed = {}
+    for name, (column, row) in PLATES.items():
+        x = GRID_X + column * SLOT + 1.2
+        y = row * SLOT + PLATE
+        kind = name.split("_")[0]
+        top_at = {"xcr": side / 4, "xcdec": 3.7}[kind] if name != "xcdec_0" else None
+        device = mim(name, cells[kind], top_at=top_at)
+        device.place(top, x, y)
+        placed[name] = device
+
+    # CR top plates to the RAIL band on Metal3, through Metal4 from the upper row
+    for name, device in placed.items():
+        if not name.startswith("xcr"):
+            continue
+        pad = device.pins["top"]
+        xm = (pad[0] + pad[2]) / 2
+        if PLATES[name][1] == 0:
+            rect(top, "Metal3", pad[0], pad[1], pad[2], rail_y[1])
+        else:
+            wire(top, "rail", "Metal4", [(xm, pad[1]), (xm, (rail_y[0] + rail_y[1]) / 2)], 1.0)
+            via(top, (xm - 0.5, rail_y[0], xm + 0.5, rail_y[1]), "Metal3", "Metal4")
+    rect(top, "Metal3", SWITCH_X, rail_y[0], GRID_X + 3 * SLOT + 1.2 + side / 4 + 1.0, rail_y[1])
+    label(top, "rail", "Metal3", (SWITCH_X + 30, rail_y[0], SWITCH_X + 32, rail_y[1]))
+
+    # VSS plane, bottom plates joined across the gaps
+    for (a, b) in (("xcdec_0", "xcr_0"), ("xcr_0", "xcr_1"), ("xcr_1", "xcr_2"),
+                   ("xcdec_1", "xcr_3"), ("xcr_3", "xcr_4")):
+        pa, pb = placed[a].pins["plate"], placed[b].pins["plate"]
+        rect(top, "Metal5", pa[2] - 1.0, pa[1] + 30.0, pb[0] + 1.0, pa[1] + 45.0)
+    for (a, b) in (("xcdec_0", "xcdec_1"), ("xcr_0", "xcr_3"), ("xcr_1", "xcr_4")):
+        pa, pb = placed[a].pins["plate"], placed[b].pins["plate"]
+        rect(top, "Metal5", pa[0] + 40.0, pa[3] - 1.0, pa[0] + 55.0, pb[1] + 1.0)
+    label(top, "vss", "Metal5", (GRID_X + 40, 40, GRID_X + 42, 42))
+
+    # decoupling top plates joined on TopMetal1, one drop to the VDDD track
+    lower, upper = placed["xcdec_0"].pins["top_plate"], placed["xcdec_1"].pins["top_plate"]
+    rect(top, "TopMetal1", lower[0] + 20.0, lower[3] - 1.0, lower[0] + 40.0, upper[1] + 1.0)
+    pad = placed["xcdec_1"].pins["top"]
+    xm = (pad[0] + pad[2]) / 2
+    wire(top, "vddd", "Metal4", [(xm, pad[1] + 0.5), (xm, TRACK["vddd"][0])], 1.0)
+    return placed
+
+
+def bleeder(top, cells, rail_y):
+    """RBL folded under CR, RAIL head to the band, VSS head up to the plane."""
+    rbl = resistor("xrbl", cells["xrbl"])
+    rbl.place(top, GRID_X + SLOT + 6.0, rail_y[1] + 3.0)
+    a, b = rbl.pins["a"], rbl.pins["b"]
+    via(top, a, "Metal2", "Metal3")
+    rect(top, "Metal3", a[0], rail_y[1] - 0.5, a[2], a[3])
+    via(top, b, "Metal2", "Metal5")
+    return rbl
+
+
+# ==============================================================================
+# Pre-driver
+# ==============================================================================
+
+def drivers(top, cells):
+    """Mirror-symmetric split-gate pairs, NMOS left of the axis and PMOS right."""
+    outputs = {}
+    for nname, pname, (ngate, pgate), out, x_left in PAIRS:
+        nmos_ = mos(nname, cells[nname], gate="d", tap_cell=cells["ptap"])
+        pmos_ = mos(pname, cells[pname], gate="d", tap_cell=cells["ntap"])
+        (nx0, _), (nx1, _) = nmos_.cell.bounding_box()
+        axis = x_left + (nx1 - nx0) + 0.6
+        nmos_.place(top, axis - 0.6, DRAIN_Y - M1 - nmos_.height, flip="x")
+        pmos_.place(top, axis + 0.6, DRAIN_Y - M1 - pmos_.height)
+
+        # sources and wells
+        drop(top, "vss", nmos_.pins["tap"], (nmos_.pins["tap"][0] + nmos_.pins["tap"][2]) / 2, "Metal1")
+        drop(top, "vddd", pmos_.pins["tap"], (pmos_.pins["tap"][0] + pmos_.pins["tap"][2]) / 2, "Metal1")
+
+        # gates
+        if out is None:
+            # diode replicas: drain and gate joined, one drop each
+            for device, net in ((nmos_, ngate), (pmos_, pgate)):
+                g, d = device.pins["g"], device.pins["d"]
+                xm = (g[0] + g[2]) / 2
+                via(top, (xm - 0.25, d[1], xm + 0.25, d[3]), "Metal1", "Metal2")
+                via(top, (xm - 0.25, g[1], xm + 0.25, g[3]), "Metal1", "Metal2")
+                rect(top, "Metal2", xm - 0.25, d[1], xm + 0.25, g[3])
+                drop(top, net, g, xm, "Metal1")
+            continue
+        drop(top, ngate, nmos_.pins["g"], (nmos_.pins["g"][0] + nmos_.pins["g"][2]) / 2, "Metal1")
+        drop(top, pgate, pmos_.pins["g"], (pmos_.pins["g"][0] + pmos_.pins["g"][2]) / 2, "Metal1")
+
+        # output, drains joined on Metal2 across the axis
+        via(top, nmos_.pins["d"], "Metal1", "Metal2")
+        via(top, pmos_.pins["d"], "Metal1", "Metal2")
+        joint = rect(top, "Metal2", nmos_.pins["d"][0], nmos_.pins["d"][1],
+                     pmos_.pins["d"][2], nmos_.pins["d"][3])
+        if out in ("gh", "gl"):
+            outputs[out] = (axis, joint)
+        else:
+            drop(top, out, (axis - 0.25, joint[1], axis + 0.25, joint[3]), axis, "Metal2")
+    return outputs
+
+
+def gate_routes(top, outputs, mh, ml):
+    """GH and GL on Metal2, of similar length, into the switch gate straps."""
+    axis, joint = outputs["gh"]
+    y_mh = (mh.pins["g"][1] + mh.pins["g"][3]) / 2
+    gh = [(axis, joint[3]), (axis, GH_Y), (SWITCH_X - 2.0, GH_Y), (SWITCH_X - 2.0, y_mh),
+          (mh.pins["g"][0] + 0.5, y_mh)]
+    wire(top, "gh", "Metal2", gh, 0.5)
+    axis, joint = outputs["gl"]
+    y_ml = (ml.pins["g"][1] + ml.pins["g"][3]) / 2
+    gl = [(axis, joint[1]), (axis, GL_Y), (SWITCH_X - 2.0, GL_Y), (SWITCH_X - 2.0, y_ml),
+          (ml.pins["g"][0] + 0.5, y_ml)]
+    wire(top, "gl", "Metal2", gl, 0.5)
+    return length(gh), length(gl)
+
+
+def length(points):
+    return sum(abs(x1 - x0) + abs(y1 - y0) for (x0, y0), (x1, y1) in zip(points, points[1:]))
+
+
+def bank(top, cells):
+    """Folded resistors side by side, both heads down to the channel."""
+    for index, (name, net_a, net_b) in enumerate(BANK):
+        device = resistor(name, cells[name])
+        device.place(top, BANK_X + index * BANK_PITCH, HEADS_Y)
+        drop(top, net_a, device.pins["a"], 0, "Metal2")
+        drop(top, net_b, device.pins["b"], 0, "Metal2")
+
+
+def small_caps(top, cells):
+    """Coupling and bias capacitors over the bank, plates dropped to the channel."""
+    for name, (x, y, (net_top, x_top), (net_bottom, x_bottom)) in SMALL.items():
+        device = mim(name, cells[name], top_at=x_top, bottom_at=x_bottom)
+        device.place(top, x, y)
+        turn = y > SMALL["xcbn"][1]
+        pad = device.pins["top"]
+        drop(top, net_top, pad, (pad[0] + pad[2]) / 2, "Metal3", turn)
+        pad = device.pins["bottom"]
+        drop(top, net_bottom, pad, (pad[0] + pad[2]) / 2, "Metal3", turn)
+
+
+# ==============================================================================
+# Top cell
+# ==============================================================================
+
+M1 = 0.3   # M1.b 0.18, with margin: drain bus above the diffusion
+
+
+def main():
+    out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(BUILD, "orma_core.gds")
+    cells = generate(requests(), os.path.join(BUILD, "pcells"))
+    top = gdstk.Cell("orma_core")
+
+    mh, ml = switches(top, cells)
+    rail_y = (mh.pins["d"][1], mh.pins["d"][3])
+    follower(top, cells, rail_y)
+    plates(top, cells, rail_y)
+    bleeder(top, cells, rail_y)
+
+    outputs = drivers(top, cells)
+    gh, gl = gate_routes(top, outputs, mh, ml)
+    bank(top, cells)
+    small_caps(top, cells)
+    check_drops()
+    tracks(top)
+    via(top, (80.0, TRACK["vss"][0] - 0.5, 82.0, TRACK["vss"][0] + 0.5), "Metal4", "Metal5")
+    rfin = TRACK["rfin"]
+    start = min(x0 for net, _, x0, _, _, _ in DROPS if net == "rfin")
+    label(top, "rfin", "Metal4", (start, rfin[0] - 0.25, start + 2.0, rfin[0] + 0.25))
+    vddd = TRACK["vddd"]
+    label(top, "vddd", "Metal4", (70.0, vddd[0] - 0.5, 72.0, vddd[0] + 0.5))
+    print(f"orma_core: GH route {gh:.1f} um, GL route {gl:.1f} um")
+
+    library = gdstk.Library("orma_core", unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    library.write_gds(out)
+
+
+if __name__ == "__main__":
+    main()
