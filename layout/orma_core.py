@@ -9,8 +9,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (Device, generate, label, microns, mim, mos, rect,  # noqa: E402
-                     resistor, via, wire)
+from devices import (generate, label, microns, mim, mos, rect, resistor,  # noqa: E402
+                     snap, via, wire)
 
 BUILD = "build/layout"
 
@@ -75,7 +75,7 @@ LEG_SPACE = 0.18   # the PCell's ps
 
 
 def leg(w, l):
-    return round((l - LEG_SPACE - w - (w + 0.006) / 1.85) / 2, 3)
+    return snap((l - LEG_SPACE - w - (w + 0.006) / 1.85) / 2)
 
 
 # MF and MR share one row of 5 um fingers of equal length and orientation:
