@@ -9,8 +9,8 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (generate, label, microns, mim, mos, rect, resistor,  # noqa: E402
-                     snap, via, wire)
+from devices import (M1_SPACE, generate, label, microns, mim, mos, rect,  # noqa: E402
+                     resistor, snap, via, wire)
 
 BUILD = "build/layout"
 
@@ -125,14 +125,17 @@ TRACK = {
     "vddd": (30.2, 1.0),
 }
 
-# driver pairs left to right: NMOS, PMOS, gate nets, output, left edge
+# driver pairs left to right: NMOS, PMOS, gate nets, output
 PAIRS = [
-    ("xmnr", "xmpr", ("bn", "bp"),   None,  2.0),
-    ("xmn",  "xmp",  ("gn", "gp"),   "sx",  12.0),
-    ("xnl1", "xpl1", ("lbn", "lbp"), "glb", 27.0),
-    ("xnh",  "xph",  ("ghn", "ghp"), "gh",  40.0),
-    ("xnl2", "xpl2", ("gln", "glp"), "gl",  53.0),
+    ("xmnr", "xmpr", ("bn", "bp"),   None),
+    ("xmn",  "xmp",  ("gn", "gp"),   "sx"),
+    ("xnl1", "xpl1", ("lbn", "lbp"), "glb"),
+    ("xnh",  "xph",  ("ghn", "ghp"), "gh"),
+    ("xnl2", "xpl2", ("gln", "glp"), "gl"),
 ]
+PAIRS_X   = 2.0
+PAIR_GAP  = 1.5           # NW.f 0.24 and Act.b 0.21, with margin
+AXIS_GAP  = 0.6           # half the gap between the two halves of a pair
 
 # folded resistors left to right, heads (a, b) and their nets
 BANK = [
@@ -144,21 +147,24 @@ BANK = [
     ("xr2n", "bn", "gln"),  ("xr2p", "bp", "glp"),
 ]
 
-# small MIMs: x, y of the plate corner, (top net, x), (bottom net, x);
-# drops between resistors use the free lanes of the bank
-LANE = [BANK_X + k * BANK_PITCH + 1.85 for k in range(len(BANK))]
-SMALL = {
-    "xcbn": (1.0,  42.0, ("bn",   LANE[1] - 1.0),  ("vss",  LANE[8] - 1.0)),
-    "xcbp": (29.0, 42.0, ("bp",   2.0),            ("vddd", 20.0)),
-    "xcn":  (57.5, 42.0, ("rfin", 3.0),            ("gn",   14.0)),
-    "xcp":  (1.0,  73.5, ("rfin", LANE[0] - 1.0),  ("gp",   LANE[6] - 1.0)),
-    "xchp": (24.0, 73.5, ("sx",   LANE[9] - 24.0), ("ghp",  11.0)),
-    "xclp": (38.0, 73.5, ("sx",   2.0),            ("lbp",  8.0)),
-    "xc2n": (51.0, 73.5, ("glb",  2.0),            ("gln",  7.0)),
-    "xc2p": (62.0, 73.5, ("glb",  2.0),            ("glp",  7.0)),
-    "xchn": (3.0,  99.0, ("sx",   LANE[2] - 3.0),  ("ghn",  LANE[3] - 3.0)),
-    "xcln": (40.0, 99.0, ("sx",   2.0),            ("lbn",  5.0)),
-}
+# Small MIMs in rows over the bank, left to right: gap before the plate, then
+# the top and bottom plates' nets and drop positions from the plate's left
+# edge. A drop over the bank must fall between two resistors (x = 2.85 +
+# 2.5 k), where check_drops finds no head.
+CAP_ROWS = [
+    [("xcbn", 1.0, ("bn",   4.35), ("vss",  21.85)),
+     ("xcbp", 2.2, ("bp",   2.0),  ("vddd", 20.0)),
+     ("xcn",  2.7, ("rfin", 3.0),  ("gn",   14.0))],
+    [("xcp",  1.0, ("rfin", 1.85), ("gp",   16.85)),
+     ("xchp", 3.0, ("sx",   1.35), ("ghp",  11.0)),
+     ("xclp", 2.2, ("sx",   2.0),  ("lbp",  8.0)),
+     ("xc2n", 1.9, ("glb",  2.0),  ("gln",  7.0)),
+     ("xc2p", 2.0, ("glb",  2.0),  ("glp",  7.0))],
+    [("xchn", 3.0, ("sx",   4.85), ("ghn",  7.35)),
+     ("xcln", 28.5, ("sx",  2.0),  ("lbn",  5.0))],
+]
+CAPS_Y    = 42.0
+ROW_GAP   = 5.5           # room for the top-plate islands below each row
 
 
 # ==============================================================================
@@ -414,21 +420,23 @@ def bleeder(top, cells, rail_y):
 def drivers(top, cells):
     """Mirror-symmetric split-gate pairs, NMOS left of the axis and PMOS right."""
     outputs = {}
-    for nname, pname, (ngate, pgate), out, x_left in PAIRS:
+    x = PAIRS_X
+    for nname, pname, (ngate, pgate), out in PAIRS:
         nmos_ = mos(nname, cells[nname], gate="d", tap_cell=cells["ptap"])
         pmos_ = mos(pname, cells[pname], gate="d", tap_cell=cells["ntap"])
         (nx0, _), (nx1, _) = nmos_.cell.bounding_box()
-        axis = x_left + (nx1 - nx0) + 0.6
-        nmos_.place(top, axis - 0.6, DRAIN_Y - M1 - nmos_.height, flip="x")
-        pmos_.place(top, axis + 0.6, DRAIN_Y - M1 - pmos_.height)
+        axis = x + (nx1 - nx0) + AXIS_GAP
+        nmos_.place(top, axis - AXIS_GAP, DRAIN_Y - M1_SPACE - nmos_.height, flip="x")
+        pmos_.place(top, axis + AXIS_GAP, DRAIN_Y - M1_SPACE - pmos_.height)
+        x = pmos_.bbox()[2] + PAIR_GAP
 
         # sources and wells
-        drop(top, "vss", nmos_.pins["tap"], (nmos_.pins["tap"][0] + nmos_.pins["tap"][2]) / 2, "Metal1")
-        drop(top, "vddd", pmos_.pins["tap"], (pmos_.pins["tap"][0] + pmos_.pins["tap"][2]) / 2, "Metal1")
+        for device, net in ((nmos_, "vss"), (pmos_, "vddd")):
+            tap = device.pins["tap"]
+            drop(top, net, tap, (tap[0] + tap[2]) / 2, "Metal1")
 
-        # gates
+        # diode replicas: drain and gate joined, one drop each
         if out is None:
-            # diode replicas: drain and gate joined, one drop each
             for device, net in ((nmos_, ngate), (pmos_, pgate)):
                 g, d = device.pins["g"], device.pins["d"]
                 xm = (g[0] + g[2]) / 2
@@ -437,8 +445,11 @@ def drivers(top, cells):
                 rect(top, "Metal2", xm - 0.25, d[1], xm + 0.25, g[3])
                 drop(top, net, g, xm, "Metal1")
             continue
-        drop(top, ngate, nmos_.pins["g"], (nmos_.pins["g"][0] + nmos_.pins["g"][2]) / 2, "Metal1")
-        drop(top, pgate, pmos_.pins["g"], (pmos_.pins["g"][0] + pmos_.pins["g"][2]) / 2, "Metal1")
+
+        # split gates
+        for device, net in ((nmos_, ngate), (pmos_, pgate)):
+            g = device.pins["g"]
+            drop(top, net, g, (g[0] + g[2]) / 2, "Metal1")
 
         # output, drains joined on Metal2 across the axis
         via(top, nmos_.pins["d"], "Metal1", "Metal2")
@@ -449,6 +460,8 @@ def drivers(top, cells):
             outputs[out] = (axis, joint)
         else:
             drop(top, out, (axis - 0.25, joint[1], axis + 0.25, joint[3]), axis, "Metal2")
+    if x > SWITCH_X - 3.0:
+        sys.exit(f"orma_core: the driver row ends at x {x:.1f}, into the GH and GL routes")
     return outputs
 
 
@@ -482,22 +495,22 @@ def bank(top, cells):
 
 def small_caps(top, cells):
     """Coupling and bias capacitors over the bank, plates dropped to the channel."""
-    for name, (x, y, (net_top, x_top), (net_bottom, x_bottom)) in SMALL.items():
-        device = mim(name, cells[name], top_at=x_top, bottom_at=x_bottom)
-        device.place(top, x, y)
-        turn = y > SMALL["xcbn"][1]
-        pad = device.pins["top"]
-        drop(top, net_top, pad, (pad[0] + pad[2]) / 2, "Metal3", turn)
-        pad = device.pins["bottom"]
-        drop(top, net_bottom, pad, (pad[0] + pad[2]) / 2, "Metal3", turn)
+    y = CAPS_Y
+    for row, plates_ in enumerate(CAP_ROWS):
+        x = 0.0
+        for name, gap, (net_top, x_top), (net_bottom, x_bottom) in plates_:
+            device = mim(name, cells[name], top_at=x_top, bottom_at=x_bottom)
+            device.place(top, x + gap, y)
+            x = device.pins["mim"][2]
+            for net, pin in ((net_top, "top"), (net_bottom, "bottom")):
+                pad = device.pins[pin]
+                drop(top, net, pad, (pad[0] + pad[2]) / 2, "Metal3", turn=row > 0)
+        y += max(PREDRIVER[name][1] for name, *_ in plates_) + ROW_GAP
 
 
 # ==============================================================================
 # Top cell
 # ==============================================================================
-
-M1 = 0.3   # M1.b 0.18, with margin: drain bus above the diffusion
-
 
 def main():
     out = sys.argv[1] if len(sys.argv) > 1 else os.path.join(BUILD, "orma_core.gds")
