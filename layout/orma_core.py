@@ -73,7 +73,6 @@ CORE = {
 LEG_SPACE = 0.18   # the PCell's ps
 
 
-
 def leg(w, l):
     return snap((l - LEG_SPACE - w - (w + 0.006) / 1.85) / 2)
 
@@ -101,6 +100,7 @@ GL_Y      = 10.0          # GL route over the pairs
 SWITCH_X  = 86.0
 SWITCH_Y  = 10.5          # MH's top edge of diffusion, the SW bus just above
 FOLLOW_X  = 110.0
+ACTIV_GAP = 0.6           # between follower groups, Act.b 0.21 and M1.b 0.18 with margin
 HEADS_Y   = 35.5          # origin of the folded resistors
 BANK_X    = 1.0
 BANK_PITCH = 2.5
@@ -149,20 +149,24 @@ BANK = [
 
 # Small MIMs in rows over the bank, left to right: gap before the plate, then
 # the top and bottom plates' nets and drop positions from the plate's left
-# edge. A drop over the bank must fall between two resistors (x = 2.85 +
-# 2.5 k), where check_drops finds no head.
+# edge. The coupling capacitors of the drivers, whose nets switch at the
+# carrier, take the row nearest the channel, and the bias capacitors the
+# farthest. A drop over the bank must fall between two resistors
+# (x = 2.85 + 2.5 k), where check_drops finds no head; a top-plate drop needs
+# 1.55 um from the plate's edge for its TopMetal1 tab.
 CAP_ROWS = [
-    [("xcbn", 1.0, ("bn",   4.35), ("vss",  21.85)),
-     ("xcbp", 2.2, ("bp",   2.0),  ("vddd", 20.0)),
-     ("xcn",  2.7, ("rfin", 3.0),  ("gn",   14.0))],
-    [("xcp",  1.0, ("rfin", 1.85), ("gp",   16.85)),
-     ("xchp", 3.0, ("sx",   1.35), ("ghp",  11.0)),
-     ("xclp", 2.2, ("sx",   2.0),  ("lbp",  8.0)),
-     ("xc2n", 1.9, ("glb",  2.0),  ("gln",  7.0)),
+    [("xchn", 1.0, ("sx",   1.85), ("ghn",  6.85)),
+     ("xchp", 2.0, ("sx",   3.85), ("ghp",  8.85)),
+     ("xcln", 2.0, ("sx",   2.55), ("lbn",  5.5)),
+     ("xclp", 2.0, ("sx",   2.0),  ("lbp",  8.0)),
+     ("xc2n", 2.0, ("glb",  2.0),  ("gln",  7.0)),
      ("xc2p", 2.0, ("glb",  2.0),  ("glp",  7.0))],
-    [("xchn", 3.0, ("sx",   4.85), ("ghn",  7.35)),
-     ("xcln", 28.5, ("sx",  2.0),  ("lbn",  5.0))],
+    [("xcp",  1.0, ("rfin", 4.35), ("gp",   11.85)),
+     ("xcn",  2.0, ("rfin", 2.35), ("gn",   15.5))],
+    [("xcbn", 1.0, ("bn",   9.35), ("vss",  16.85)),
+     ("xcbp", 2.2, ("bp",   4.5),  ("vddd", 16.0))],
 ]
+MIM_GAP   = 2.0           # Metal5 0.6 beyond each plate, M5.b 0.21, with margin
 CAPS_Y    = 42.0
 ROW_GAP   = 5.5           # room for the top-plate islands below each row
 
@@ -255,15 +259,13 @@ def check_drops():
         sys.exit("orma_core: drops clash:\n  " + "\n  ".join(clashes))
 
 
-def tracks(top):
-    """Each track spans its drops."""
+def tracks(top, ends):
+    """Each track spans its drops, and VSS and VDDD reach on to the plates."""
     for net, (y, width) in TRACK.items():
         xs = [x0 for n, _, x0, _, x1, _ in DROPS if n == net] + \
              [x1 for n, _, x0, _, x1, _ in DROPS if n == net]
-        if net == "vss":
-            xs.append(82.0)
-        if net == "vddd":
-            xs.append(86.0)
+        if net in ends:
+            xs.append(ends[net])
         wire(top, net, "Metal4", [(min(xs), y), (max(xs), y)], width)
 
 
@@ -276,7 +278,7 @@ def switches(top, cells):
     mh = mos("xmh", cells["xmh"], bus=2.0, gate="d")
     mh.place(top, SWITCH_X, SWITCH_Y, flip="y")
     ml = mos("xml", cells["xml"], bus=2.0, gate="s", tap_cell=cells["ptap"])
-    ml.place(top, SWITCH_X, SWITCH_Y + 0.3 + 6.3, flip="y")
+    ml.place(top, SWITCH_X, mh.pins["s"][1] + ml.local["d"][3], flip="y")
 
     # SW, wide and short, from Metal1 to Metal4
     sw = via(top, mh.pins["s"], "Metal1", "Metal4")
@@ -315,7 +317,7 @@ def follower(top, cells, rail_y):
             device.place(top, x + bx1, y, flip="x")
         else:
             device.place(top, x - pcell.bounding_box()[0][0], y)
-        x = device.bbox()[2] + 0.6
+        x = device.bbox()[2] + ACTIV_GAP
         chunks.append((kind, device))
 
     mf = [device for kind, device in chunks if kind == "mf"]
@@ -399,7 +401,7 @@ def plates(top, cells, rail_y):
     pad = placed["xcdec_1"].pins["top"]
     xm = (pad[0] + pad[2]) / 2
     wire(top, "vddd", "Metal4", [(xm, pad[1] + 0.5), (xm, TRACK["vddd"][0])], 1.0)
-    return placed
+    return xm
 
 
 def bleeder(top, cells, rail_y):
@@ -499,6 +501,8 @@ def small_caps(top, cells):
     for row, plates_ in enumerate(CAP_ROWS):
         x = 0.0
         for name, gap, (net_top, x_top), (net_bottom, x_bottom) in plates_:
+            if x > 0 and gap < MIM_GAP:
+                sys.exit(f"orma_core: {name} is {gap} um from its neighbour, under {MIM_GAP} um")
             device = mim(name, cells[name], top_at=x_top, bottom_at=x_bottom)
             device.place(top, x + gap, y)
             x = device.pins["mim"][2]
@@ -520,7 +524,7 @@ def main():
     mh, ml = switches(top, cells)
     rail_y = (mh.pins["d"][1], mh.pins["d"][3])
     follower(top, cells, rail_y)
-    plates(top, cells, rail_y)
+    vddd_x = plates(top, cells, rail_y)
     bleeder(top, cells, rail_y)
 
     outputs = drivers(top, cells)
@@ -528,8 +532,8 @@ def main():
     bank(top, cells)
     small_caps(top, cells)
     check_drops()
-    tracks(top)
-    via(top, (80.0, TRACK["vss"][0] - 0.5, 82.0, TRACK["vss"][0] + 0.5), "Metal4", "Metal5")
+    tracks(top, {"vss": GRID_X + 2.0, "vddd": vddd_x + 0.5})
+    via(top, (GRID_X, TRACK["vss"][0] - 0.5, GRID_X + 2.0, TRACK["vss"][0] + 0.5), "Metal4", "Metal5")
     rfin = TRACK["rfin"]
     start = min(x0 for net, _, x0, _, _, _ in DROPS if net == "rfin")
     label(top, "rfin", "Metal4", (start, rfin[0] - 0.25, start + 2.0, rfin[0] + 0.25))
