@@ -69,11 +69,14 @@ def snap(value):
 # Drawing
 # ==============================================================================
 
-def rect(cell, layer, x0, y0, x1, y1):
+def rect(cell, layer, x0, y0, x1, y1, net=None):
     x0, x1 = sorted((x0, x1))
     y0, y1 = sorted((y0, y1))
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
-                             layer=LAYER[layer][0], datatype=LAYER[layer][1]))
+    shape = gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)),
+                            layer=LAYER[layer][0], datatype=LAYER[layer][1])
+    if net is not None:
+        shape.set_property("net", net)
+    cell.add(shape)
     return (x0, y0, x1, y1)
 
 

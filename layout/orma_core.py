@@ -100,6 +100,7 @@ GL_Y      = 10.0          # GL route over the pairs
 SWITCH_X  = 86.0
 SWITCH_Y  = 10.5          # MH's top edge of diffusion, the SW bus just above
 FOLLOW_X  = 110.0
+RAIL_BAND = 1.0           # strapped half of the 2 um RAIL buses, 1.3 um clear of GH and FG
 ACTIV_GAP = 0.6           # between follower groups, Act.b 0.21 and M1.b 0.18 with margin
 HEADS_Y   = 35.5          # origin of the folded resistors
 BANK_X    = 1.0
@@ -284,8 +285,9 @@ def switches(top, cells):
     sw = via(top, mh.pins["s"], "Metal1", "Metal4")
     label(top, "sw", "Metal4", sw)
 
-    # RAIL bus of MH, strapped to Metal3 and carried on to the follower
-    via(top, mh.pins["d"], "Metal1", "Metal3")
+    # RAIL bus of MH, strapped up to the band over its half away from GH
+    x0, _, x1, y1 = mh.pins["d"]
+    via(top, (x0, y1 - RAIL_BAND, x1, y1), "Metal1", "Metal3")
 
     # gates strapped on Metal2 for the GH and GL routes
     via(top, mh.pins["g"], "Metal1", "Metal2")
@@ -323,15 +325,16 @@ def follower(top, cells, rail_y):
     mf = [device for kind, device in chunks if kind == "mf"]
     mr = [device for kind, device in chunks if kind == "mr"]
 
-    # MF: VDD drains, RAIL sources and FG gates on Metal3 bands
+    # MF: VDD drains, RAIL sources and FG gates on Metal3 bands, RAIL's over
+    # the half of the source bus away from FG
     for device in mf:
+        x0, _, x1, y1 = device.pins["s"]
         via(top, device.pins["d"], "Metal1", "Metal3")
-        via(top, device.pins["s"], "Metal1", "Metal3")
+        via(top, (x0, y1 - RAIL_BAND, x1, y1), "Metal1", "Metal3")
         via(top, device.pins["g"], "Metal1", "Metal3")
     left, right = mf[0].pins["s"][0], mf[-1].pins["s"][2]
-    vdd = rect(top, "Metal3", left, mf[0].pins["d"][1], right, mf[0].pins["d"][3])
-    rect(top, "Metal3", SWITCH_X, rail_y[0], right, rail_y[1])
-    fg = rect(top, "Metal3", left, mf[0].pins["g"][1], right, mf[0].pins["g"][3])
+    vdd = rect(top, "Metal3", left, mf[0].pins["d"][1], right, mf[0].pins["d"][3], net="vdd")
+    fg = rect(top, "Metal3", left, mf[0].pins["g"][1], right, mf[0].pins["g"][3], net="fg")
     label(top, "vdd", "Metal3", vdd)
     label(top, "fg", "Metal3", fg)
 
@@ -346,9 +349,9 @@ def follower(top, cells, rail_y):
         via(top, (tx - 0.25, device.pins["s"][1], tx + 0.25, device.pins["s"][3]), "Metal1", "Metal2")
         wire(top, "tap", "Metal2", [(tx, device.pins["s"][3]), (tx, tap_y)], 0.4)
     g_line = (mr[0].pins["g"][0] - 0.2, g_y - 0.3, mr[-1].pins["g"][0] + 0.7, g_y + 0.3)
-    rect(top, "Metal2", *g_line)
+    rect(top, "Metal2", *g_line, net="g")
     tap_line = (mr[0].pins["s"][2] - 0.8, tap_y - 0.3, mr[-1].pins["s"][2] + 0.1, tap_y + 0.3)
-    rect(top, "Metal2", *tap_line)
+    rect(top, "Metal2", *tap_line, net="tap")
     label(top, "g", "Metal2", g_line)
     label(top, "tap", "Metal2", tap_line)
     return chunks
@@ -378,26 +381,28 @@ def plates(top, cells, rail_y):
         pad = device.pins["top"]
         xm = (pad[0] + pad[2]) / 2
         if PLATES[name][1] == 0:
-            rect(top, "Metal3", pad[0], pad[1], pad[2], rail_y[1])
+            rect(top, "Metal3", pad[0], pad[1], pad[2], rail_y[1], net="rail")
         else:
-            wire(top, "rail", "Metal4", [(xm, pad[1]), (xm, (rail_y[0] + rail_y[1]) / 2)], 1.0)
-            via(top, (xm - 0.5, rail_y[0], xm + 0.5, rail_y[1]), "Metal3", "Metal4")
-    rect(top, "Metal3", SWITCH_X, rail_y[0], GRID_X + 3 * SLOT + 1.2 + side / 4 + 1.0, rail_y[1])
-    label(top, "rail", "Metal3", (SWITCH_X + 30, rail_y[0], SWITCH_X + 32, rail_y[1]))
+            wire(top, "rail", "Metal4", [(xm, pad[1]), (xm, rail_y[1] - RAIL_BAND / 2)], 1.0)
+
+    # RAIL band on Metal3 and Metal4 from MH to the last CR drop
+    band = (SWITCH_X, rail_y[1] - RAIL_BAND, GRID_X + 3 * SLOT + 1.2 + side / 4 + 1.0, rail_y[1])
+    via(top, band, "Metal3", "Metal4")
+    label(top, "rail", "Metal3", (SWITCH_X + 30, band[1], SWITCH_X + 32, band[3]))
 
     # VSS plane, bottom plates joined across the gaps
     for (a, b) in (("xcdec_0", "xcr_0"), ("xcr_0", "xcr_1"), ("xcr_1", "xcr_2"),
                    ("xcdec_1", "xcr_3"), ("xcr_3", "xcr_4")):
         pa, pb = placed[a].pins["plate"], placed[b].pins["plate"]
-        rect(top, "Metal5", pa[2] - 1.0, pa[1] + 30.0, pb[0] + 1.0, pa[1] + 45.0)
+        rect(top, "Metal5", pa[2] - 1.0, pa[1] + 30.0, pb[0] + 1.0, pa[1] + 45.0, net="vss")
     for (a, b) in (("xcdec_0", "xcdec_1"), ("xcr_0", "xcr_3"), ("xcr_1", "xcr_4")):
         pa, pb = placed[a].pins["plate"], placed[b].pins["plate"]
-        rect(top, "Metal5", pa[0] + 40.0, pa[3] - 1.0, pa[0] + 55.0, pb[1] + 1.0)
+        rect(top, "Metal5", pa[0] + 40.0, pa[3] - 1.0, pa[0] + 55.0, pb[1] + 1.0, net="vss")
     label(top, "vss", "Metal5", (GRID_X + 40, 40, GRID_X + 42, 42))
 
     # decoupling top plates joined on TopMetal1, one drop to the VDDD track
     lower, upper = placed["xcdec_0"].pins["top_plate"], placed["xcdec_1"].pins["top_plate"]
-    rect(top, "TopMetal1", lower[0] + 20.0, lower[3] - 1.0, lower[0] + 40.0, upper[1] + 1.0)
+    rect(top, "TopMetal1", lower[0] + 20.0, lower[3] - 1.0, lower[0] + 40.0, upper[1] + 1.0, net="vddd")
     pad = placed["xcdec_1"].pins["top"]
     xm = (pad[0] + pad[2]) / 2
     wire(top, "vddd", "Metal4", [(xm, pad[1] + 0.5), (xm, TRACK["vddd"][0])], 1.0)
@@ -410,7 +415,7 @@ def bleeder(top, cells, rail_y):
     rbl.place(top, GRID_X + SLOT + 6.0, rail_y[1] + 3.0)
     a, b = rbl.pins["a"], rbl.pins["b"]
     via(top, a, "Metal2", "Metal3")
-    rect(top, "Metal3", a[0], rail_y[1] - 0.5, a[2], a[3])
+    rect(top, "Metal3", a[0], rail_y[1] - 0.5, a[2], a[3], net="rail")
     via(top, b, "Metal2", "Metal5")
     return rbl
 
@@ -444,7 +449,7 @@ def drivers(top, cells):
                 xm = (g[0] + g[2]) / 2
                 via(top, (xm - 0.25, d[1], xm + 0.25, d[3]), "Metal1", "Metal2")
                 via(top, (xm - 0.25, g[1], xm + 0.25, g[3]), "Metal1", "Metal2")
-                rect(top, "Metal2", xm - 0.25, d[1], xm + 0.25, g[3])
+                rect(top, "Metal2", xm - 0.25, d[1], xm + 0.25, g[3], net=net)
                 drop(top, net, g, xm, "Metal1")
             continue
 
@@ -457,7 +462,7 @@ def drivers(top, cells):
         via(top, nmos_.pins["d"], "Metal1", "Metal2")
         via(top, pmos_.pins["d"], "Metal1", "Metal2")
         joint = rect(top, "Metal2", nmos_.pins["d"][0], nmos_.pins["d"][1],
-                     pmos_.pins["d"][2], nmos_.pins["d"][3])
+                     pmos_.pins["d"][2], nmos_.pins["d"][3], net=out)
         if out in ("gh", "gl"):
             outputs[out] = (axis, joint)
         else:
