@@ -55,7 +55,7 @@ CUT_RULES = {
 
 M1_SPACE   = 0.30   # M1.b is 0.18, M1.e 0.22 next to wide metal
 POLY_CAP   = 0.36   # gate bar, Cont plus Cnt.d on both sides
-TM1_WIDTH  = 1.64   # TM1.a
+ISLAND     = 2.0    # top-plate island and its TopMetal1 tab, TM1.a 1.64 with margin
 NWELL_TAP  = 0.24   # NW.e
 TAP_GAP    = 0.50   # pSD.c 0.18 plus pSD.d1, with margin
 GRID       = 0.005
@@ -307,22 +307,22 @@ def mim(name, pcell, top_at=None, bottom_at=None):
     # top plate, island 1 um clear of the bottom plate
     if top_at is not None:
         xt = snap(plate[0] + top_at)
-        island = (xt - 1.0, edge - 3.0, xt + 1.0, edge - 1.0)
-        rect(cell, "TopMetal1", xt - 1.0, island[1], xt + 1.0, plate[1] + 1.0)
+        half = ISLAND / 2
+        island = (xt - half, edge - 1.0 - ISLAND, xt + half, edge - 1.0)
+        rect(cell, "TopMetal1", xt - half, island[1], xt + half, plate[1] + 1.0)
         cuts(cell, "TopVia1", (xt - 0.21, island[1] + 0.79, xt + 0.21, island[1] + 1.21))
         pins["top"] = via(cell, island, "Metal3", "Metal5")
     return Device(name, cell, pins)
 
 
 def resistor(name, pcell):
-    """rppd with its two contact heads as Metal2 pads, in PCell order."""
+    """Folded rppd with its two contact heads, left (a) and right (b), as Metal2 pads."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell))
-    heads = boxes(pcell, "Metal1")
-    heads.sort(key=lambda b: (b[1], b[0]))
     pins = {}
-    for key, head in zip(("a", "b"), (heads[0], heads[-1]) if heads[-1][1] > heads[0][1] + 1 else (heads[0], heads[1])):
+    for key, head in zip(("a", "b"), boxes(pcell, "Metal1")):
         x0, y0, x1, y1 = head
+        # one Via1 in the 0.46 x 0.30 um head, V1.c 0.01 and V1.c1 0.05
         cuts(cell, "Via1", (x0 + 0.01, y0 + 0.05, x1 - 0.01, y1 - 0.05))
         pins[key] = rect(cell, "Metal2", x0, y0 - 0.1, x1, y1 + 0.1)
     return Device(name, cell, pins)
