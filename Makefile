@@ -11,7 +11,7 @@ CROSSED_CORNERS := ff_hot_lv,ss_cold_hv,sf_hot_lv,sf_cold_hv,fs_hot_lv,fs_cold_h
 JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff test tables blocks ripple-sweep crossed plots clean
+.PHONY: all signoff test tables blocks ripple-sweep crossed plots layout extract layout-plot clean
 
 all: signoff
 
@@ -32,8 +32,9 @@ test: $(VENV)/done
 	$(PYTHON) -m unittest discover -s tests -v
 
 # sign-off of every configuration
-signoff: tables $(VENV)/done
+signoff: tables extract $(VENV)/done
 	signoff run $(CONFIG) -j $(JOBS)
+	signoff run signoff/orma_core.toml -j $(JOBS)
 
 # block benches at every corner, recorded in build/blocks.txt
 blocks: $(VENV)/done
@@ -66,6 +67,24 @@ crossed: $(VENV)/done
 # datasheet plots from the last sign-off run
 plots: $(VENV)/done
 	$(PYTHON) -m orma.plots
+
+# drawn core: GDS, merged extraction and picture
+LAYOUT := build/layout/orma_core.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/orma_core.py layout/devices.py layout/pcells.py $(VENV)/done
+	mkdir -p build/layout
+	$(PYTHON) layout/orma_core.py $@
+
+extract: $(LAYOUT) layout/merge.py
+	signoff extract signoff/orma_core.toml orma_core
+	$(PYTHON) layout/merge.py build/extracted/orma_core.spice build/layout/orma_core.merged.spice
+
+layout-plot: doc/layout.png
+
+doc/layout.png: $(LAYOUT) layout/plot.py
+	$(PYTHON) layout/plot.py $(LAYOUT) $@
 
 clean:
 	rm -rf build $(VENV)
