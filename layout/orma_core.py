@@ -156,15 +156,15 @@ BANK = [
 # 1.55 um from the plate's edge for its TopMetal1 tab.
 CAP_ROWS = [
     [("xchn", 1.0, ("sx",   1.85), ("ghn",  6.85)),
-     ("xchp", 2.0, ("sx",   3.85), ("ghp",  8.85)),
-     ("xcln", 2.0, ("sx",   2.55), ("lbn",  5.5)),
-     ("xclp", 2.0, ("sx",   2.0),  ("lbp",  8.0)),
-     ("xc2n", 2.0, ("glb",  2.0),  ("gln",  7.0)),
-     ("xc2p", 2.0, ("glb",  2.0),  ("glp",  7.0))],
+     ("xchp", 2.9, ("sx",   3.85), ("ghp",  8.85)),
+     ("xcln", 3.2, ("sx",   2.55), ("lbn",  5.5)),
+     ("xclp", 3.1, ("sx",   2.0),  ("lbp",  8.0)),
+     ("xc2n", 4.1, ("glb",  1.7),  ("gln",  6.7)),
+     ("xc2p", 4.3, ("glb",  1.7),  ("glp",  6.7))],
     [("xcp",  1.0, ("rfin", 4.35), ("gp",   11.85)),
      ("xcn",  2.0, ("rfin", 2.35), ("gn",   15.5))],
     [("xcbn", 1.0, ("bn",   9.35), ("vss",  16.85)),
-     ("xcbp", 2.2, ("bp",   4.5),  ("vddd", 16.0))],
+     ("xcbp", 2.0, ("bp",   4.5),  ("vddd", 16.0))],
 ]
 MIM_GAP   = 2.0           # Metal5 0.6 beyond each plate, M5.b 0.21, with margin
 CAPS_Y    = 42.0
