@@ -52,10 +52,10 @@ xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=28.7u  l=0.13u ng=6         ; 2.5:1,
 * for supply power.
 
 * high side
-xchn   sx   ghn             cap_cmim      w=7.6u   l=7.6u               ; 87 fF, 4 um2 per um of xnh, lighter load on sx
-xchp   sx   ghp             cap_cmim      w=10.6u  l=10.6u              ; 169 fF, 4 um2 per um of xph
-xrht   vddd ghn  vss        rppd          w=0.5u   l=112u               ; with xrhb, ghn at 0.535 VDDD (see below)
-xrhb   ghn  vss  vss        rppd          w=0.5u   l=130u               ; 31 kohm seen from ghn, 3.4 ns with xchn, 9 uA at tt
+xchn   sx   ghn             cap_cmim      w=10.4u  l=10.4u              ; 162 fF, against the 21 fF of drawn wiring on ghn
+xchp   sx   ghp             cap_cmim      w=12.9u  l=12.9u              ; 250 fF, against the 19 fF of drawn wiring on ghp
+xrht   vddd ghn  vss        rppd          w=0.5u   l=106u               ; with xrhb, ghn at 0.56 VDDD (see below)
+xrhb   ghn  vss  vss        rppd          w=0.5u   l=136u               ; 31 kohm seen from ghn, 5 ns with xchn, 9 uA at tt
 xrhp   bp   ghp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 3 ns with xchp
 xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; GH falls in 34 to 55 ps (80 to 20 %) into MH at 0.4 V
 xph    gh   ghp  vddd vddd  sg13_lv_pmos  w=28u    l=0.13u ng=6         ; kept, since GH's top sets MH's drive at ss_hot and 0.2 V
@@ -66,15 +66,17 @@ xph    gh   ghp  vddd vddd  sg13_lv_pmos  w=28u    l=0.13u ng=6         ; kept, 
 * needs more than a fast GH fall. Biased at 0.92 of bn instead, the raw delay
 * slope fell to 36 to 40 ps/V at ss, but the slow GH fall left 13 fC a period
 * of overlap at tt, which sagged the low rail and raised H2 in the low range
-* to -28.6 dBc (power bench).
+* to -28.6 dBc (power bench). The drawn wiring on ghn and ghp cuts their
+* coupled swing, so xchn and xchp were enlarged and the fraction raised from
+* 0.535 to 0.56 of VDDD to keep GH's duty at ss_cold with a 0.2 V carrier.
 
 * low side, inverse
-xcln   sx   lbn             cap_cmim      w=5.9u   l=5.9u               ; 52 fF, 7 um2 per um of xnl1 as in the first cut
+xcln   sx   lbn             cap_cmim      w=5.9u   l=5.9u               ; 52 fF, 5 um2 per um of xnl1
 xclp   sx   lbp             cap_cmim      w=9.3u   l=9.3u               ; 130 fF, 5 um2 per um of xpl1
 xrln   bn   lbn  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 1.2 ns with xcln
 xrlp   bp   lbp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 3 ns with xclp
-xnl1   glb  lbn  vss  vss   sg13_lv_nmos  w=4.8u   l=0.13u ng=1         ; 0.7 of the first cut; at 0.5 GL came 10 ps late on both edges
-xpl1   glb  lbp  vddd vddd  sg13_lv_pmos  w=17.5u  l=0.13u ng=4         ; 0.7 of the first cut, glb rises before GH does
+xnl1   glb  lbn  vss  vss   sg13_lv_nmos  w=6.9u   l=0.13u ng=2         ; first cut's size, since at 0.7 the drawn GL came 35 ps late at ss_cold
+xpl1   glb  lbp  vddd vddd  sg13_lv_pmos  w=25u    l=0.13u ng=5         ; first cut's size, glb rises before GH does
 
 * low side, driver
 xc2n   glb  gln             cap_cmim      w=6.7u   l=6.7u               ; 67 fF, 5 um2 per um of xnl2
