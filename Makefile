@@ -45,7 +45,7 @@ blocks: $(VENV)/done
 # A failed run stays in the table as failed, so the make target still succeeds.
 SWEEP_FC ?= 2.402e9,2.480e9
 
-ripple-sweep: $(VENV)/done
+ripple-sweep: extract $(VENV)/done
 	mkdir -p build
 	-signoff sim $(CONFIG) ripple --corner $(CORNERS) --at fripple=1e6,3e6,10e6,30e6 --at fc=$(SWEEP_FC) \
 		-j $(JOBS) --out build/ripple_sweep > build/ripple_sweep.log
@@ -54,7 +54,7 @@ ripple-sweep: $(VENV)/done
 # block, power and ripple benches at the crossed corners, in build/crossed.txt
 CROSSED_RIPPLE_FC ?= 2.402e9,2.480e9
 
-crossed: $(VENV)/done
+crossed: extract $(VENV)/done
 	mkdir -p build
 	-signoff sim $(CROSSED) predriver input switch rail --corner $(CROSSED_CORNERS) -j $(JOBS) \
 		--out build/crossed_blocks > build/crossed.txt
