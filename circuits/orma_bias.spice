@@ -8,13 +8,14 @@
 * Reference divider
 * ==============================================================================
 * tap_high and tap_low are the divider voltages, not the rail. They were set
-* with the power bench so that the output power is centred in its window over
-* the four corners. The rail sits above the tap (about 2 mV in the high range,
-* 16 mV in the low range at tt) because MF works at a Vds of VDD less the rail
-* while MR works at its own Vgs. To retune, move a target by the rail error
-* wanted; the total length, and so the current from VREF, stays put.
-.param tap_high   = 0.333
-.param tap_low    = 0.082
+* with the power bench on the extracted core so that the output power is
+* centred in its window over the four corners. The rail sits near the tap in
+* the high range and about 12 mV above it in the low range at tt, because MF
+* works at a Vds of VDD less the rail while MR works at its own Vgs. To
+* retune, move a target by the rail error wanted; the total length, and so
+* the current from VREF, stays put.
+.param tap_high   = 0.360
+.param tap_low    = 0.092
 .param div_total  = 138u                                 ; 35.5 kohm, 16.6 uA from VREF at tt, 18.5 uA at ff_cold
 .param div_pin    = 0.584                                ; VREF pin behind the 1 kohm source
 .param len_bot    = {div_total*tap_low/div_pin}
