@@ -14,7 +14,7 @@
 * works at a Vds of VDD less the rail while MR works at its own Vgs. To
 * retune, move a target by the rail error wanted; the total length, and so
 * the current from VREF, stays put.
-.param tap_high   = 0.360
+.param tap_high   = 0.372
 .param tap_low    = 0.092
 .param div_total  = 138u                                 ; 35.5 kohm, 16.6 uA from VREF at tt, 18.5 uA at ff_cold
 .param div_pin    = 0.584                                ; VREF pin behind the 1 kohm source
