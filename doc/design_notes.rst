@@ -140,11 +140,11 @@ and corner that showed them; all come from schematic simulation.
    1 mV of the former rail levels (rail bench at tt, ss_hot and ss_cold).
 
 2.16 Pre-driver power against output margin
-   The cuts bring the steady-state supply power at tt to 2.61 to 2.69 mW on
-   the schematic, but the slow corners lose 0.2 to 0.3 dB with a 0.2 V
+   The cuts brought the steady-state supply power at tt to 2.61 to 2.69 mW on
+   the schematic, but the slow corners lost 0.2 to 0.3 dB with a 0.2 V
    carrier. An input stage at 0.8 instead of 0.7 gained 0.1 to 0.3 dB at
-   ss_hot for 2.73 mW at tt. The 0.7 sizing was kept so that the drawn core's
-   wiring fits under the 3.0 mW limit.
+   ss_hot for 2.73 mW at tt. The 0.7 input stage was kept. The GLB stage and
+   the GH coupling plates later grew again for the drawn core (note 5.6).
 
 3. Rail path
 ============
@@ -212,4 +212,49 @@ and corner that showed them; all come from schematic simulation.
    was written; ``power{$case}.txt`` works. In the predriver bench, ``reset``
    drops the saved vectors, so each run saves its own list, and a ``>`` inside a
    ``let`` line was read as a redirection, so the bench uses ``gt`` and ``lt``.
+
+5. Layout
+=========
+
+5.1 Rail capacitor plates over the MIM area limit
+   CR was four plates of 81.6 um, but the kit's rule MIM.g allows at most
+   5625 um2 for one MIM device. CR is five plates of 73 um, still 40 pF.
+
+5.2 Shorts through the MIM tabs
+   A drop from an upper MIM row ran through a lower MIM's top-plate island and
+   shorted bp to ghp, because the script's clash check recorded the drop's
+   line but not its via stack. Later two small plates 1.2 um apart merged on
+   Metal5 and shorted lbn to ghp. The check now records every via stack, and
+   the script refuses plates closer than 2 um. LVS found both.
+
+5.3 Resistor legs
+   Leg lengths rounded to 1 nm left the folded rppd off the 5 nm grid (DRC).
+   signoff extract then read a 40 um resistor as 40.45 um, because LVS and the
+   kit's model count the bend differently. Each leg is snapped to 5 nm and cut
+   by the mean of the two bend lengths, which keeps both within 0.8% of the
+   netlist.
+
+5.4 A failed PCell request passed
+   ``klayout -zz`` returned 0 when the PCell script called ``sys.exit``, so a
+   missing device went unnoticed. The script raises an exception instead, which
+   returns 1.
+
+5.5 Supply power of the first floor plan
+   The first floor plan drew 3.02 mW at tt on the extracted core, over the
+   specification's 3.0 mW. The drivers' coupling MIMs were moved into the row
+   nearest the channel, which cut SX's wiring from 52 to 38 fF and the supply
+   power to 2.93 mW (power bench, tt, with the pre-driver of the first cut).
+
+5.6 Pre-driver timing under the drawn wiring
+   With the final pre-driver the extracted core gave -25.2 dBm in the low range
+   at ss_cold, 2.480 GHz and 0.2 V carrier, against -21.3 dBm on the schematic,
+   and -12.1 dBm in the high range at ss_hot (power bench). The drawn wiring
+   adds 13 to 21 fF to every coupled gate node (ghn, ghp, lbn, lbp, gln, glp),
+   which cuts their coupled swing. GH's low time at ss_cold shrank from 151 to
+   89 ps, the GL path came 35 ps late, the channels overlapped and the low rail
+   sagged from 92 to 67 mV. Trial runs of the extracted netlist with sizes
+   edited in place showed that larger GH coupling plates, ghn at 0.56 of VDDD
+   and the GLB stage at the first cut's size together bring the rail back to
+   88 mV. These went into the netlist and the layout, and both taps were then
+   raised to centre the output power of the extracted core in its windows.
 

@@ -168,22 +168,25 @@ on the schematic.
      - Supply power had no margin for the layout. In steady state at tt the
        pre-driver took 2.19 mW of 3.01 mW.
      - serious
-     - The input stage was cut to 0.7, the GH coupling plates to 4 um2 per um,
-       the GLB stage to 0.7, the GL driver to 0.55 and the replicas to half
-       their current; the IR mirrors of orma_bias carry IR/2 in their sense
-       and sink branches. The GH driver keeps its size. The schematic reads
-       2.61 to 2.69 mW at tt.
+     - The input stage was cut to 0.7, the GL driver to 0.55 and the replicas
+       to half their current, and the IR mirrors of orma_bias carry IR/2 in
+       their sense and sink branches. The GH driver and the GLB stage keep the
+       first cut's sizes, and the GH coupling plates grew, because the drawn
+       wiring slowed both paths (design note 5.6). Section 2 of the README
+       gives the supply power on the extracted core.
      - psupply row at tt and both band edges, on the extracted core.
    * - R3-3
      - GH fell slowly at ss_cold, because the bias of the GH driver's NMOS gate
        is a fixed share of VDDD and sat 83 mV below the NMOS replica there.
      - minor
-     - Not mended. Every bias that sped the GH fall at the slow corners either
-       lowered GH's top with a 0.2 V carrier, which costs MH's drive, or made
-       the channels overlap (13 fC a period at tt, low-range H2 -28.6 dBc).
-       The 0.535 VDDD bias stays (design note 2.12). The 1 dB margin that
-       was aimed for is not reached at ss_hot and ss_cold (section 2 of the
-       README gives the worst figures).
+     - Partly mended. Biasing ghn from the NMOS replica sped the GH fall but
+       either lowered GH's top with a 0.2 V carrier, which costs MH's drive,
+       or made the channels overlap (13 fC a period at tt, low-range H2
+       -28.6 dBc), so ghn stays a fixed share of VDDD (design note 2.12). The
+       share was raised from 0.535 to 0.56 with larger GH coupling plates to
+       hold GH's duty under the drawn wiring (design note 5.6). The 1 dB
+       margin that was aimed for is not reached in the high range at ss_hot
+       with a 0.2 V carrier (section 2 of the README).
      - pout_high and pout_low rows at every corner and both band edges.
    * - R3-4
      - The non-overlap was timed at 50% of VDDD, but MH conducts from about
