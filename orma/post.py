@@ -27,7 +27,7 @@ SUPPLY = "v(vdd)"
 LOAD = 50.0
 RIPPLE_HZ = 10e6
 
-# storage, design values (CD two 1.9 nF PMOS gates, CR four 10 pF MIM, CF 1.44 pF MIM)
+# storage, design values (CD two 1.9 nF PMOS gates, CR five 8 pF MIM, CF 1.44 pF MIM)
 STORAGE = {
     VDDD: 3.8e-9,
     RAIL: 40e-12,
