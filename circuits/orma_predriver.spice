@@ -38,8 +38,8 @@ xrbn   bn   gn   vss        rppd          w=0.5u   l=40u                ; 21 koh
 xrbp   bp   gp   vss        rppd          w=0.5u   l=40u                ; 21 kohm, 13 MHz corner with xcp
 
 * split-gate inverter, shared by both paths
-xmn    sx   gn   vss  vss   sg13_lv_nmos  w=11.5u  l=0.13u ng=3         ; 0.7 of the first cut, its load is mostly the coupling plates
-xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=28.7u  l=0.13u ng=6         ; 2.5:1, equal pull at the crossing
+xmn    sx   gn   vss  vss   sg13_lv_nmos  w=16.5u  l=0.13u ng=4         ; first cut's size, full swing of sx at ss_hot with a 0.2 V carrier
+xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=41u    l=0.13u ng=9         ; 2.5:1, equal pull at the crossing
 
 * ==============================================================================
 * Gate drivers

@@ -24,8 +24,8 @@ PREDRIVER = {
     # name      kind     w       l       ng/m
     "xmnr":   ("nmos",    0.5,     0.13,    1),
     "xmpr":   ("pmos",    1.0,     0.13,    1),
-    "xmn":    ("nmos",   11.5,     0.13,    3),
-    "xmp":    ("pmos",   28.7,     0.13,    6),
+    "xmn":    ("nmos",   16.5,     0.13,    4),
+    "xmp":    ("pmos",   41.0,     0.13,    9),
     "xnh":    ("nmos",   14.7,     0.13,    3),
     "xph":    ("pmos",   28.0,     0.13,    6),
     "xnl1":   ("nmos",    6.9,     0.13,    2),
