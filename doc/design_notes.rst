@@ -258,3 +258,16 @@ and corner that showed them; all come from schematic simulation.
    88 mV. These went into the netlist and the layout, and both taps were then
    raised to centre the output power of the extracted core in its windows.
 
+5.7 Ripple spur with a 0.2 V carrier on the drawn core
+   With the input stage at 0.7 of the first cut, the extracted core read
+   -36.5 dBc at ss_hot, 2.480 GHz and 0.2 V carrier (CI run of
+   signoff/orma.toml), with 3.3 mV of rail ripple against 1.35 mV at 0.4 V.
+   The input stage then leaves SX a partial swing, so the switches' drive and
+   their overlap follow VDDD's ripple, which modulates the rail's load and
+   MH's on-resistance. Trial runs of the extracted netlist gave -39.5 dBc
+   with ghn back at 0.535 of VDDD, -37.3 dBc with the GLB stage at 0.7,
+   -37.2 dBc with the high tap at 0.333 V, -40.2 dBc with both of the last
+   two, and -43.0 dBc with the input stage at the first cut's size. The input
+   stage went back to that size, which costs about 0.07 mW at tt (2.86 mW in
+   a trial power run at 2.480 GHz).
+

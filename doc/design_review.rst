@@ -168,12 +168,14 @@ on the schematic.
      - Supply power had no margin for the layout. In steady state at tt the
        pre-driver took 2.19 mW of 3.01 mW.
      - serious
-     - The input stage was cut to 0.7, the GL driver to 0.55 and the replicas
-       to half their current, and the IR mirrors of orma_bias carry IR/2 in
-       their sense and sink branches. The GH driver and the GLB stage keep the
+     - The GL driver was cut to 0.55 and the replicas to half their current,
+       and the IR mirrors of orma_bias carry IR/2 in their sense and sink
+       branches. The input stage, the GLB stage and the GH driver keep the
        first cut's sizes, and the GH coupling plates grew, because the drawn
-       wiring slowed both paths (design note 5.6). Section 2 of the README
-       gives the supply power on the extracted core.
+       wiring slowed both paths and a smaller input stage let the ripple spur
+       grow with a 0.2 V carrier (design notes 5.6 and 5.7). Section 2 of the
+       README gives the supply power on the schematic and on the extracted
+       core.
      - psupply row at tt and both band edges, on the extracted core.
    * - R3-3
      - GH fell slowly at ss_cold, because the bias of the GH driver's NMOS gate
