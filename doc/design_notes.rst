@@ -143,8 +143,8 @@ and corner that showed them; all come from schematic simulation.
    The cuts brought the steady-state supply power at tt to 2.61 to 2.69 mW on
    the schematic, but the slow corners lost 0.2 to 0.3 dB with a 0.2 V
    carrier. An input stage at 0.8 instead of 0.7 gained 0.1 to 0.3 dB at
-   ss_hot for 2.73 mW at tt. The 0.7 input stage was kept. The GLB stage and
-   the GH coupling plates later grew again for the drawn core (note 5.6).
+   ss_hot for 2.73 mW at tt. The input stage, the GLB stage and the GH
+   coupling plates later grew again for the drawn core (notes 5.6 and 5.7).
 
 3. Rail path
 ============
