@@ -4,8 +4,8 @@
 """usage: python3 -m orma.plots [RUNS]   (default build/signoff/orma/spec)
 
 Writes doc/spectrum.png from the power bench at tt and doc/range.png from the
-range bench at tt and 2.402 GHz. Each plot's title names the run and says
-that it is the schematic.
+range bench at tt and 2.402 GHz. Each plot's title names the bench and says
+that the core is the extracted layout.
 """
 
 import math
@@ -24,7 +24,7 @@ ROOT = Path(__file__).resolve().parent.parent
 
 
 def spectrum(folder, out):
-    record, carrier, high, level = next(run for run in post.runs(folder, "power") if run[2] == 1 and run[3] == 0.4)
+    record, carrier, high, level, _ = next(run for run in post.runs(folder, "power") if run[2] == 1 and run[3] == 0.4)
     time, data = measure.read_record(record, [post.ANT])
     start, stop = measure.whole_periods(time[-1] - post.POWER_WINDOW, time[-1], carrier)
     grid, samples = measure.uniform(time, data[post.ANT], start, stop, 0.5e-12)
@@ -38,13 +38,13 @@ def spectrum(folder, out):
     axes.set_ylabel("power at ANT (dBm)")
     axes.set_ylim(-90, 0)
     axes.grid(alpha=0.3)
-    axes.set_title(f"Output spectrum, high range, {carrier / 1e9:.3f} GHz, tt (schematic, power bench)", fontsize=8)
+    axes.set_title(f"Output spectrum, high range, {carrier / 1e9:.3f} GHz, tt (extracted core, power bench)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
 
 def range_plot(folder, out):
-    record, carrier, high, level = post.runs(folder, "range")[0]
+    record, carrier, high, level, _ = post.runs(folder, "range")[0]
     time, data = measure.read_record(record, [post.ANT, post.RAIL])
     grid, shape = measure.envelope(time, data[post.ANT], carrier, time[0], time[-1])
     power = 10 * np.log10(np.maximum(np.abs(shape), 1e-12) ** 2 / (2 * post.LOAD) / 1e-3)
@@ -56,7 +56,7 @@ def range_plot(folder, out):
     axes.axvline(post.RANGE_FALL * 1e9, color="grey", linewidth=0.5)
     axes.axvline(post.RANGE_RISE * 1e9, color="grey", linewidth=0.5)
     axes.grid(alpha=0.3)
-    axes.set_title(f"RANGE falls at 100 ns and rises at 550 ns, {carrier / 1e9:.3f} GHz, tt (schematic, range bench)", fontsize=8)
+    axes.set_title(f"RANGE falls at 100 ns and rises at 550 ns, {carrier / 1e9:.3f} GHz, tt (extracted core, range bench)", fontsize=8)
     figure.tight_layout()
     figure.savefig(out)
 
