@@ -226,7 +226,8 @@ on the schematic.
        resistors and capacitors, 1.08 V, 70 C: -44.3 dBc, and low-range H2 2.9 dB
        worse than the worst locked corner).
      - minor
-     - Recorded with the crossed corners in the README.
+     - ``make crossed`` runs the ten crossed corners at both band edges. It was
+       not run on this circuit, and stands in signoff/pending.
      - ``make crossed`` (outside CI).
    * - R3-9
      - Ripple below the VDDD filter's corner was not covered. With 20 mV at
@@ -234,9 +235,11 @@ on the schematic.
        ss_hot and 2.480 GHz, almost all phase modulation.
      - serious
      - ``make ripple-sweep`` runs the ripple bench at 1, 3, 10 and 30 MHz at
-       the four corners from a settled start over at least two ripple periods,
-       and the README records the table. The pre-driver's raw delay slope
-       stays at 33 to 82 ps/V; three attempts to lower it are recorded in
-       design note 2.12, and the case stands in signoff/pending.
+       the four corners from a settled start over at least two ripple periods.
+       Three attempts to lower the pre-driver's delay slope are recorded in
+       design note 2.12. On the extracted core at 2.480 GHz and 0.4 V carrier,
+       1 MHz gives -37.7 dBc at ss_hot and -37.3 dBc at ss_cold, so the case
+       stands in signoff/pending, with the rest of the sweep, which was not
+       run on this circuit.
      - ``make ripple-sweep`` (outside CI).
 
