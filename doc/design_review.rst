@@ -186,9 +186,10 @@ on the schematic.
        or made the channels overlap (13 fC a period at tt, low-range H2
        -28.6 dBc), so ghn stays a fixed share of VDDD (design note 2.12). The
        share was raised from 0.535 to 0.56 with larger GH coupling plates to
-       hold GH's duty under the drawn wiring (design note 5.6). The 1 dB
-       margin that was aimed for is not reached in the high range at ss_hot
-       with a 0.2 V carrier (section 2 of the README).
+       hold GH's duty under the drawn wiring (design note 5.6), and the input
+       stage went back to its first size (design note 5.7). In the CI run the
+       extracted core keeps at least 1.1 dB to both edges of both
+       output-power windows (section 2 of the README).
      - pout_high and pout_low rows at every corner and both band edges.
    * - R3-4
      - The non-overlap was timed at 50% of VDDD, but MH conducts from about
