@@ -163,7 +163,7 @@ The other frequencies and the tt and ff_cold corners were not run on this circui
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 3472 s, of which the spec check of `signoff/orma.toml` took 2977 s, its planted fault 318 s, and `signoff/orma_core.toml` 126 s. Two 1 MHz ripple runs and one schematic power run shared the machine during it, so the figure is high by a few minutes. It is over the 30 minutes aimed at. Most of the time goes to the power bench, which runs 22 times (three carrier frequencies at four corners and ten mismatch samples), each near 4.5 minutes on a loaded machine. The drawing, extraction and merge take about 10 s, DRC 20 to 30 s and LVS 4 s.
+The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 3472 s, of which the spec check of `signoff/orma.toml` took 2977 s, its planted fault 318 s, and `signoff/orma_core.toml` 126 s. Two 1 MHz ripple runs and one schematic power run shared the machine for its first half hour, so the figure is higher than on an idle machine. It is over the 30 minutes aimed at. Most of the time goes to the power bench, which runs 22 times (three carrier frequencies at four corners and ten mismatch samples), each near 4.5 minutes on a loaded machine. The drawing, extraction and merge take about 10 s, DRC 20 to 30 s and LVS 4 s.
 
 
 ## 5 Open items
