@@ -57,7 +57,7 @@ xchp   sx   ghp             cap_cmim      w=12.9u  l=12.9u              ; 250 fF
 xrht   vddd ghn  vss        rppd          w=0.5u   l=106u               ; with xrhb, ghn at 0.56 VDDD (see below)
 xrhb   ghn  vss  vss        rppd          w=0.5u   l=136u               ; 31 kohm seen from ghn, 5 ns with xchn, 9 uA at tt
 xrhp   bp   ghp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 3 ns with xchp
-xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; GH falls in 34 to 55 ps (80 to 20 %) into MH at 0.4 V
+xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; drives MH (220 um); the predriver bench times its fall
 xph    gh   ghp  vddd vddd  sg13_lv_pmos  w=28u    l=0.13u ng=6         ; kept, since GH's top sets MH's drive at ss_hot and 0.2 V
 
 * ghn is biased from VDDD rather than from the NMOS replica. A fixed fraction
