@@ -43,7 +43,9 @@ blocks: $(VENV)/done
 
 # ripple from 1 to 30 MHz at every corner, in build/ripple_sweep.txt
 # A failed run stays in the table as failed, so the make target still succeeds.
-SWEEP_FC ?= 2.402e9,2.480e9
+# The carrier is the upper band edge, where the locked spur row read its worst
+# figure in the recorded CI run; SWEEP_FC=2.402e9,2.480e9 adds the lower edge.
+SWEEP_FC ?= 2.480e9
 
 ripple-sweep: extract $(VENV)/done
 	mkdir -p build
@@ -52,7 +54,9 @@ ripple-sweep: extract $(VENV)/done
 	$(PYTHON) -m orma.post sweep build/ripple_sweep/spec/ripple | tee build/ripple_sweep.txt
 
 # block, power and ripple benches at the crossed corners, in build/crossed.txt
-CROSSED_RIPPLE_FC ?= 2.402e9,2.480e9
+# The power bench runs at both band edges, the ripple bench at the upper one
+# (see SWEEP_FC).
+CROSSED_RIPPLE_FC ?= 2.480e9
 
 crossed: extract $(VENV)/done
 	mkdir -p build

@@ -118,7 +118,37 @@ The block benches in `benches/blocks/` are not bound to rows and run on the sche
 
 ### 4.4 Block figures
 
-The block benches (`make blocks`) were not rerun on the final sizes of the pre-driver, so no block figure is given here. Their last runs were on earlier sizes and are not repeated, because the input stage, the GLB stage, the GH coupling plates and the ghn bias changed after them. The pre-driver bench prints the supply power, the VDDD drop, the idle current with the carrier absent, the channel overlap and gap of MH and ML, the GH and GL edge times, the carrier on bn and bp, the raw and filtered delay slope against VDDD and an estimate of the PM sideband at 1 MHz.
+The block benches were run with `make blocks` (`signoff sim signoff/orma.toml predriver input switch rail --corner tt,ss_hot,ss_cold,ff_cold`) on 2026-12-20, on the final sizes. They instantiate the schematic blocks (orma_filter, orma_predriver, orma_switch, orma_match, orma_follower, orma_bias), not the extracted core, and carry no wire loads. The pre-driver bench drives the pre-driver from 0.4 V at 2.441 GHz into orma_switch and orma_match with the rail held at 0.36 V; the input bench does the same at 0.2 V and 2.480 GHz. The budgets are the plan's. The PM estimate is the pre-driver bench's formula from S after the filter, not a transistor figure of the whole circuit (section 4.7 gives those).
+
+| Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
+|---|---|---|---|---|---|
+| S after the VDDD filter (ps/V) | 8.4 | 12.3 | 12.9 | 6.2 | at most 30 |
+| raw delay slope against VDDD (ps/V) | -41 | -64 | -69 | -28 |  |
+| PM sideband estimate, 20 mV at 1 MHz (dBc) | -44.9 | -41.2 | -40.6 | -48.0 |  |
+| VDDD drop (mV) | 32 | 29 | 29 | 37 | at most 40 |
+| pre-driver power (mW) | 1.98 | 1.46 | 1.47 | 2.66 | 1.1 at tt |
+| idle current, carrier absent (mA) | 1.33 | 0.86 | 0.78 | 1.89 |  |
+| channel overlap of MH and ML (fC a period) | 1.7 | 0.2 | 0.0 | 5.6 |  |
+| channel gap (ps) | 9 | 8 | 15 | 3 |  |
+| duty of GH (%) | 48.5 | 47.8 | 49.1 | 48.2 | 45 to 55 |
+| duty of GL (%) | 44.7 | 43.0 | 43.6 | 46.1 | 45 to 55 |
+| GH fall / rise (ps) | 32 / 44 | 41 / 57 | 39 / 52 | 29 / 40 |  |
+| GL fall / rise (ps) | 20 / 42 | 23 / 50 | 20 / 45 | 18 / 36 |  |
+| carrier on bn / bp (mV pp) | 3.1 / 3.5 | 2.0 / 3.0 | 2.0 / 3.2 | 4.2 / 4.9 |  |
+| input bench, GH / GL swing (V) | 1.13 / 1.15 | 0.99 / 1.02 | 1.02 / 1.03 | 1.26 / 1.28 |  |
+| input bench, duty of GH / GL (%) | 46.9 / 44.3 | 46.1 / 42.8 | 49.0 / 43.5 | 46.4 / 45.5 | 45 to 55 |
+| MH / ML on-resistance (ohm) | 7.9 / 16.8 | 19.6 / 23.3 | 23.3 / 21.1 | 4.6 / 14.1 | at most 0.2 x 122 = 24.4 |
+| switch-node capacitance (fF) | 217 | 210 | 210 | 223 | at most 150 |
+| impedance at SW (ohm, degrees) | 129.0, -0.1 | 122.1, 5.1 | 122.1, 5.1 | 135.0, -5.8 | 120 to 170, within 15 |
+| rejection of 2fc / 3fc (dB) | 17.2 / 31.1 | 18.9 / 32.3 | 18.9 / 32.3 | 15.2 / 29.6 |  |
+| rail, high / low range (V) | 0.369 / 0.113 | 0.351 / 0.107 | 0.349 / 0.103 | 0.382 / 0.120 |  |
+| IR, high / low range (uA) | 51.9 / 16.2 | 44.1 / 14.0 | 43.8 / 13.4 | 60.3 / 19.0 |  |
+| current from VREF (uA) | 17.1 | 15.7 | 16.1 | 18.9 | at most 20 |
+| IR density against MF (%) | -3.7 | -13.9 | -14.1 | +8.3 | within 20 |
+| gate time constant, formula / measured pole (ns) | 18.1 / 34.4 | 23.0 / 45.3 | 22.1 / 36.6 | 14.5 / 27.2 | at most 35 |
+| rail ripple, 20 mV at 10 MHz on VDD (mV) | 1.14 | 1.44 | 1.46 | 1.08 | at most 1 |
+
+The pre-driver power, GL's duty at every corner but ff_cold, the switch-node capacitance, the measured gate pole at ss_hot and ss_cold, and the rail ripple miss the plan's block budgets. GH's and GL's duties, read at half of VDDD, add to 91 to 94% of the period, and the rest is time in which both gates are below half of VDDD; the non-overlap itself is timed on the channel currents of MH and ML (overlap and gap above, design review R3-4). The rows that these budgets serve are met on the extracted core (section 2), and doc/design_notes.rst gives the causes (notes 1.4, 2.13, 2.16, 3.2 and 3.4).
 
 
 ### 4.5 Layout
