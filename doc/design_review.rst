@@ -16,8 +16,10 @@ it. DR-1 to DR-11 come from the first review; R2-1 and R2-2 from a second
 reading of the plan and the specification; R3-1 to R3-9 from a review of the
 first cut, which re-ran its benches with extra probes at tt, ss_cold and ten
 crossed corners. Runs named here are
-``signoff sim signoff/orma.toml BENCH`` or ``signoff run signoff/orma.toml``
-on the schematic.
+``signoff sim signoff/orma.toml BENCH`` or ``signoff run signoff/orma.toml``;
+the whole-circuit benches simulate the extracted core with the schematic
+orma_filter, orma_bias and orma_match, and the block benches run on the
+schematic blocks.
 
 .. list-table::
    :header-rows: 1
@@ -227,8 +229,12 @@ on the schematic.
        resistors and capacitors, 1.08 V, 70 C: -44.3 dBc, and low-range H2 2.9 dB
        worse than the worst locked corner).
      - minor
-     - ``make crossed`` runs the ten crossed corners at both band edges. It was
-       not run on this circuit, and stands in signoff/pending.
+     - ``make crossed`` runs the block benches and the power bench at both band
+       edges and the ripple bench at 2.480 GHz at ten crossed corners, on the
+       extracted core. In its run on this circuit every crossed corner met the
+       output-power, harmonic, spur and storage limits; the spur at ss with
+       bcs resistors and capacitors read -43.9 dBc, and the worst H2 was
+       -30.2 dBc at fs, 1.08 V and 70 C (README section 4.6).
      - ``make crossed`` (outside CI).
    * - R3-9
      - Ripple below the VDDD filter's corner was not covered. With 20 mV at
@@ -238,9 +244,11 @@ on the schematic.
      - ``make ripple-sweep`` runs the ripple bench at 1, 3, 10 and 30 MHz at
        the four corners from a settled start over at least two ripple periods.
        Three attempts to lower the pre-driver's delay slope are recorded in
-       design note 2.12. On the extracted core at 2.480 GHz and 0.4 V carrier,
-       1 MHz gives -37.7 dBc at ss_hot and -37.3 dBc at ss_cold, so the case
-       stands in signoff/pending, with the rest of the sweep, which was not
-       run on this circuit.
+       design note 2.12. On the extracted core at 2.480 GHz, 1 MHz gives
+       -35.3 dBc at ss_hot and ss_cold with a 0.2 V carrier (-37.7 and
+       -37.3 dBc at 0.4 V) and -39.7 dBc at tt with 0.2 V, and 3 MHz gives
+       -38.5 dBc at the slow corners with 0.2 V; 10 and 30 MHz meet -40 dBc at
+       every corner (README section 4.7). The case stands in signoff/pending
+       as ripple_low_frequency.
      - ``make ripple-sweep`` (outside CI).
 

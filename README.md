@@ -174,21 +174,57 @@ The matching that the core needs is drawn as follows.
 
 ### 4.6 Crossed corners
 
-`make crossed` runs the block benches, the power bench at both band edges and the ripple bench at the crossed corners of `signoff/crossed/orma_crossed.toml`, which sit inside the specification's ranges but outside the locked corners: ff at 1.08 V and 70 C with best-case resistors and capacitors, ss at 1.32 V and 0 C with worst-case ones, sf and fs each at 1.08 V and 70 C and at 1.32 V and 0 C, ss with best-case resistors and capacitors at 1.08 V and both 70 C and 0 C, and ff with worst-case ones at 1.32 V and both 0 C and 70 C. The configuration holds no rows and is not run in CI. The target has not been run on this circuit, so no crossed-corner figure is given here; it stands in `signoff/pending`.
+`make crossed` runs the block benches, the power bench at both band edges and the ripple bench at 2.480 GHz at the crossed corners of `signoff/crossed/orma_crossed.toml`, which sit inside the specification's ranges but outside the locked corners: ff at 1.08 V and 70 C with best-case resistors and capacitors (ff_hot_lv), ss at 1.32 V and 0 C with worst-case ones (ss_cold_hv), sf and fs each at 1.08 V and 70 C and at 1.32 V and 0 C, ss with best-case resistors and capacitors at 1.08 V and both 70 C and 0 C (ss_bcs_hot, ss_bcs_cold), and ff with worst-case ones at 1.32 V and both 0 C and 70 C (ff_wcs_cold, ff_wcs_hot). The configuration holds no rows and is not run in CI. The run of 2026-12-20 on this circuit, with the extracted core, wrote `build/crossed.txt`; the power and ripple runs took 2 to 4 minutes of one core each.
+
+The whole-circuit figures below come from that run, on the extracted core. Each range covers both band edges and both carrier levels (0.4 V and 0.2 V), and H2 and H3 are the worse of the two ranges. The limits are those of section 2: -12 to -8 dBm, -22 to -18 dBm, at most -25 dBc for each harmonic, at most -40 dBc for the spur, and 0.5% for the storage rows. The supply power is printed for reference only, since the specification holds it at the typical corner.
+
+| Corner | pout_high (dBm) | pout_low (dBm) | worst H2 / H3 (dBc) | psupply (mW) | spur, 10 MHz, 2.480 GHz (dBc) | storage (%) |
+|---|---|---|---|---|---|---|
+| ff_hot_lv | -10.01 to -9.88 | -19.92 to -19.77 | -32.4 / -39.6 | 2.47 | -46.1 | 0.07 |
+| ss_cold_hv | -9.43 to -9.38 | -20.14 to -19.94 | -38.0 / -41.1 | 3.35 | -48.0 | 0.23 |
+| sf_hot_lv | -10.34 to -10.21 | -20.18 to -20.06 | -34.6 / -41.4 | 2.30 | -45.7 | 0.07 |
+| sf_cold_hv | -9.26 to -9.26 | -19.82 to -19.59 | -39.3 / -40.2 | 3.50 | -48.3 | 0.08 |
+| fs_hot_lv | -10.41 to -10.14 | -20.28 to -20.21 | -30.2 / -40.5 | 2.32 | -45.7 | 0.41 |
+| fs_cold_hv | -9.29 to -9.25 | -19.88 to -19.66 | -34.8 / -39.7 | 3.49 | -48.0 | 0.13 |
+| ss_bcs_hot | -10.68 to -10.45 | -19.95 to -19.93 | -32.0 / -40.5 | 2.22 | -44.0 | 0.18 |
+| ss_bcs_cold | -10.47 to -10.33 | -19.99 to -19.95 | -31.1 / -40.3 | 2.21 | -43.9 | 0.16 |
+| ff_wcs_cold | -9.28 to -9.24 | -20.26 to -19.91 | -35.5 / -40.9 | 3.66 | -49.0 | 0.09 |
+| ff_wcs_hot | -9.53 to -9.49 | -20.54 to -20.07 | -34.2 / -41.2 | 3.73 | -49.0 | 0.08 |
+
+Every crossed corner meets every limit of section 2 that its benches measure, so no case was mended or listed. The lowest margins are H2 in the high range at fs_hot_lv (-30.2 dBc at 0.2 V carrier), the spur at ss_bcs_hot and ss_bcs_cold (-43.9 dBc), and the storage charge at fs_hot_lv (0.41% of 0.5%). The supply power at 1.32 V reaches 3.73 mW (ff_wcs_hot, 2.480 GHz). The range, stability, start-up and pause benches were not run at the crossed corners.
+
+The block benches of the same run give the figures below, on the schematic blocks without wire loads (section 4.4 gives the plan's budgets).
+
+| Corner | S after filter (ps/V) | overlap (fC) | duty GH / GL (%) | input bench GH / GL swing (V) | rail high / low (V) | rail ripple (mV) | IR density (%) | gate pole (ns) | VREF current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_hot_lv | 10.4 | 4.7 | 48.3 / 45.0 | 1.02 / 1.04 | 0.372 / 0.120 | 1.47 | +5.0 | 34.3 | 18.8 |
+| ss_cold_hv | 6.5 | 0.7 | 48.4 / 44.7 | 1.24 / 1.27 | 0.366 / 0.109 | 0.97 | -10.1 | 36.0 | 15.6 |
+| sf_hot_lv | 11.9 | 1.4 | 50.4 / 45.5 | 1.03 / 1.04 | 0.360 / 0.113 | 1.49 | -5.9 | 39.8 | 17.2 |
+| sf_cold_hv | 6.3 | 2.3 | 49.5 / 46.4 | 1.27 / 1.28 | 0.373 / 0.114 | 1.03 | -1.8 | 31.6 | 17.1 |
+| fs_hot_lv | 11.8 | 1.7 | 46.1 / 42.8 | 0.98 / 1.02 | 0.363 / 0.113 | 1.41 | -6.1 | 39.3 | 17.0 |
+| fs_cold_hv | 6.8 | 2.6 | 47.5 / 44.4 | 1.23 / 1.27 | 0.375 / 0.114 | 1.02 | -2.1 | 31.2 | 17.1 |
+| ss_bcs_hot | 15.2 | 0.2 | 49.7 / 43.6 | 1.01 / 1.03 | 0.361 / 0.114 | 2.15 | +1.2 | 35.4 | 19.1 |
+| ss_bcs_cold | 16.2 | 0.0 | 50.9 / 44.3 | 1.04 / 1.03 | 0.358 / 0.109 | 2.03 | +1.6 | 28.3 | 19.5 |
+| ff_wcs_cold | 5.1 | 6.8 | 47.7 / 45.9 | 1.25 / 1.27 | 0.372 / 0.113 | 0.95 | -7.8 | 35.1 | 15.6 |
+| ff_wcs_hot | 4.9 | 12.8 | 47.1 / 45.5 | 1.23 / 1.27 | 0.373 / 0.118 | 0.96 | -8.2 | 43.3 | 15.3 |
+
+Against the plan's block budgets, the rail ripple is 2.0 to 2.2 mV at ss_bcs_hot and ss_bcs_cold and near 1.4 to 1.5 mV at the hot, low-supply corners, the measured gate pole reaches 43.3 ns at ff_wcs_hot, and the channel overlap of MH and ML reaches 12.8 fC a period at ff_wcs_hot. The whole-circuit rows that these serve hold at the same corners (table above).
 
 
 ### 4.7 Ripple frequency
 
-`make ripple-sweep` runs the ripple bench at 1, 3, 10 and 30 MHz at the four locked corners, from the loaded start and over at least two ripple periods (`fripple` and `window` are deck parameters), and writes `build/ripple_sweep.txt`, failed runs included. `SWEEP_FC` sets the band edges. A 1 MHz case takes over 30 minutes of one core on a loaded machine. On this circuit only the 1 MHz case at the two slow corners and 2.480 GHz was run (`signoff sim signoff/orma.toml ripple --corner ss_hot,ss_cold --at fripple=1e6 --at fc=2.480e9`), on the extracted core. The table gives its figures, and the 10 MHz figures at every corner are in section 2.
+`make ripple-sweep` runs the ripple bench at 1, 3, 10 and 30 MHz at the four locked corners, from the loaded start and over at least two ripple periods (`fripple` and `window` are deck parameters), and writes `build/ripple_sweep.txt`, failed runs included. `SWEEP_FC` sets the band edges; by default it is 2.480 GHz alone, where the spur row read its worst figure in the CI run. The table comes from the run of 2026-12-20 (`make ripple-sweep`), on the extracted core, with 20 mV peak of ripple on VDD in the high range; each figure is the worse sideband, at 0.4 V and at 0.2 V carrier. A 1 MHz run took 14 to 17 minutes of one core, and the others 2 to 6 minutes.
 
-| Corner | Carrier | Ripple | Lower sideband | Upper sideband | Worse |
-|---|---|---|---|---|---|
-| ss_hot | 0.4 V, 2.480 GHz | 1 MHz | -37.7 dBc | -38.1 dBc | -37.7 dBc |
-| ss_cold | 0.4 V, 2.480 GHz | 1 MHz | -37.3 dBc | -37.7 dBc | -37.3 dBc |
+Each cell gives the worse sideband in dBc at 0.4 V / 0.2 V carrier.
 
-Both miss the -40 dBc that the 10 MHz row asks for, almost wholly through phase modulation: the VDDD filter passes 17.4 mV of the 20 mV at 1 MHz, and the rail carries 0.8 to 0.9 mV. The 0.2 V half of each run did not finish within the 30 minutes that signoff then allowed a run, so it gave no figure; the ripple bench now has 90 minutes.
+| Corner | 1 MHz | 3 MHz | 10 MHz | 30 MHz |
+|---|---|---|---|---|
+| tt | -41.6 / -39.7 | -43.3 / -42.1 | -47.3 / -48.3 | -53.5 / -52.7 |
+| ss_hot | -37.7 / -35.3 | -40.4 / -38.5 | -45.9 / -42.8 | -53.0 / -47.3 |
+| ss_cold | -37.3 / -35.3 | -40.1 / -38.5 | -45.8 / -43.9 | -52.5 / -48.7 |
+| ff_cold | -44.7 / -42.6 | -45.9 / -43.9 | -48.6 / -47.9 | -53.8 / -53.7 |
 
-The other frequencies and the tt and ff_cold corners were not run on this circuit. The sweep and the 1 MHz case stand in `signoff/pending`.
+At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carrier, and at 3 MHz at ss_hot and ss_cold with a 0.2 V carrier; the worst figure is -35.3 dBc (ss_hot, 1 MHz, 0.2 V). The VDDD filter passes 17.3 to 17.7 mV of the 20 mV at 1 MHz, while the rail carries 0.4 to 0.9 mV, which alone would give about -58 dBc of AM. The rest comes through VDDD, as the pre-driver's delay (PM, raw slope -41 to -69 ps/V in section 4.4) and as the switches' gate drive (AM); the bench does not separate the two. Three attempts to lower that slope are recorded in design note 2.12, and the case stands in `signoff/pending`. From 10 MHz up every case meets -40 dBc. The lower band edge was not run in this sweep.
 
 
 ### 4.8 Run times
@@ -198,5 +234,4 @@ The whole of CI (`.ci/run` on a clean clone with an empty HOME, 8 cores) took 34
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. The model rows and the model's planted fault (CM at ten times its value) are open because the Python model is not built. The crossed corners and the ripple sweep other than the two 1 MHz cases were not run on this circuit. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.84 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and the extracted core's own figure is in section 2. The measurement and merge tests have no listed misses.
-
+`signoff/pending` lists what is not met or not built, and CI prints it. The model rows and the model's planted fault (CM at ten times its value) are open because the Python model is not built. Ripple at 1 and 3 MHz misses -40 dBc at the slow corners (section 4.7) and stands in `signoff/pending` as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.84 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands in `signoff/pending` as psupply_schematic; the extracted core's own figure is in section 2. The crossed corners met every limit that their benches measure (section 4.6). The measurement and merge tests have no listed misses.
