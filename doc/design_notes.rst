@@ -118,7 +118,10 @@ and corner that showed them; all come from schematic simulation.
    xnh (0.7) delayed the GH fall and raised the slope to 53 to 59 ps/V, and
    the low range at ss_hot and 0.2 V fell to -25.6 dBm. The bias stays at
    0.535 of VDDD and the slope at 33 to 82 ps/V, so the 1 MHz ripple case
-   stays open.
+   stays open. The sweep on the extracted core (make ripple-sweep, 2.480 GHz)
+   misses -40 dBc at 1 MHz at ss_hot, ss_cold and, with a 0.2 V carrier, at
+   tt, and at 3 MHz at ss_hot and ss_cold with a 0.2 V carrier; the worst is
+   -35.3 dBc.
 
 2.13 GL path at half width
    With the GLB stage and the GL driver both at half width, GL came about
