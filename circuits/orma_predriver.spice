@@ -38,7 +38,7 @@ xrbn   bn   gn   vss        rppd          w=0.5u   l=40u                ; 21 koh
 xrbp   bp   gp   vss        rppd          w=0.5u   l=40u                ; 21 kohm, 13 MHz corner with xcp
 
 * split-gate inverter, shared by both paths
-xmn    sx   gn   vss  vss   sg13_lv_nmos  w=16.5u  l=0.13u ng=4         ; first cut's size, full swing of sx at ss_hot with a 0.2 V carrier
+xmn    sx   gn   vss  vss   sg13_lv_nmos  w=16.5u  l=0.13u ng=4         ; first cut's size; at 0.7 the spur read -36.5 dBc at ss_hot, 0.2 V carrier (note 5.7)
 xmp    sx   gp   vddd vddd  sg13_lv_pmos  w=41u    l=0.13u ng=9         ; 2.5:1, equal pull at the crossing
 
 * ==============================================================================
@@ -57,7 +57,7 @@ xchp   sx   ghp             cap_cmim      w=12.9u  l=12.9u              ; 250 fF
 xrht   vddd ghn  vss        rppd          w=0.5u   l=106u               ; with xrhb, ghn at 0.56 VDDD (see below)
 xrhb   ghn  vss  vss        rppd          w=0.5u   l=136u               ; 31 kohm seen from ghn, 5 ns with xchn, 9 uA at tt
 xrhp   bp   ghp  vss        rppd          w=0.5u   l=30u                ; 16 kohm, 3 ns with xchp
-xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; drives MH (220 um); the predriver bench times its fall
+xnh    gh   ghn  vss  vss   sg13_lv_nmos  w=14.7u  l=0.13u ng=3         ; drives MH (220 um); at 0.7 GH fell late and the slope rose to 53-59 ps/V (note 2.12)
 xph    gh   ghp  vddd vddd  sg13_lv_pmos  w=28u    l=0.13u ng=6         ; kept, since GH's top sets MH's drive at ss_hot and 0.2 V
 
 * ghn is biased from VDDD rather than from the NMOS replica. A fixed fraction

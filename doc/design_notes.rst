@@ -272,5 +272,9 @@ and corner that showed them; all come from schematic simulation.
    -37.2 dBc with the high tap at 0.333 V, -40.2 dBc with both of the last
    two, and -43.0 dBc with the input stage at the first cut's size. The input
    stage went back to that size, which costs about 0.07 mW at tt (2.86 mW in
-   a trial power run at 2.480 GHz).
+   a trial power run at 2.480 GHz). At that size SX still swings only from
+   0.08 to 0.84 V at ss_hot, 2.480 GHz and 0.2 V carrier, with VDDD at
+   1.05 V (the CI run's power deck at that corner, rerun with SX, GH and GL
+   saved); GH swings from 0.005 to 1.007 V, and the spur reads -42.8 dBc
+   there.
 
