@@ -32,7 +32,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 
 ## 2 Results
 
-The figures below come from the CI run of 2026-12-20 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. No figure is from the model, which is not built. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`).
+The figures below come from the CI runs of 2026-12-20 recorded in section 4.8, which gave the same figures (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. No figure is from the model, which is not built. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -229,7 +229,7 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone of this commit's parent with an empty HOME, 8 cores, on an otherwise idle machine) took 2098 s on 2026-12-20 and ended with exit 0. The spec check of `signoff/orma.toml` took 1692 s, its planted fault 285 s, and `signoff/orma_core.toml` about 100 s (DRC 10 s, LVS 2 s, its bench 80 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is over the 30 minutes aimed at. The runs of the spec check took 201 minutes of one core in all: the power bench 85 (22 runs of up to 4.8 minutes: three carrier frequencies at four corners and ten mismatch samples), range 37, ripple 36, start-up 27, pause 9 and stability 8.
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 1955 s on 2026-12-20 and ended with exit 0, on the commit that gives xmn and xnh their recorded reasons; the commits after it change no circuit, bench or configuration run in CI. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 1557 s, its planted fault 254 s, and `signoff/orma_core.toml` about 110 s (DRC 8 s, LVS 2 s, its bench 90 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is over the 30 minutes aimed at. Its row figures are the same as those of an earlier whole CI run that day (2098 s, without the lock beside it), whose runs took 201 minutes of one core in all: the power bench 85 (22 runs of up to 4.8 minutes: three carrier frequencies at four corners and ten mismatch samples), range 37, ripple 36, start-up 27, pause 9 and stability 8.
 
 
 ## 5 Open items
