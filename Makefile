@@ -68,8 +68,8 @@ crossed: extract $(VENV)/done
 		--out build/crossed_ripple >> build/crossed.txt
 	cat build/crossed.txt
 
-# datasheet plots from the last sign-off run
-plots: $(VENV)/done
+# datasheet plots from the last sign-off run and the drawn core
+plots: layout-plot $(VENV)/done
 	$(PYTHON) -m orma.plots
 
 # drawn core: GDS, merged extraction and picture

@@ -5,9 +5,10 @@
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
 .param rng=1 arf=0.4 steady=1
-.param vddd_drop=0.03 rail_start=0.32 rforce=1e12
+.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=10n
 .csparam carrier={fc}
 .csparam newton={steady}
+.csparam force_stop={force}
 .include ../circuits/orma.spice
 
 * supply, reference and range
@@ -54,7 +55,8 @@ foreach case 1 2 3 4
   alterparam vddd_drop = 0.03
 
 * loaded start
-* Two 10 ns runs hold VDDD and RAIL at two levels 15 mV and 10 mV apart.
+* Two short runs (force, 10 ns) hold VDDD and RAIL at two levels 15 mV and
+* 10 mV apart.
 * The mean force current is zero at the loaded value, so one secant step on
 * it gives the start. steady=0 keeps the fixed guesses. The start's
 * measurements go to start.log, not among the figures.
@@ -62,13 +64,13 @@ foreach case 1 2 3 4
     alterparam rforce = 0.1
     reset
     save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p 10n 0 4p
-    let from = 10n - 10/$&carrier
-    meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
-    meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
-    meas tran force_iddd1 avg i(vfvddd) from=$&from to=10n >> start.log
-    meas tran force_irail1 avg i(vfrail) from=$&from to=10n >> start.log
-    meas tran force_supply avg v(vdd) from=$&from to=10n >> start.log
+    tran 1p $&force_stop 0 4p
+    let from = $&force_stop - 10/$&carrier
+    meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
+    meas tran force_rail1 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
+    meas tran force_iddd1 avg i(vfvddd) from=$&from to=$&force_stop >> start.log
+    meas tran force_irail1 avg i(vfrail) from=$&from to=$&force_stop >> start.log
+    meas tran force_supply avg v(vdd) from=$&from to=$&force_stop >> start.log
     set force_vddd1 = "$&force_vddd1"
     set force_rail1 = "$&force_rail1"
     set force_iddd1 = "$&force_iddd1"
@@ -80,12 +82,12 @@ foreach case 1 2 3 4
     alterparam rail_start = $&lower
     reset
     save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p 10n 0 4p
-    let from = 10n - 10/$&carrier
-    meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
-    meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
-    meas tran force_iddd2 avg i(vfvddd) from=$&from to=10n >> start.log
-    meas tran force_irail2 avg i(vfrail) from=$&from to=10n >> start.log
+    tran 1p $&force_stop 0 4p
+    let from = $&force_stop - 10/$&carrier
+    meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
+    meas tran force_rail2 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
+    meas tran force_iddd2 avg i(vfvddd) from=$&from to=$&force_stop >> start.log
+    meas tran force_irail2 avg i(vfrail) from=$&from to=$&force_stop >> start.log
     let vddd0 = $force_vddd1 - $force_iddd1*(force_vddd2 - $force_vddd1)/(force_iddd2 - $force_iddd1)
     let rail0 = $force_rail1 - $force_irail1*(force_rail2 - $force_rail1)/(force_irail2 - $force_irail1)
     let drop0 = $force_supply - vddd0

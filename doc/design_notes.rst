@@ -7,7 +7,8 @@ ORMA design notes
 =====================
 
 Each note gives what failed, its cause and the fix. Figures name the bench
-and corner that showed them; all come from schematic simulation.
+and corner that showed them. They come from schematic simulation, except
+where a note names the extracted core.
 
 1. Switch and match
 ===================
@@ -116,9 +117,10 @@ and corner that showed them; all come from schematic simulation.
    channels overlapped by 13 fC a period at tt, which sagged the low rail and
    raised low-range H2 to -28.6 dBc (power bench, tt, 2.480 GHz). A narrower
    xnh (0.7) delayed the GH fall and raised the slope to 53 to 59 ps/V, and
-   the low range at ss_hot and 0.2 V fell to -25.6 dBm. The bias stays at
-   0.535 of VDDD and the slope at 33 to 82 ps/V, so the 1 MHz ripple case
-   stays open. The sweep on the extracted core (make ripple-sweep, 2.480 GHz)
+   the low range at ss_hot and 0.2 V fell to -25.6 dBm. The bias stayed a
+   fixed share of VDDD (0.535, later 0.56 for the drawn wiring, note 5.6),
+   and the raw slope on the final sizes is -28 to -69 ps/V (README section
+   4.4), so the 1 MHz ripple case stays open. The sweep on the extracted core (make ripple-sweep, 2.480 GHz)
    misses -40 dBc at 1 MHz at ss_hot, ss_cold and, with a 0.2 V carrier, at
    tt, and at 3 MHz at ss_hot and ss_cold with a 0.2 V carrier; the worst is
    -35.3 dBc.
@@ -174,6 +176,8 @@ and corner that showed them; all come from schematic simulation.
    Cgs loads FG. A separate IR replica, an RC on the sensing gate and a capacitor
    on its source were tried; each cost ripple or settling. The range steps still
    settle inside 200 ns at every corner (rail bench, 158 ns worst at ss_hot).
+   On the final sizes the rail bench gives 14.5 to 23.0 ns by formula and a
+   27.2 to 45.3 ns pole (README section 4.4).
 
 3.5 Corner parameters in early runs
    signoff appends each corner's .param after a deck's own defaults. Hand runs
@@ -278,3 +282,52 @@ and corner that showed them; all come from schematic simulation.
    saved); GH swings from 0.005 to 1.007 V, and the spur reads -42.8 dBc
    there.
 
+
+6. Model
+========
+
+6.1 Static delay slope in the PM path
+   With the pre-driver's delay slope taken from two stage runs at fixed
+   VDDD, the model gave 3.2 mrad of PM against 5.6 mrad on transistors at
+   tt, 2.480 GHz and 0.4 V carrier (20 mV at 10 MHz on VDD), and its worse
+   sideband read -50.4 dBc against -48.0 dBc (model bench). The pre-driver's
+   bias nodes bn and bp settle 20 to 30 ns after VDDD moves, so just after a
+   VDDD step the delay slope is about -100 ps/V against -48 ps/V settled
+   (tt), and at 10 MHz it lies between the two. The model bench now runs the
+   switching stage for 140 ns with a VDDD step at 20 ns and once without it,
+   takes the change of SW's pulse centre per volt as the delay's step
+   response, and turns that into the frequency response at each ripple
+   frequency. At tt the model then gave 6.0 mrad and -47.7 dBc.
+
+6.2 Rail ripple without the stage's own response
+   At ss_hot the model's rail ripple read 1.0 mV against 1.5 mV (0.4 V
+   carrier) and 1.9 mV (0.2 V carrier) on transistors, because the AC run
+   drew the stage as a fixed conductance. The stage's rail current also moves
+   with VDDD through its timing, and its response to the rail has the same
+   lag. The same step runs, with the rail stepped in a third run, now give
+   the rail current's responses to VDDD and to the rail, and the model
+   closes the rail's loop with the rail impedance of an AC run
+   (model.rail_ripple). The rail ripple then read 1.35 and 1.74 mV at
+   ss_hot.
+
+6.3 Ripple read on a short lead
+   The model bench first ran the ripple deck with 30 ns of lead before a
+   200 ns window. At ss_hot and ss_cold the transistor sidebands then read
+   1.5 to 2 dB below those of the ripple bench's own 60 ns lead and 400 ns
+   window, and the model seemed to miss by 1.9 dB. The pre-driver's bias had
+   not followed VDDD's ripple yet. With 100 ns of lead the worse sideband at
+   ss_hot and 0.4 V read -45.86 dBc against -45.93 dBc in the ripple sweep.
+
+6.4 Storage charge in short power windows
+   The model bench's power runs measure 40 ns after 20 ns. With the power
+   deck's 10 ns start runs the storage charge read 0.97% at ss_hot in the
+   low range with a 0.2 V carrier, since VDDD started 0.3 mV off while the
+   pre-driver's bias had not settled. The model bench runs the start for
+   30 ns (the deck's parameter force), which gave 0.40%.
+
+6.5 Edge times from crossings of a ringing low level
+   At ss_hot in the high range SW rings near 20% of the rail while ML is on,
+   so its 20% crossings came twice a period, and the mean crossing times gave
+   a 183 ps rise. The prediction bench then read -12.2 dBm where the
+   transistors gave -10.5 dBm. Each edge is now timed from the 20% and 80%
+   crossings nearest its own 50% crossing.

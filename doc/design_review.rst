@@ -9,17 +9,28 @@ ORMA design review
 1. Findings
 ===========
 
-The plan was reviewed before design work by reviewers who worked concrete cases
-through it by hand. The table below keeps each finding with its failing case,
-its severity, the fix taken and the test or run in this repository that covers
-it. DR-1 to DR-11 come from the first review; R2-1 and R2-2 from a second
-reading of the plan and the specification; R3-1 to R3-9 from a review of the
-first cut, which re-ran its benches with extra probes at tt, ss_cold and ten
-crossed corners. Runs named here are
-``signoff sim signoff/orma.toml BENCH`` or ``signoff run signoff/orma.toml``;
-the whole-circuit benches simulate the extracted core with the schematic
-orma_filter, orma_bias and orma_match, and the block benches run on the
-schematic blocks.
+The plan was reviewed before design work by working concrete cases through it
+by hand. The table below keeps each finding with its failing case, its
+severity, the fix taken and the test or run in this repository that covers it.
+DR-1 to DR-11 come from the first review, and R2-1 and R2-2 from a second
+reading of the plan and the specification. R3-1 to R3-9 come from a review of
+the first cut, which re-ran its benches with extra probes at tt, ss_cold and
+ten crossed corners. DR-12 to DR-17 come from a review of the work after the
+first cut (the drawn core and the model), made by reading and hand
+arithmetic. The M rows record findings of the model's work, made when the
+model was set beside transistors.
+
+Runs named here are ``signoff sim signoff/orma.toml BENCH`` or
+``signoff run signoff/orma.toml``. The whole-circuit benches simulate the
+extracted core with the schematic orma_filter, orma_bias and orma_match, and
+the block benches run on the schematic blocks. The model benches prediction
+and model make their own block runs on the same cells as the whole-circuit
+benches. The figures quoted in the M rows come from
+``signoff sim signoff/orma.toml model`` runs on the extracted core at
+2.480 GHz. No run of the model rows (prediction_pout_high,
+prediction_pout_low, model_storage, model_pout and model_spur) or of the
+fault cm_10x at every corner is recorded in the README yet, so the rows that
+name them give a cover that has not yet run in full.
 
 .. list-table::
    :header-rows: 1
@@ -37,11 +48,15 @@ schematic blocks.
        linear sum and is 2 dB worse than planned.
      - serious
      - The spur budget adds AM and PM linearly. The ripple bench measures each
-       sideband from the complex envelope and reports the worse.
-     - ripple bench (lsb_dbc, usb_dbc, spur_dbc); test
-       ``Sidebands.test_am_and_pm`` (AM and PM in quadrature give sidebands
-       9.5 dB apart). The model that carries both paths is not built yet
-       (model_spur is pending).
+       sideband from the complex envelope and reports the worse. The model
+       carries AM and PM as complex phasors and reports both sidebands
+       (model.sidebands and model.ripple_sidebands).
+     - ripple bench (lsb_dbc, usb_dbc, spur_dbc) and the spur row. The model
+       row model_spur on the bench model at every corner and both band edges,
+       with no full run recorded yet. Tests
+       ``Ripple.test_quadrature_in_both_orders`` in tests/test_model.py and
+       ``Sidebands.test_am_and_pm`` in tests/test_measure.py (AM and PM in
+       quadrature give sidebands 9.5 dB apart).
    * - DR-2
      - The pre-driver's delay slope against VDD near 1.0 V at ss_cold is 1.6 to
        2.6 %/%, so a 14 dB filter leaves 66 to 104 ps/V and a spur of -34 to
@@ -49,8 +64,9 @@ schematic blocks.
      - serious
      - S after the filter is held at 30 ps/V at every corner. Every driver
        stage has its NMOS and PMOS gates coupled from the stage before and
-       biased apart, so its delay barely moves with VDDD (raw slope 32 to
-       84 ps/V), and RD with CD gives 13 to 14 dB at 10 MHz.
+       biased apart, so its delay barely moves with VDDD. The raw slope reads
+       -28 to -69 ps/V at the four corners, and S after RD and CD reads 6.2 to
+       12.9 ps/V (README section 4.4).
      - predriver bench (s_raw_ps_per_v, filter_db, s_ps_per_v) at every corner;
        spur row at every corner and both band edges.
    * - DR-3
@@ -60,9 +76,11 @@ schematic blocks.
      - serious
      - IR is sourced into G and sunk again out of TAP by a matched mirror, and
        follows the tap voltage, so it scales with RANGE. The gate time constant
-       is 15 to 24 ns by formula.
-     - range bench (up_ns, down_ns) at every corner and both band edges, saving
-       G, FG and RAIL; startup bench; rail bench (tau_ns, slew_v_us, iref_ua).
+       is 14.5 to 23.0 ns by formula, and the measured pole from VREF to FG is
+       27.2 to 45.3 ns (README section 4.4).
+     - settle_up and settle_down rows on the range bench (up_ns, down_ns) at
+       every corner and both band edges, saving G, FG and RAIL. Startup row.
+       Rail bench (tau_ns, tau_pole_ns, slew_v_us, iref_ua).
    * - DR-4
      - MH has about 45 mV of overdrive at ss_cold, so a 25 ohm MH grows to about
        190 um, and its gate charge puts the supply power over 3.0 mW.
@@ -94,33 +112,44 @@ schematic blocks.
        leakage.
      - minor
      - RBL, an rppd bleeder of 31 kohm, holds RAIL. Benches other than startup
-       start VDDD and RAIL from .ic at their loaded values.
-     - startup row; the project's row power_settled holds the drift of VDDD,
-       RAIL and FG over the power window to 1%; the ripple, range and stability
-       benches print their own drift_pct.
+       start VDDD and RAIL from .ic at their loaded values, found at each
+       corner by a secant step (R3-1).
+     - startup row. The project rows power_storage, ripple_storage,
+       range_storage and stability_storage hold the charge that CD, CR and CF
+       give or take over each window to 0.5% of the supply's (R3-1), and
+       model_storage does the same for the model bench's transistor runs. The
+       pause bench prints the rail while the carrier is absent (rail_idle_v).
    * - DR-8
      - The switch-node charge comes from VDD through the follower, about
        160 uW, and soft switching cannot be assumed.
      - minor
      - The power table counts it; no soft switching is assumed.
-     - psupply row at tt; the power bench prints the supply current, the
-       follower's share (irail) and the rest, pre-driver and bias (irest), in
-       each range.
+     - psupply row at tt. The power bench prints the total supply current in
+       each range (isupply_high_ma, isupply_low_ma). The extracted core's
+       devices cannot be reached, so the follower's share is no longer split
+       out (DR-13). The switch bench prints the rail current with ideal gate
+       drives on the schematic (irail_high_ua, irail_low_ua).
    * - DR-9
      - A rail 13% low costs 1.21 dB, and in the low range a 25% replica current
        error and 3-sigma Vth mismatch overspent the rail's share.
      - minor
      - The rail share is +12%/-11%. IR tracks the follower's current density
-       (rail bench, within 14%), and the replica's gate area is 10 um2.
-     - pout_low row at every corner and pout_low_mc, printing rail_low_v; rail
-       bench (density_err_pct).
+       within -14.1 to +8.3% (rail bench, README section 4.4), and the
+       replica's gate area is 10 um2.
+     - pout_low row at every corner and both band edges, and pout_low_mc. The
+       power bench prints the rail (rail_low_v). Rail bench
+       (density_err_pct).
    * - DR-10
      - CD drawn as small unit cells would extract to over 1,000 PSP instances and
        slow every run several times.
      - minor
-     - CD is two large devices.
-     - wall time of one power run at tt, recorded in the README (schematic; the
-       extracted core is not drawn yet).
+     - CD is two large devices in orma_filter, which stays schematic, so CD is
+       not extracted. Magic's 113 MOS lines of the drawn core are merged into
+       15 devices (README section 4.5).
+     - run times of the CI run on the extracted core (README section 4.8),
+       where the power bench took 85 minutes of one core for 22 runs of up to
+       4.8 minutes each. The wall time of one power run at tt alone is not
+       recorded.
    * - DR-11
      - MH's on-resistance was budgeted at typical only, and is over twice as
        large at ss.
@@ -150,7 +179,9 @@ schematic blocks.
        corner and print both values under the row's figure, so each row takes
        the worse of the two levels.
      - rows function, pout_low, pout_high, h2 and h3 in both ranges, psupply,
-       spur, pout_low_mc and h2_high_mc.
+       spur, pout_low_mc and h2_high_mc. The model rows
+       prediction_pout_high, prediction_pout_low, model_pout and model_spur
+       also take both carrier levels.
    * - R3-1
      - The power bench started VDDD 30 mV below VDD, but the loaded drop was
        35 to 36 mV at tt. With RD and CD near 76 ns, CD supplied about 42 uA
@@ -162,10 +193,13 @@ schematic blocks.
        levels, and one secant step on the mean holding current. The rows
        power_storage, ripple_storage, range_storage and stability_storage
        hold the charge that CD, CR and CF give or take over the window to
-       0.5% of the supply's. The old start reads 1.7 to 2.8% at tt.
-     - the four storage rows at every corner; tests ``Storage`` in
-       tests/test_measure.py; ``signoff sim signoff/orma.toml power
-       --corner tt --at steady=0`` shows the old start failing.
+       0.5% of the supply's. The old start reads 1.7 to 2.8% at tt. The
+       model bench's transistor runs are made from the power and ripple decks
+       and start the same way, and model_storage holds their charge.
+     - the four storage rows at every corner, and model_storage, with no full
+       run recorded yet. Tests ``Storage`` in tests/test_measure.py.
+       ``signoff sim signoff/orma.toml power --corner tt --at steady=0`` shows
+       the old start failing.
    * - R3-2
      - Supply power had no margin for the layout. In steady state at tt the
        pre-driver took 2.19 mW of 3.01 mW.
@@ -175,9 +209,9 @@ schematic blocks.
        branches. The input stage, the GLB stage and the GH driver keep the
        first cut's sizes, and the GH coupling plates grew, because the drawn
        wiring slowed both paths and a smaller input stage let the ripple spur
-       grow with a 0.2 V carrier (design notes 5.6 and 5.7). Section 2 of the
-       README gives the supply power on the schematic and on the extracted
-       core.
+       grow with a 0.2 V carrier (design notes 5.6 and 5.7). The supply
+       power at tt and 2.480 GHz is 2.87 mW on the extracted core (README
+       section 2) and 2.84 mW on the schematic (README section 5).
      - psupply row at tt and both band edges, on the extracted core.
    * - R3-3
      - GH fell slowly at ss_cold, because the bias of the GH driver's NMOS gate
@@ -208,15 +242,17 @@ schematic blocks.
      - The pause bench stops the carrier for 300 ns and resumes it. The
        project row pause_settle holds the output power within 1 dB of its
        final value within 200 ns of the carrier's return, and the bench prints
-       the supply current while the carrier is absent. The smaller replicas cut
-       the pre-driver's idle current at tt from 1.38 to 1.10 mA (predriver
-       bench).
-     - pause_settle row at every corner; pause bench (idle_ma).
+       the supply current while the carrier is absent. With the halved
+       replicas and the final sizes the pre-driver's idle current is 1.33 mA
+       at tt (predriver bench, README section 4.4).
+     - pause_settle row at every corner. Pause bench (idle_ma). Predriver
+       bench (i_idle_ma).
    * - R3-6
      - The replica nodes bn and bp carried 80 to 100 mV peak-to-peak of
        carrier, fed back through the gate-bias resistors.
      - minor
-     - xcbn and xcbp (1 pF each) decouple them to 3 and 6 mV.
+     - xcbn and xcbp (1 pF each) decouple them to 2.0 to 4.2 mV on bn and
+       3.0 to 4.9 mV on bp at the four corners (README section 4.4).
      - predriver bench (bn_pp_mv, bp_pp_mv).
    * - R3-7
      - RANGE was driven by an ideal source.
@@ -251,4 +287,128 @@ schematic blocks.
        every corner (README section 4.7). The case stands in signoff/pending
        as ripple_low_frequency.
      - ``make ripple-sweep`` (outside CI).
-
+   * - DR-12
+     - Once orma_core is signed off extracted, a planted fault that patches only
+       a drawn block's schematic makes signoff compare the extracted netlist
+       with a patched schematic. The mismatch is an error rather than a
+       caught failure, so the faults check fails.
+     - serious
+     - The circuit fault sink_4x (tests/faults/sink_4x.patch, the IR sink at
+       four times its width) sits in orma_bias, which stays schematic. Its
+       [[fault]] entry in signoff/orma.toml must fail spec:function. The
+       layout fault missing_via leaves out the Via1 row of ML's gate in the
+       drawing script, is redrawn with ``make layout`` and must fail LVS in
+       signoff/orma_core.toml.
+     - the faults check of ``signoff run`` on both configurations. In the CI
+       run of README section 2, sink_4x failed the function row and
+       missing_via failed LVS.
+   * - DR-13
+     - The power bench saved MF's internal current by its device path. The
+       extracted netlist is flat and renumbered, so that vector does not
+       exist, and every row of the power bench would be void at every corner.
+     - serious
+     - The whole-circuit benches measure through nets and ports only. The
+       power bench prints the total supply current (isupply_high_ma,
+       isupply_low_ma) and no longer splits out the rail's share. No separate
+       supply port was added for MF's drain.
+     - every row of the power bench on the extracted core (function_tt,
+       function, pout_high, pout_low, h2 and h3 in both ranges, psupply,
+       pout_low_mc, h2_high_mc, power_storage and the stretch row
+       efficiency), as in the CI run of README section 2.
+   * - DR-14
+     - CM at twice its value moves the switch's load from 128.7 ohm to
+       58.7 - j22.5 ohm. With the rail sagging under the larger current the
+       output moves by -0.6 dB in the high range and -1.5 dB in the low range
+       at tt, inside both windows, so no row catches the slip reliably.
+     - serious
+     - The model solves the rail against the follower's load line
+       (model.operating_point) and reads the match's element values from its
+       simulation. The planted slip is CM at ten times its value
+       (tests/faults/cm_10x.patch, ten plates in parallel), which leaves the
+       switch about 27 + j18 ohm instead of 129 ohm at 2.441 GHz. The fault
+       cm_10x in signoff/orma.toml must fail spec:prediction_pout_high.
+     - the project rows prediction_pout_high and prediction_pout_low on the
+       model's own predicted output power (bench prediction, all 40 channels,
+       both carrier levels, every corner). No run of these rows or of the
+       fault is recorded yet.
+   * - DR-15
+     - The model's two ripple paths (rail AM and delay PM) predicted -47.9 dBc
+       in phase from the first cut's ss_hot block figures, against -44.2 dBc
+       on transistors. That is 3.7 dB against the 2 dB of model_spur. The
+       missing term is the switches' on-resistance moving with VDDD through
+       their gate drive (design note 2.11).
+     - serious
+     - The model carries the on-resistance's AM path beside the rail's AM and
+       the delay's PM, at both carrier levels. model.carrier_slopes gives
+       d ln V(ANT)/d VDDD from stage runs in which the on-resistance and SW's
+       edge times move with VDDD. No closure of the spur budget on block
+       figures before the model was written is recorded in this repository.
+     - model_spur on the bench model at every corner and both band edges,
+       which prints the model's AM and PM beside the transistors' at each
+       carrier level (model_pm_400mv_mrad and transistor_pm_400mv_mrad, for
+       example). No full run is recorded yet.
+   * - DR-16
+     - Cutting the pre-driver for power (70% widths, -0.37 mW at tt) slows the
+       drivers into the fixed switch gates. The delay slope then rises to
+       about 90 to 107 ps/V at the slow corners and the 1 MHz sidebands to
+       about -36 dBc, while the low-frequency ripple case asks for a lower
+       slope.
+     - serious
+     - Power was taken first from the stages that drive no switch gate. The
+       replicas run at half their current, the IR mirrors carry IR/2, and the
+       GL driver went to 0.55 of the first cut (R3-2). The GH driver keeps its
+       size, because a narrower xnh raised the slope to 53 to 59 ps/V (design
+       note 2.12). The cuts cost 0.2 to 0.3 dB at the slow corners with a
+       0.2 V carrier (design note 2.16), and the input and GLB stages went back
+       to the first cut's sizes for the drawn core (design notes 5.6 and 5.7).
+       The raw delay slope reads -28 to -69 ps/V (README section 4.4). The
+       low-frequency ripple case stays open as ripple_low_frequency in
+       signoff/pending (R3-9).
+     - psupply row at tt and both band edges. ``make ripple-sweep`` (outside
+       CI, README section 4.7).
+   * - DR-17
+     - With the model bench running transistor comparisons at four corners and
+       both band edges, beside the pause bench, the extracted core and the
+       core's own configuration, CI comes to 31 to 46 minutes.
+     - serious
+     - The model is split into two benches. The short bench prediction makes
+       the block runs and evaluates the equations, and carries the rows
+       prediction_pout_high and prediction_pout_low and the fault cm_10x. The
+       comparison bench model sets the model beside short settled transistor
+       runs made from benches/power.sp and benches/ripple.sp with shorter
+       windows (40 ns of output power after 20 ns, and 200 ns of ripple after
+       30 ns).
+     - CI's run time, recorded in README section 4.8. The run recorded there
+       (1955 s, already over the 30 minutes aimed at) came before either model
+       bench was added, and no CI run time with them is recorded yet.
+   * - M-1
+     - With the pre-driver's static delay slope against VDDD, the model's PM
+       was 3.2 mrad against 5.6 mrad on transistors at tt (0.4 V carrier,
+       20 mV at 10 MHz on VDD). Its worse sideband read -50.4 dBc against
+       -48.0 dBc, so model_spur missed by 2.4 dB. The pre-driver's bias nodes
+       settle with a time constant of 20 to 30 ns after VDDD moves. Just after
+       a VDDD step the delay slope at tt is about -100 ps/V against -48 ps/V
+       settled, and at 10 MHz it lies between the two.
+     - serious
+     - The bench model runs the switching stage of the high range twice for
+       140 ns, once with a 20 mV VDDD step at 20 ns and once without. The
+       change of the centre of SW's pulses per volt is taken as the delay's
+       step response and turned into a frequency response
+       (modelbench.step_response and model.step_to_frequency). At tt the
+       model then gave 5.8 mrad and -48.1 dBc.
+     - model_spur at every corner and both band edges, with no full run
+       recorded yet. Tests ``Ripple.test_one_pole_step_response`` and
+       ``Bench.test_step_response`` in tests/test_model.py.
+   * - M-2
+     - At ss_hot the model's rail ripple read 1.0 mV against 1.5 mV
+       (0.4 V carrier) and 1.9 mV (0.2 V carrier) on transistors. The stage's
+       rail current moves with VDDD, and the follower's output impedance turns
+       that current into rail ripple.
+     - minor
+     - The same step runs give the step response of the rail current. The
+       rail's impedance comes from an AC run with a current drawn from RAIL,
+       and model.rail_ripple adds the product to the follower's own transfer
+       from VDD.
+     - model_spur at every corner, with no full run recorded yet. Tests
+       ``Ripple.test_rail_ripple_adds_the_stage_current`` and
+       ``Bench.test_period_means`` in tests/test_model.py.

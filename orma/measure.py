@@ -182,6 +182,22 @@ def sidebands(time, values, carrier, offset, start, stop):
     return dbc(abs(lower), abs(level)), dbc(abs(upper), abs(level))
 
 
+def modulation(time, values, carrier, offset, start, stop):
+    """(AM, PM) phasors at the offset: amplitude 1 + Re{AM exp(j w t)}, phase Re{PM exp(j w t)} in radians.
+
+    The envelope holds (AM + j PM)/2 at +offset and (AM* + j PM*)/2 at -offset.
+    """
+    begin, end = whole_periods(start, stop, offset)
+    grid, shape = envelope(time, values, carrier, begin - 1 / carrier, end)
+    grid, shape = grid[:-1], shape[:-1]
+    level = np.mean(shape)
+    if abs(level) == 0:
+        raise RecordError("the carrier has no amplitude")
+    upper = np.mean(shape * np.exp(-2j * math.pi * offset * grid)) / level
+    lower = np.mean(shape * np.exp(2j * math.pi * offset * grid)) / level
+    return upper + np.conj(lower), -1j * (upper - np.conj(lower))
+
+
 # ==============================================================================
 # Settling and overshoot
 # ==============================================================================

@@ -112,6 +112,21 @@ class Sidebands(unittest.TestCase):
         quadrature = SIGNALS["modulation"][0]
         self.assertGreater(abs(quadrature["usb_dbc"] - quadrature["lsb_dbc"]), 6.0)
 
+    def test_am_and_pm_phasors(self):
+        for case in SIGNALS["modulation"]:
+            for sign in (1, -1):
+                time = simulator_time(520e-9, seed=3)
+                offset, carrier = post.RIPPLE_HZ, case["carrier"]
+                lag = sign * math.radians(case["phase"])
+                envelope = 1 + case["am_index"] * np.cos(2 * math.pi * offset * time)
+                phase = case["pm_peak"] * np.cos(2 * math.pi * offset * time - lag)
+                values = 0.1 * envelope * np.cos(2 * math.pi * carrier * time + phase)
+                am, pm = measure.modulation(time, values, carrier, offset, time[-1] - 400e-9, time[-1])
+                what = f"{case['name']}, phase {sign * case['phase']} degrees"
+                within(self, abs(am), case["am_index"], 0.02 * case["am_index"], what + ", AM")
+                within(self, abs(pm), case["pm_peak"], 0.02 * case["pm_peak"], what + ", PM")
+                within(self, math.degrees(np.angle(pm / am)), -math.degrees(lag), 2.0, what + ", PM against AM")
+
 
 # ==============================================================================
 # Settling and overshoot

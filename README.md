@@ -110,11 +110,18 @@ Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiate
 
 Every bench but startup starts from the loaded state at its corner. Two 10 ns runs hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share.
 
+The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of SW's pulse centre and of the rail current, and an AC and noise run of the rail and VDDD. It then runs the whole circuit on transistors from the power and ripple decks (40 ns of output power after a 30 ns start, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
+
+| Bench | What it does | Simulated time |
+|---|---|---|
+| prediction | block runs, then the model on 40 channels, both ranges and both carrier levels; rail noise as AM, an estimate | 16 x 20 ns of stage runs, DC, AC and noise |
+| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 20 ns and 6 x 140 ns of stage runs, 4 x (2 x 30 ns + 60 ns), 2 x (2 x 10 ns + 300 ns) |
+
 The block benches in `benches/blocks/` are not bound to rows and run on the schematic. `make blocks` runs them at the four corners and writes `build/blocks.txt`. `benches/core.sp` is the core's own bench in `signoff/orma_core.toml`.
 
 ### 4.3 Tests
 
-`make test` runs `tests/test_measure.py` on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails. No case is a listed miss.
+`make test` runs three files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, and the bench's crossing, edge, pulse-centre, period-mean and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails. No case is a listed miss.
 
 ### 4.4 Block figures
 
