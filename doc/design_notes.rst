@@ -288,26 +288,27 @@ where a note names the extracted core.
 
 6.1 Static delay slope in the PM path
    With the pre-driver's delay slope taken from two stage runs at fixed
-   VDDD, the model gave 3.2 mrad of PM against 5.6 mrad on transistors at
-   tt, 2.480 GHz and 0.4 V carrier (20 mV at 10 MHz on VDD), and its worse
-   sideband read -50.4 dBc against -48.0 dBc (model bench). The pre-driver's
+   VDDD, the model gave 3.2 mrad of PM and a worse sideband of -50.4 dBc at
+   tt, 2.480 GHz and 0.4 V carrier (20 mV at 10 MHz on VDD, model bench),
+   where the transistors give 6.3 mrad and -47.2 dBc (the CI run's model
+   bench). The pre-driver's
    bias nodes bn and bp settle 20 to 30 ns after VDDD moves, so just after a
    VDDD step the delay slope is about -100 ps/V against -48 ps/V settled
    (tt), and at 10 MHz it lies between the two. The model bench now runs the
    switching stage for 140 ns with a VDDD step at 20 ns and once without it,
    takes the change of SW's pulse centre per volt as the delay's step
    response, and turns that into the frequency response at each ripple
-   frequency. At tt the model then gave 6.0 mrad and -47.7 dBc.
+   frequency. At tt the model then gives 6.0 mrad and -47.7 dBc.
 
 6.2 Rail ripple without the stage's own response
-   At ss_hot the model's rail ripple read 1.0 mV against 1.5 mV (0.4 V
-   carrier) and 1.9 mV (0.2 V carrier) on transistors, because the AC run
-   drew the stage as a fixed conductance. The stage's rail current also moves
+   At ss_hot, 2.480 GHz and 0.4 V carrier the model's rail ripple read
+   1.0 mV against 1.34 mV on transistors (1.71 mV at 0.2 V, the CI run's
+   model bench), because the AC run drew the stage as a fixed conductance. The stage's rail current also moves
    with VDDD through its timing, and its response to the rail has the same
    lag. The same step runs, with the rail stepped in a third run, now give
    the rail current's responses to VDDD and to the rail, and the model
    closes the rail's loop with the rail impedance of an AC run
-   (model.rail_ripple). The rail ripple then read 1.35 and 1.74 mV at
+   (model.rail_ripple). The rail ripple then reads 1.35 and 1.74 mV at
    ss_hot.
 
 6.3 Ripple read on a short lead
@@ -316,7 +317,9 @@ where a note names the extracted core.
    1.5 to 2 dB below those of the ripple bench's own 60 ns lead and 400 ns
    window, and the model seemed to miss by 1.9 dB. The pre-driver's bias had
    not followed VDDD's ripple yet. With 100 ns of lead the worse sideband at
-   ss_hot and 0.4 V read -45.86 dBc against -45.93 dBc in the ripple sweep.
+   ss_hot and 0.4 V read -45.86 dBc against -45.93 dBc in the ripple sweep,
+   and every worse sideband of the CI run's model bench lies within 0.2 dB of
+   the sweep's.
 
 6.4 Storage charge in short power windows
    The model bench's power runs measure 40 ns after 20 ns. With the power
@@ -331,3 +334,12 @@ where a note names the extracted core.
    a 183 ps rise. The prediction bench then read -12.2 dBm where the
    transistors gave -10.5 dBm. Each edge is now timed from the 20% and 80%
    crossings nearest its own 50% crossing.
+
+6.6 Extrapolated stage under the CM fault
+   With CM at ten times its value the stage's edges change shape, and the
+   slopes of its parameters against the rail came out large (the rise time
+   moved by 3.8 ns per volt). The bisection for the rail probes up to 1 V, and
+   the linear extrapolation there gave a negative rail current, so the
+   prediction bench stopped at tt instead of giving a figure. The slopes now
+   hold within two steps of their base, and the parameters stay at that edge
+   beyond it; the fault then gives -31.4 to -22.9 dBm in the high range.

@@ -26,11 +26,12 @@ extracted core with the schematic orma_filter, orma_bias and orma_match, and
 the block benches run on the schematic blocks. The model benches prediction
 and model make their own block runs on the same cells as the whole-circuit
 benches. The figures quoted in the M rows come from
-``signoff sim signoff/orma.toml model`` runs on the extracted core at
-2.480 GHz. No run of the model rows (prediction_pout_high,
-prediction_pout_low, model_storage, model_pout and model_spur) or of the
-fault cm_10x at every corner is recorded in the README yet, so the rows that
-name them give a cover that has not yet run in full.
+``signoff sim signoff/orma.toml model`` (or ``prediction``) runs on the
+extracted core at 2.480 GHz made while the model was built. The model rows
+(prediction_pout_high, prediction_pout_low, model_storage, model_pout and
+model_spur) and the fault cm_10x ran in full in the CI run of 2026-12-20
+recorded in README section 4.8, where every row was met and every fault
+caught.
 
 .. list-table::
    :header-rows: 1
@@ -52,8 +53,8 @@ name them give a cover that has not yet run in full.
        carries AM and PM as complex phasors and reports both sidebands
        (model.sidebands and model.ripple_sidebands).
      - ripple bench (lsb_dbc, usb_dbc, spur_dbc) and the spur row. The model
-       row model_spur on the bench model at every corner and both band edges,
-       with no full run recorded yet. Tests
+       row model_spur on the bench model at every corner and both band edges
+       (1.30 dB worst in the CI run). Tests
        ``Ripple.test_quadrature_in_both_orders`` in tests/test_model.py and
        ``Sidebands.test_am_and_pm`` in tests/test_measure.py (AM and PM in
        quadrature give sidebands 9.5 dB apart).
@@ -196,8 +197,8 @@ name them give a cover that has not yet run in full.
        0.5% of the supply's. The old start reads 1.7 to 2.8% at tt. The
        model bench's transistor runs are made from the power and ripple decks
        and start the same way, and model_storage holds their charge.
-     - the four storage rows at every corner, and model_storage, with no full
-       run recorded yet. Tests ``Storage`` in tests/test_measure.py.
+     - the four storage rows at every corner, and model_storage (0.46 % worst
+       in the CI run). Tests ``Storage`` in tests/test_measure.py.
        ``signoff sim signoff/orma.toml power --corner tt --at steady=0`` shows
        the old start failing.
    * - R3-2
@@ -329,8 +330,9 @@ name them give a cover that has not yet run in full.
        cm_10x in signoff/orma.toml must fail spec:prediction_pout_high.
      - the project rows prediction_pout_high and prediction_pout_low on the
        model's own predicted output power (bench prediction, all 40 channels,
-       both carrier levels, every corner). No run of these rows or of the
-       fault is recorded yet.
+       both carrier levels, every corner). In the CI run the rows read -11.08
+       to -9.16 dBm and -20.67 to -19.46 dBm, and cm_10x failed
+       prediction_pout_high (-31.4 to -22.9 dBm).
    * - DR-15
      - The model's two ripple paths (rail AM and delay PM) predicted -47.9 dBc
        in phase from the first cut's ss_hot block figures, against -44.2 dBc
@@ -346,7 +348,8 @@ name them give a cover that has not yet run in full.
      - model_spur on the bench model at every corner and both band edges,
        which prints the model's AM and PM beside the transistors' at each
        carrier level (model_pm_400mv_mrad and transistor_pm_400mv_mrad, for
-       example). No full run is recorded yet.
+       example). In the CI run the spur error is 1.30 dB at worst (ss_hot,
+       2.480 GHz).
    * - DR-16
      - Cutting the pre-driver for power (70% widths, -0.37 mW at tt) slows the
        drivers into the fixed switch gates. The delay slope then rises to
@@ -377,15 +380,17 @@ name them give a cover that has not yet run in full.
        comparison bench model sets the model beside short settled transistor
        runs made from benches/power.sp and benches/ripple.sp with shorter
        windows (40 ns of output power after 20 ns, and 200 ns of ripple after
-       30 ns).
-     - CI's run time, recorded in README section 4.8. The run recorded there
-       (1955 s, already over the 30 minutes aimed at) came before either model
-       bench was added, and no CI run time with them is recorded yet.
+       100 ns of lead).
+     - CI's run time, recorded in README section 4.8: 2573 s with both model
+       benches (the model bench took 59 minutes of one core, the prediction
+       bench 3), against 1955 s before. That is over the 30 minutes aimed
+       at.
    * - M-1
      - With the pre-driver's static delay slope against VDDD, the model's PM
-       was 3.2 mrad against 5.6 mrad on transistors at tt (0.4 V carrier,
-       20 mV at 10 MHz on VDD). Its worse sideband read -50.4 dBc against
-       -48.0 dBc, so model_spur missed by 2.4 dB. The pre-driver's bias nodes
+       was 3.2 mrad and its worse sideband -50.4 dBc at tt (2.480 GHz, 0.4 V
+       carrier, 20 mV at 10 MHz on VDD), where the transistors give 6.3 mrad
+       and -47.2 dBc in the CI run, so model_spur would miss by 3.2 dB. The
+       pre-driver's bias nodes
        settle with a time constant of 20 to 30 ns after VDDD moves. Just after
        a VDDD step the delay slope at tt is about -100 ps/V against -48 ps/V
        settled, and at 10 MHz it lies between the two.
@@ -395,20 +400,62 @@ name them give a cover that has not yet run in full.
        change of the centre of SW's pulses per volt is taken as the delay's
        step response and turned into a frequency response
        (modelbench.step_response and model.step_to_frequency). At tt the
-       model then gave 5.8 mrad and -48.1 dBc.
-     - model_spur at every corner and both band edges, with no full run
-       recorded yet. Tests ``Ripple.test_one_pole_step_response`` and
+       model then gives 6.0 mrad and -47.7 dBc (design note 6.1).
+     - model_spur at every corner and both band edges (1.30 dB worst in the
+       CI run). Tests ``Ripple.test_one_pole_step_response`` and
        ``Bench.test_step_response`` in tests/test_model.py.
    * - M-2
-     - At ss_hot the model's rail ripple read 1.0 mV against 1.5 mV
-       (0.4 V carrier) and 1.9 mV (0.2 V carrier) on transistors. The stage's
-       rail current moves with VDDD, and the follower's output impedance turns
+     - At ss_hot the model's rail ripple read 1.0 mV against 1.34 mV
+       (0.4 V carrier) and 1.71 mV (0.2 V carrier) on transistors in the CI
+       run. The stage's rail current moves with VDDD and with the rail, with
+       the same lag as the delay, and the follower's output impedance turns
        that current into rail ripple.
      - minor
-     - The same step runs give the step response of the rail current. The
-       rail's impedance comes from an AC run with a current drawn from RAIL,
-       and model.rail_ripple adds the product to the follower's own transfer
-       from VDD.
-     - model_spur at every corner, with no full run recorded yet. Tests
+     - Step runs of VDDD and of the rail give the rail current's step
+       responses. The rail's impedance comes from an AC run with a current
+       drawn from RAIL, and model.rail_ripple closes the rail's loop. The
+       model then gives 1.35 and 1.74 mV (design note 6.2).
+     - model_spur at every corner (1.30 dB worst in the CI run). Tests
        ``Ripple.test_rail_ripple_adds_the_stage_current`` and
        ``Bench.test_period_means`` in tests/test_model.py.
+   * - M-3
+     - The model bench first ran the ripple deck with 30 ns of lead before a
+       200 ns window. At ss_hot and ss_cold the transistor sidebands then read
+       1.5 to 2 dB below those of the ripple bench's own lead and window,
+       because the pre-driver's bias had not yet followed VDDD's ripple, and
+       the model seemed to miss model_spur by 1.9 dB.
+     - serious
+     - The lead is 100 ns. At ss_hot, 2.480 GHz and 0.4 V the worse sideband
+       then read -45.86 dBc against -45.93 dBc in the ripple sweep (design
+       note 6.3).
+     - model_spur at every corner and both band edges.
+   * - M-4
+     - With the power deck's 10 ns start runs, the model bench's 40 ns power
+       windows read a storage charge of 0.97 % at ss_hot in the low range with
+       a 0.2 V carrier, because VDDD started 0.3 mV off before the
+       pre-driver's bias had settled.
+     - minor
+     - The power deck's start-run length is a parameter (force, 10 ns by
+       default, which the power bench keeps), and the model bench sets it to
+       30 ns (design note 6.4).
+     - project row model_storage at every corner and both band edges.
+   * - M-5
+     - At ss_hot SW rings near 20 % of the rail while ML is on, so the mean of
+       its 20 % crossings mixed two crossings a period, the stage read a
+       183 ps rise, and the prediction bench gave -12.2 dBm in the high range
+       where the transistors give -10.5 dBm.
+     - serious
+     - Each edge is timed from the 20 % and 80 % crossings nearest its own
+       50 % crossing (modelbench.edge_time, design note 6.5).
+     - rows prediction_pout_high and model_pout at every corner; test
+       ``Bench.test_edge_time_with_a_wiggle``.
+   * - M-6
+     - Under the CM fault the stage's edges change shape, their slopes
+       against the rail came out large, and the linear extrapolation far from
+       the base gave a negative rail current, so the prediction bench stopped
+       with an error instead of a figure.
+     - minor
+     - The stage's slopes hold within two steps of their base and the
+       parameters stay at that edge beyond it (model.Stage.at); the model then
+       predicts -31.4 to -22.9 dBm in the high range under the fault.
+     - fault cm_10x; test ``OperatingPoint.test_slopes_hold_within_their_span``.

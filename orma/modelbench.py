@@ -8,13 +8,14 @@ $SIGNOFF_HEADER, $SIGNOFF_NETLIST, $SIGNOFF_VDD, $SIGNOFF_VREF and
 $SIGNOFF_FC, works in $SIGNOFF_DIR and prints figures as 'name = number'.
 
 prediction: block runs at the corner (the follower's load line, the filter,
-the match, the switching stage at forced rail and VDDD, the ripple transfers
-and the rail's noise), then the model's equations (orma/model.py) on all 40
-channels at both carrier levels.
+the match, the switching stage at forced rail and VDDD, and the rail's noise),
+then the model's equations (orma/model.py) on all 40 channels at both carrier
+levels.
 
-model: the same block runs and equations at the carrier $SIGNOFF_FC, beside
-short whole-circuit runs on transistors made from the power and ripple
-benches' decks, and the errors between them.
+model: the same block runs, step runs of the high range's stage and the ripple
+transfers, the equations at the carrier $SIGNOFF_FC with the ripple
+sidebands, beside short whole-circuit runs on transistors made from the power
+and ripple benches' decks, and the errors between them.
 
 Every simulation is a deck written here and run by ngspice, one at a time;
 any ngspice error, missing value or unusable figure ends the bench with a
@@ -50,8 +51,9 @@ CHANNEL_BAND = (1e3, 1e6)           # baseband of a BLE channel's AM noise, Hz
 
 # stage runs: forced rail and VDDD, measured over the last whole periods
 STAGE_STOP, STAGE_WINDOW = 20e-9, 8e-9
-# VDDD step runs of the high range: the step comes after the first settling,
-# and the run lasts about four of the pre-driver bias's time constants
+# step runs of the high range (VDDD or the rail): the step comes after the
+# first settling, and the run lasts about four of the pre-driver bias's time
+# constants
 STEP_AT, STEP_STOP, STEP_EDGE = 20e-9, 140e-9, 0.5e-9
 RAIL_STEP = {1: 0.02, 0: 0.01}      # rail perturbation, V
 DDD_STEP = 0.02                     # VDDD perturbation, V
@@ -467,9 +469,9 @@ class Prediction:
 def run_model(corner, frequencies, ripple):
     """Block runs at the corner, then the model at each carrier in frequencies.
 
-    With ripple, the high range's stage runs include the VDDD steps and the
-    model gives the ripple sidebands at the corner's carrier; without, only
-    the rail's noise estimate.
+    With ripple, the high range's stage runs include the VDDD and rail steps,
+    and the model gives the ripple sidebands at the corner's carrier; without,
+    it gives the rail's noise estimate instead.
     """
     lines = load_lines(corner)
     rail_of = {rng: model.load_line(*lines[rng]) for rng in RANGES}
@@ -505,9 +507,10 @@ def run_model(corner, frequencies, ripple):
     if ripple:
         conductance = 0.0
     rail_h, ddd_h, draw, noise = ripple_paths(corner, v_rail, out.rail_current, conductance, extra, SWEEP_HZ)
-    per_rail, _ = model.carrier_slopes(found, match, f, v_rail, v_ddd)
-    result.noise_dbc = model.noise_am_dbc(per_rail, noise)
     if not ripple:
+        # the noise is read where the AC run holds the stage's conductance
+        per_rail, _ = model.carrier_slopes(found, match, f, v_rail, v_ddd)
+        result.noise_dbc = model.noise_am_dbc(per_rail, noise)
         return result
     for level in LEVELS:
         found, _ = result.stages[(1, level)]
@@ -712,7 +715,6 @@ def comparison(corner):
                 current = model.step_to_frequency(*seen_stage[f"current_by_{key}"], fr)
                 say(f"delay_by_{key}_{tag}_ps_per_v", abs(slope) * 1e12)
                 say(f"rail_current_by_{key}_{tag}_ma_per_v", abs(current) * 1e3)
-    say("rail_noise_am_estimate_dbc", result.noise_dbc)
     for share in seen["storage"]:
         say("storage_pct", share)
 

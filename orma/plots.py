@@ -107,6 +107,15 @@ def corner_keys(found):
 # Plots
 # ==============================================================================
 
+def finish(figure, axes, title, out):
+    """Grid, title and file of a plot."""
+    axes.grid(alpha=0.3)
+    axes.set_title(title, fontsize=8)
+    figure.tight_layout()
+    figure.savefig(out)
+    plt.close(figure)
+
+
 def spectrum(folder, out):
     record, carrier, high, level, _ = next(run for run in post.runs(folder, "power") if run[2] == 1 and run[3] == 0.4)
     time, data = measure.read_record(record, [post.ANT])
@@ -121,10 +130,7 @@ def spectrum(folder, out):
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("power at ANT (dBm)")
     axes.set_ylim(-90, 0)
-    axes.grid(alpha=0.3)
-    axes.set_title(f"Output spectrum, high range, {carrier / 1e9:.3f} GHz, tt (extracted core, power bench)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, f"Output spectrum, high range, {carrier / 1e9:.3f} GHz, tt (extracted core, power bench)", out)
 
 
 def range_plot(folder, out):
@@ -139,10 +145,7 @@ def range_plot(folder, out):
     axes.set_ylabel("output power (dBm)")
     axes.axvline(post.RANGE_FALL * 1e9, color="grey", linewidth=0.5)
     axes.axvline(post.RANGE_RISE * 1e9, color="grey", linewidth=0.5)
-    axes.grid(alpha=0.3)
-    axes.set_title(f"RANGE falls at 100 ns and rises at 550 ns, {carrier / 1e9:.3f} GHz, tt (extracted core, range bench)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
+    finish(figure, axes, f"RANGE falls at 100 ns and rises at 550 ns, {carrier / 1e9:.3f} GHz, tt (extracted core, range bench)", out)
 
 
 def channels(runs, out):
@@ -180,12 +183,8 @@ def channels(runs, out):
     axes.set_ylim(-24, -6)
     axes.set_xlabel("channel (MHz)")
     axes.set_ylabel("output power (dBm)")
-    axes.grid(alpha=0.3)
-    axes.set_title("Output power against channel, both ranges\n"
-                   "model lines (prediction bench), transistor points (power bench, extracted core)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    finish(figure, axes, "Output power against channel, both ranges\n"
+           "model lines (prediction bench), transistor points (power bench, extracted core)", out)
 
 
 def ripple_points(folder):
@@ -251,12 +250,8 @@ def ripple(runs, out):
     axes.set_ylim(-75, -30)
     axes.set_xlabel("ripple frequency (MHz)")
     axes.set_ylabel("worse sideband (dBc)")
-    axes.grid(alpha=0.3)
-    axes.set_title("Ripple sidebands, 20 mV peak on VDD, high range, 2.480 GHz\n"
-                   "model lines (model bench), transistor points (ripple bench, extracted core)", fontsize=8)
-    figure.tight_layout()
-    figure.savefig(out)
-    plt.close(figure)
+    finish(figure, axes, "Ripple sidebands, 20 mV peak on VDD, high range, 2.480 GHz\n"
+           "model lines (model bench), transistor points (ripple bench, extracted core)", out)
 
 
 def main(argv):

@@ -1,6 +1,6 @@
 # ORMA class-D driver
 
-ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. It puts -20 dBm or -10 dBm of a 2.402 to 2.480 GHz carrier into a 50 ohm antenna, chosen by the RANGE pin, from a 1.2 V supply that it shares with a digital baseband. The switch node toggles between ground and a low rail, and a lumped match raises the antenna's 50 ohm to about 129 ohm at the switch, so a small output comes from full-swing switches. The rail is an open-loop NMOS source follower whose gate is set from the bench reference and RANGE, so output power does not follow the supply. The core (pre-driver, switches, follower and rail capacitor) is drawn by a short gdstk script, and every row below is judged on its extracted layout.
+ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. It puts -20 dBm or -10 dBm of a 2.402 to 2.480 GHz carrier into a 50 ohm antenna, chosen by the RANGE pin, from a 1.2 V supply that it shares with a digital baseband. The switch node toggles between ground and a low rail, and a lumped match raises the antenna's 50 ohm to about 129 ohm at the switch, so a small output comes from full-swing switches. The rail is an open-loop NMOS source follower whose gate is set from the bench reference and RANGE, so output power does not follow the supply. The core (pre-driver, switches, follower and rail capacitor) is drawn by a short gdstk script, and every row below is judged on its extracted layout. A Python model (`orma/model.py`), whose parameters come from block runs at each corner, predicts output power and harmonics on all 40 BLE channels and the supply-ripple sidebands, and is checked against the transistors in CI. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -32,7 +32,7 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 
 ## 2 Results
 
-The figures below come from the CI runs of 2026-12-20 recorded in section 4.8, which gave the same figures (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. No figure is from the model, which is not built. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`).
+The figures below come from the CI run of 2026-12-20 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -57,12 +57,17 @@ The figures below come from the CI runs of 2026-12-20 recorded in section 4.8, w
 | range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.202 % | ff_cold 2.480 GHz | met |
 | stability_storage (project), the same before the load step | at most 0.5% | 0.137 % | ff_cold | met |
 | pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 13.3 ns | ss_hot | met |
-| model_pout, model against transistors | at most 1 dB | not measured | | open, no model yet |
-| model_spur, model against transistors | at most 2 dB | not measured | | open, no model yet |
+| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.59 dB | ss_hot 2.402 GHz | met |
+| model_spur, model against transistors, worse sideband | at most 2 dB | 1.30 dB | ss_hot 2.480 GHz | met |
+| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.08 dBm (from -11.08 to -9.16) | ss_hot | met |
+| prediction_pout_low (project), the same, low range | -22 to -18 dBm | -20.67 dBm (from -20.67 to -19.46) | ss_hot | met |
+| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.46 % | ff_cold 2.480 GHz | met |
 
 The stretch rows gate nothing and are missed: efficiency reads 3.84% at tt against 10%, and spur_stretch -42.8 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, but power_storage reads 0.40% at ss_hot against its 0.5%.
 
-The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were: SIGNOFF OPEN orma and SIGNOFF PASS orma_core. ORMA is not signed off while the model rows stand open.
+The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF PASS for `signoff/orma.toml` and for `signoff/orma_core.toml`. `signoff/pending` still lists two of the project's own cases, which no row of the specification judges (section 5).
+
+The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the characteristics by corner, the model's forty-channel prediction, its comparison with the transistors, the ripple and noise figures, the crossed corners, the application circuit and the layout.
 
 The plots below come from the same run at tt, on the extracted core.
 
@@ -86,14 +91,14 @@ The ports of the top cell `orma` are listed below.
 
 ### 4.1 Set-up
 
-Two commands set up a fresh machine and do all the work. The first runs the main job, the sign-off of every configuration; the second passes the tests of the measurement code and the finger merge.
+Two commands set up a fresh machine and do all the work. The first runs the main job, the sign-off of every configuration; the second passes the tests of the model's equations, the measurement code and the finger merge.
 
 ```
 make signoff
 make test
 ```
 
-Both create a Python environment in `.venv` with the packages of `requirements.txt` (numpy, matplotlib and gdstk). `make signoff` builds the sizing tables, draws the core, extracts and merges it, and runs `signoff run` on `signoff/orma.toml` and `signoff/orma_core.toml`. The project needs ngspice 45 with OSDI, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is a required tool: the project writes no check of its own for what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI (`.ci/run`) builds everything, runs `make test` and `make extract`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Both create a Python environment in `.venv` with the packages of `requirements.txt` (numpy, matplotlib and gdstk). `make signoff` builds the sizing tables, draws the core, extracts and merges it, and runs `signoff run` on `signoff/orma.toml` and `signoff/orma_core.toml`. The project needs ngspice 45 with OSDI, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is a required tool: the project writes no check of its own for what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI (`.ci/run`) builds everything, runs `make test` and `make extract`, runs `signoff run` on each configuration in `signoff/` with the project's Python environment first on the path, and prints `signoff/pending`. `make plots` redraws the datasheet's plots from the last sign-off run (`build/signoff/orma/spec`, or a folder given as `python3 -m orma.plots RUNS`).
 
 ### 4.2 Benches
 
@@ -236,9 +241,9 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 1955 s on 2026-12-20 and ended with exit 0, on the commit that gives xmn and xnh their recorded reasons; the commits after it change no circuit, bench or configuration run in CI. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 1557 s, its planted fault 254 s, and `signoff/orma_core.toml` about 110 s (DRC 8 s, LVS 2 s, its bench 90 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is over the 30 minutes aimed at. Its row figures are the same as those of an earlier whole CI run that day (2098 s, without the lock beside it), whose runs took 201 minutes of one core in all: the power bench 85 (22 runs of up to 4.8 minutes: three carrier frequencies at four corners and ten mismatch samples), range 37, ripple 36, start-up 27, pause 9 and stability 8.
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 2573 s on 2026-12-20 and ended with exit 0, on the commit that adds the model, its benches and its fault. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 2181 s, its two planted faults 246 s, and `signoff/orma_core.toml` about 110 s (DRC 11 s, LVS 2 s, its bench about 90 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is 43 minutes, over the 30 minutes aimed at. Its runs took about 259 minutes of one core in all: the power bench 85 (22 runs of up to 4.4 minutes: three carrier frequencies at four corners and ten mismatch samples), the model bench 59 (8 runs of up to 8.0 minutes: two band edges at four corners), range 37, ripple 34, start-up 26, pause 8, stability 7 and the prediction bench 3 (4 runs under a minute each). The transistor figures are the same as those of the CI run before the model was added (1955 s).
 
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met or not built, and CI prints it. The model rows and the model's planted fault (CM at ten times its value) are open because the Python model is not built. Ripple at 1 and 3 MHz misses -40 dBc at the slow corners (section 4.7) and stands in `signoff/pending` as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.84 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands in `signoff/pending` as psupply_schematic; the extracted core's own figure is in section 2. The crossed corners met every limit that their benches measure (section 4.6). The measurement and merge tests have no listed misses.
+`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met; two project cases stay open. Ripple at 1 and 3 MHz misses -40 dBc at the slow corners (section 4.7) and stands in `signoff/pending` as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.84 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands in `signoff/pending` as psupply_schematic; the extracted core's own figure is in section 2. The crossed corners met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The model, measurement and merge tests have no listed misses.
