@@ -2,9 +2,9 @@
 .. datasheet.rst : ORMA class-D driver datasheet
 .. ------------------------------------------------------------------------------
 
-==========================================
+===========================================
 ORMA 2.4 GHz class-D driver for BLE, SG13G2
-==========================================
+===========================================
 
 1. Description
 ==============

@@ -205,29 +205,26 @@ def load_line(currents, voltages):
 def operating_point(stage, match, frequency, rail_of, v_supply, r_filter, steps=60):
     """Rail and VDDD where the stage's currents meet the follower's load line and the filter's drop.
 
-    The rail is found by bisection on rail_of(I(V)) - V, VDDD by fixed point on
-    VDD - RD I(VDDD); each depends on the other only through the switch
-    parameters, so a few rounds settle both.
+    VDDD is VDD less RD times the pre-driver's current, which is linear in
+    VDDD. The rail is found by bisection on rail_of(I(V)) - V with the switch
+    parameters at that VDDD.
     """
-    v_ddd = stage.v_ddd
-    v_rail = stage.v_rail
-    for _ in range(4):
-        def miss(v):
-            current = output_stage(v, stage.at(v, v_ddd), match, frequency).rail_current
-            return rail_of(current, clip=True) - v
-        low, high = 0.01, 1.0
-        if miss(low) < 0 or miss(high) > 0:
-            raise ModelError("no rail voltage meets the load line between 0.01 and 1 V")
-        for _ in range(steps):
-            middle = (low + high) / 2
-            if miss(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        v_rail = (low + high) / 2
-        rail_of(output_stage(v_rail, stage.at(v_rail, v_ddd), match, frequency).rail_current)
-        # VDD less RD times the pre-driver's current, linear in VDDD
-        v_ddd = (v_supply - r_filter * (stage.i_ddd - stage.g_ddd * stage.v_ddd)) / (1 + r_filter * stage.g_ddd)
+    v_ddd = (v_supply - r_filter * (stage.i_ddd - stage.g_ddd * stage.v_ddd)) / (1 + r_filter * stage.g_ddd)
+
+    def miss(v):
+        current = output_stage(v, stage.at(v, v_ddd), match, frequency).rail_current
+        return rail_of(current, clip=True) - v
+    low, high = 0.01, 1.0
+    if miss(low) < 0 or miss(high) > 0:
+        raise ModelError("no rail voltage meets the load line between 0.01 and 1 V")
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if miss(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    v_rail = (low + high) / 2
+    rail_of(output_stage(v_rail, stage.at(v_rail, v_ddd), match, frequency).rail_current)
     return v_rail, v_ddd
 
 

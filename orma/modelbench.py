@@ -378,9 +378,9 @@ def step_response(reference, moved, frequency, size):
 def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
     """The stage's parameters about its operating point: a first run at a guess, then three about the solution.
 
-    With steps (high range only), the base run is long and the VDDD run steps
-    VDDD after the same settling, so their difference gives the step
-    responses of the delay and of the rail current.
+    With steps (high range only), the base run is long, and the rail and
+    VDDD runs step their source after the same settling, so their differences
+    from it give the step responses of the delay and of the rail current.
     """
     tag = f"stage{rng}_{level * 1000:.0f}mv"
     v_ddd = corner.vdd - 0.03
