@@ -299,7 +299,8 @@ phasors, so the two sidebands differ.
 Every parameter comes from block runs that the model's benches make at the
 same corner on the same cells as the transistor benches: the follower's load
 line, the filter's resistance, the match's element values and Q, and the
-switching stage at a forced rail and VDDD. The delay's and the rail
+switching stage at a forced rail and VDDD. The stage runs are made at
+2.441 GHz, and the equations carry the channel. The delay's and the rail
 current's responses to VDDD and to the rail come from 140 ns stage runs with
 a 20 mV step, because the pre-driver's bias follows VDDD with a time constant
 of 20 to 30 ns. The rail's transfer from VDD and its impedance come from an
@@ -378,7 +379,7 @@ of 1 dB, and the spur within 1.30 dB of 2 dB. The model reads the output
 power of the high range 0.3 to 0.6 dB low at ss_hot. The transistor runs are
 the power and ripple benches' decks with shorter windows (40 ns of output
 power after 20 ns, two ripple periods after 100 ns of lead); their storage
-charge stays under 0.46 %.
+charge is at most 0.46 % (ff_cold, 2.480 GHz).
 
 4.3 Forty channels
 ------------------

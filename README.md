@@ -63,7 +63,7 @@ The figures below come from the CI run of 2026-12-20 recorded in section 4.8 (`.
 | prediction_pout_low (project), the same, low range | -22 to -18 dBm | -20.67 dBm (from -20.67 to -19.46) | ss_hot | met |
 | model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.46 % | ff_cold 2.480 GHz | met |
 
-The stretch rows gate nothing and are missed: efficiency reads 3.84% at tt against 10%, and spur_stretch -42.8 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, but power_storage reads 0.40% at ss_hot against its 0.5%.
+The stretch rows gate nothing and are missed: efficiency reads 3.84% at tt against 10%, and spur_stretch -42.8 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, but power_storage reads 0.40% at ss_hot and model_storage 0.46% at ff_cold against their 0.5%.
 
 The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF PASS for `signoff/orma.toml` and for `signoff/orma_core.toml`. `signoff/pending` still lists two of the project's own cases, which no row of the specification judges (section 5).
 
@@ -241,7 +241,7 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 2573 s on 2026-12-20 and ended with exit 0, on the commit that adds the model, its benches and its fault. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 2181 s, its two planted faults 246 s, and `signoff/orma_core.toml` about 110 s (DRC 11 s, LVS 2 s, its bench about 90 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is 43 minutes, over the 30 minutes aimed at. Its runs took about 259 minutes of one core in all: the power bench 85 (22 runs of up to 4.4 minutes: three carrier frequencies at four corners and ten mismatch samples), the model bench 59 (8 runs of up to 8.0 minutes: two band edges at four corners), range 37, ripple 34, start-up 26, pause 8, stability 7 and the prediction bench 3 (4 runs under a minute each). The transistor figures are the same as those of the CI run before the model was added (1955 s).
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 2573 s on 2026-12-20 and ended with exit 0, on the commit that adds the model, its benches and its fault. It was run again on the commit that solves the model's VDDD before its rail, after which only documents changed, and ended with exit 0 in 2722 s (its first minute shared the machine with a run that was stopped); every row figure of the two runs is the same. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 2181 s, its two planted faults 246 s, and `signoff/orma_core.toml` about 110 s (DRC 11 s, LVS 2 s, its bench about 90 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is 43 minutes, over the 30 minutes aimed at. Its runs took about 259 minutes of one core in all: the power bench 85 (22 runs of up to 4.4 minutes: three carrier frequencies at four corners and ten mismatch samples), the model bench 59 (8 runs of up to 8.0 minutes: two band edges at four corners), range 37, ripple 34, start-up 26, pause 8, stability 7 and the prediction bench 3 (4 runs under a minute each). The transistor figures are the same as those of the CI run before the model was added (1955 s).
 
 
 ## 5 Open items
