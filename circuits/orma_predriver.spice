@@ -30,7 +30,7 @@ xmpr   bp   bp   vddd vddd  sg13_lv_pmos  w=1u     l=0.13u              ; twice 
 * keep their levels for 50 uW less. Without xcbn and xcbp, bn and bp carried
 * 80 to 100 mV of carrier from the coupled gates, which fed back through every
 * bias resistor.
-xcbn   bn   vss             cap_cmim      w=26u    l=26u                ; 1.0 pF, carrier on bn 2 to 4 mV (predriver bench)
+xcbn   bn   vss             cap_cmim      w=26u    l=26u                ; 1.0 pF, carrier on bn 2.0 to 4.2 mV (predriver bench)
 xcbp   bp   vddd            cap_cmim      w=26u    l=26u                ; 1.0 pF, carrier on bp under 6 mV
 
 * gate bias

@@ -478,7 +478,7 @@ Each cell gives the model's pair first and the sweep's second.
 
 The rail's noise from ``.noise`` (follower, replica, divider and gate filter),
 integrated from 1 kHz to 1 MHz and turned into AM sidebands, gives -75.8 to
--74.3 dBc in a BLE channel (prediction bench, both sides together). This is
+-74.3 dBc in a BLE channel (prediction bench, CI run, both sides together). This is
 an estimate: ngspice has no periodic noise analysis, so it is not a figure of
 the switching circuit.
 

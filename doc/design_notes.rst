@@ -343,3 +343,10 @@ where a note names the extracted core.
    prediction bench stopped at tt instead of giving a figure. The slopes now
    hold within two steps of their base, and the parameters stay at that edge
    beyond it; the fault then gives -31.4 to -22.9 dBm in the high range.
+
+6.7 Stage runs read before the pre-driver's bias settled
+   The stage runs first lasted 20 ns and were read over their last 8 ns.
+   Each starts from the idle operating point, and the pre-driver's bias
+   settles over 20 to 30 ns, so at ss_hot in the high range with a 0.2 V
+   carrier the stage's output read 0.09 dB below that of a 140 ns run of the
+   same point (model bench). The stage runs now last 60 ns (0.02 dB).

@@ -49,8 +49,11 @@ RIPPLE_HZ = 10e6
 SWEEP_HZ = (1e6, 2e6, 3e6, 5e6, 10e6, 20e6, 30e6, 50e6)
 CHANNEL_BAND = (1e3, 1e6)           # baseband of a BLE channel's AM noise, Hz
 
-# stage runs: forced rail and VDDD, measured over the last whole periods
-STAGE_STOP, STAGE_WINDOW = 20e-9, 8e-9
+# stage runs: forced rail and VDDD, measured over the last whole periods.
+# They last 60 ns because the pre-driver's bias settles over 20 to 30 ns
+# from its idle operating point; after 24 ns the high range at ss_hot still
+# read 0.09 dB low against a 140 ns run, after 60 ns 0.02 dB.
+STAGE_STOP, STAGE_WINDOW = 60e-9, 8e-9
 # step runs of the high range (VDDD or the rail): the step comes after the
 # first settling, and the run lasts about four of the pre-driver bias's time
 # constants

@@ -119,8 +119,8 @@ The model's two benches are commands (`python3 -m orma.modelbench prediction|mod
 
 | Bench | What it does | Simulated time |
 |---|---|---|
-| prediction | block runs, then the model on 40 channels, both ranges and both carrier levels; rail noise as AM, an estimate | 16 x 20 ns of stage runs, DC, AC and noise |
-| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 20 ns and 6 x 140 ns of stage runs, 4 x (2 x 30 ns + 60 ns), 2 x (2 x 10 ns + 300 ns) |
+| prediction | block runs, then the model on 40 channels, both ranges and both carrier levels; rail noise as AM, an estimate | 16 x 60 ns of stage runs, DC, AC and noise |
+| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 60 ns and 6 x 140 ns of stage runs, 4 x (2 x 30 ns + 60 ns), 2 x (2 x 10 ns + 300 ns) |
 
 The block benches in `benches/blocks/` are not bound to rows and run on the schematic. `make blocks` runs them at the four corners and writes `build/blocks.txt`. `benches/core.sp` is the core's own bench in `signoff/orma_core.toml`.
 
