@@ -327,22 +327,22 @@ largest over both ranges and both levels (output power) and over both levels
      - Spur error (dB)
    * - tt
      - 2.402
-     - 0.16
+     - 0.15
      - -47.9 / -47.2
      - -47.8 / -47.8
-     - 0.79
+     - 0.78
    * - tt
      - 2.480
      - 0.16
      - -47.7 / -47.2
      - -47.6 / -48.2
-     - 0.61
+     - 0.63
    * - ss_hot
      - 2.402
      - 0.59
      - -46.1 / -45.7
      - -44.4 / -43.7
-     - 0.70
+     - 0.71
    * - ss_hot
      - 2.480
      - 0.51
@@ -363,19 +363,19 @@ largest over both ranges and both levels (output power) and over both levels
      - 1.27
    * - ff_cold
      - 2.402
-     - 0.22
+     - 0.21
      - -49.1 / -48.7
      - -47.6 / -47.6
-     - 0.39
+     - 0.42
    * - ff_cold
      - 2.480
-     - 0.19
-     - -48.9 / -48.6
+     - 0.18
+     - -49.0 / -48.6
      - -47.4 / -47.8
      - 0.45
 
-Both rows hold at every corner and band edge: the output power within 0.59 dB
-of 1 dB, and the spur within 1.30 dB of 2 dB. The model reads the output
+Both rows hold at every corner and band edge: the output-power error is at
+most 0.59 dB against 1 dB, and the spur error at most 1.30 dB against 2 dB. The model reads the output
 power of the high range 0.3 to 0.6 dB low at ss_hot. The transistor runs are
 the power and ripple benches' decks with shorter windows (40 ns of output
 power after 20 ns, two ripple periods after 100 ns of lead); their storage
@@ -400,30 +400,30 @@ channels and both levels.
      - Low range (dBm)
      - Worst H2 / H3, low (dBc)
    * - tt
-     - -9.76 to -9.62
-     - -31.8 / -42.0
+     - -9.71 to -9.60
+     - -32.7 / -41.8
      - -20.14 to -19.91
-     - -43.6 / -39.8
+     - -41.7 / -39.8
    * - ss_hot
-     - -11.08 to -10.53
-     - -28.2 / -43.5
-     - -20.67 to -20.60
-     - -43.5 / -41.2
+     - -11.44 to -10.88
+     - -29.5 / -45.8
+     - -20.67 to -20.59
+     - -39.0 / -41.5
    * - ss_cold
-     - -10.82 to -10.32
-     - -30.8 / -43.4
+     - -10.77 to -10.36
+     - -31.9 / -43.8
      - -20.59 to -20.47
-     - -38.1 / -41.3
+     - -35.4 / -41.6
    * - ff_cold
-     - -9.24 to -9.16
-     - -31.4 / -39.6
-     - -19.79 to -19.46
-     - -40.2 / -38.4
+     - -9.23 to -9.16
+     - -32.1 / -39.6
+     - -19.78 to -19.46
+     - -42.3 / -38.4
 
 .. image:: channels.png
    :alt: Output power against channel, model lines and transistor points
 
-The model's worst H2 in the high range lies 3.6 to 4.6 dB above the
+The model's worst H2 in the high range lies 2.3 to 3.5 dB above the
 transistors' worst at the band edges (section 3.2), so it errs on the safe
 side for the harmonic rows.
 
@@ -460,24 +460,24 @@ at 10 MHz (section 4.2) agree with the sweep within 0.2 dB.
      - -53.7 / -52.3, -53.5 / -52.7
    * - ss_hot
      - -36.4 / -34.1, -37.7 / -35.3
-     - -38.8 / -37.6, -40.4 / -38.5
+     - -38.9 / -37.6, -40.4 / -38.5
      - -45.9 / -44.3, -45.9 / -42.8
      - -53.3 / -49.8, -53.0 / -47.3
    * - ss_cold
-     - -37.3 / -35.3, -37.3 / -35.3
+     - -37.3 / -35.4, -37.3 / -35.3
      - -39.7 / -38.7, -40.1 / -38.5
      - -45.8 / -45.3, -45.8 / -43.9
      - -53.4 / -50.4, -52.5 / -48.7
    * - ff_cold
      - -45.7 / -42.8, -44.7 / -42.6
      - -46.8 / -44.3, -45.9 / -43.9
-     - -48.9 / -47.4, -48.6 / -47.9
-     - -53.7 / -52.1, -53.8 / -53.7
+     - -49.0 / -47.4, -48.6 / -47.9
+     - -53.8 / -52.1, -53.8 / -53.7
 
 Each cell gives the model's pair first and the sweep's second.
 
 The rail's noise from ``.noise`` (follower, replica, divider and gate filter),
-integrated from 1 kHz to 1 MHz and turned into AM sidebands, gives -75.8 to
+integrated from 1 kHz to 1 MHz and turned into AM sidebands, gives -76.9 to
 -74.3 dBc in a BLE channel (prediction bench, CI run, both sides together). This is
 an estimate: ngspice has no periodic noise analysis, so it is not a figure of
 the switching circuit.
@@ -488,7 +488,7 @@ the switching circuit.
 CM at ten times its value (tests/faults/cm_10x.patch, ten plates in
 parallel) leaves the switch about 27 + j18 ohm instead of 129 ohm at
 2.441 GHz. The model reads the match from its simulation, so its predicted
-output power falls to -31.4 to -22.9 dBm in the high range and -40.1 to
+output power falls to -31.3 to -23.9 dBm in the high range and -39.7 to
 -31.9 dBm in the low range over the four corners, and the row
 prediction_pout_high catches the fault in the CI run.
 

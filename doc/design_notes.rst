@@ -342,7 +342,8 @@ where a note names the extracted core.
    the linear extrapolation there gave a negative rail current, so the
    prediction bench stopped at tt instead of giving a figure. The slopes now
    hold within two steps of their base, and the parameters stay at that edge
-   beyond it; the fault then gives -31.4 to -22.9 dBm in the high range.
+   beyond it; the fault then gives -31.3 to -23.9 dBm in the high range (CI
+   run).
 
 6.7 Stage runs read before the pre-driver's bias settled
    The stage runs first lasted 20 ns and were read over their last 8 ns.

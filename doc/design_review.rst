@@ -330,9 +330,9 @@ caught.
        cm_10x in signoff/orma.toml must fail spec:prediction_pout_high.
      - the project rows prediction_pout_high and prediction_pout_low on the
        model's own predicted output power (bench prediction, all 40 channels,
-       both carrier levels, every corner). In the CI run the rows read -11.08
+       both carrier levels, every corner). In the CI run the rows read -11.44
        to -9.16 dBm and -20.67 to -19.46 dBm, and cm_10x failed
-       prediction_pout_high (-31.4 to -22.9 dBm).
+       prediction_pout_high (-31.3 to -23.9 dBm).
    * - DR-15
      - The model's two ripple paths (rail AM and delay PM) predicted -47.9 dBc
        in phase from the first cut's ss_hot block figures, against -44.2 dBc
@@ -381,9 +381,9 @@ caught.
        runs made from benches/power.sp and benches/ripple.sp with shorter
        windows (40 ns of output power after 20 ns, and 200 ns of ripple after
        100 ns of lead).
-     - CI's run time, recorded in README section 4.8: 2573 s with both model
-       benches (the model bench took 59 minutes of one core, the prediction
-       bench 3), against 1955 s before. That is over the 30 minutes aimed
+     - CI's run time, recorded in README section 4.8: 2672 s with both model
+       benches (the model bench took 72 minutes of one core, the prediction
+       bench 10), against 1955 s before. That is over the 30 minutes aimed
        at.
    * - M-1
      - With the pre-driver's static delay slope against VDDD, the model's PM
@@ -457,5 +457,5 @@ caught.
      - minor
      - The stage's slopes hold within two steps of their base and the
        parameters stay at that edge beyond it (model.Stage.at); the model then
-       predicts -31.4 to -22.9 dBm in the high range under the fault.
+       predicts -31.3 to -23.9 dBm in the high range under the fault.
      - fault cm_10x; test ``OperatingPoint.test_slopes_hold_within_their_span``.

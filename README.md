@@ -59,7 +59,7 @@ The figures below come from the CI run of 2026-12-20 recorded in section 4.8 (`.
 | pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 13.3 ns | ss_hot | met |
 | model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.59 dB | ss_hot 2.402 GHz | met |
 | model_spur, model against transistors, worse sideband | at most 2 dB | 1.30 dB | ss_hot 2.480 GHz | met |
-| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.08 dBm (from -11.08 to -9.16) | ss_hot | met |
+| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.44 dBm (from -11.44 to -9.16) | ss_hot | met |
 | prediction_pout_low (project), the same, low range | -22 to -18 dBm | -20.67 dBm (from -20.67 to -19.46) | ss_hot | met |
 | model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.46 % | ff_cold 2.480 GHz | met |
 
@@ -241,7 +241,7 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 2573 s on 2026-12-20 and ended with exit 0, on the commit that adds the model, its benches and its fault. It was run again on the commit that solves the model's VDDD before its rail, after which only documents changed, and ended with exit 0 in 2722 s (its first minute shared the machine with a run that was stopped); every row figure of the two runs is the same. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 2181 s, its two planted faults 246 s, and `signoff/orma_core.toml` about 110 s (DRC 11 s, LVS 2 s, its bench about 90 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is 43 minutes, over the 30 minutes aimed at. Its runs took about 259 minutes of one core in all: the power bench 85 (22 runs of up to 4.4 minutes: three carrier frequencies at four corners and ten mismatch samples), the model bench 59 (8 runs of up to 8.0 minutes: two band edges at four corners), range 37, ripple 34, start-up 26, pause 8, stability 7 and the prediction bench 3 (4 runs under a minute each). The transistor figures are the same as those of the CI run before the model was added (1955 s).
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 2672 s on 2026-12-20 and ended with exit 0, on the commit whose model stage runs last 60 ns; the commits after it change only documents. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 2261 s, its two planted faults 289 s, and `signoff/orma_core.toml` about 95 s (DRC 10 s, LVS 2 s, its bench 76 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is 45 minutes, over the 30 minutes aimed at. Its runs took about 276 minutes of one core in all: the power bench 78 (22 runs of up to 4.3 minutes: three carrier frequencies at four corners and ten mismatch samples), the model bench 72 (8 runs of up to 10.1 minutes: two band edges at four corners), range 36, ripple 33, start-up 28, the prediction bench 10 (4 runs of up to 2.9 minutes), pause 8 and stability 7. Two earlier CI runs on the model's first commits (2573 s and 2722 s) ended with exit 0 too, and the transistor figures of all of them equal those of the CI run before the model was added (1955 s).
 
 
 ## 5 Open items
