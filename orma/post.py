@@ -103,6 +103,8 @@ def power(folder):
         say(f"pout_{word}_dbm", pout)
         say(f"h2_{word}_dbc", measure.dbc(amplitudes[2], amplitudes[1]))
         say(f"h3_{word}_dbc", measure.dbc(amplitudes[3], amplitudes[1]))
+        say(f"h2_{word}_dbm", measure.dbm(amplitudes[2], LOAD))
+        say(f"h3_{word}_dbm", measure.dbm(amplitudes[3], LOAD))
         say(f"psupply_{word}_mw", supply)
         say(f"eff_{word}_pct", 10 ** (pout / 10) / supply * 100)
         say(f"rail_{word}_v", measure.mean_over(time, data[RAIL], start, stop))

@@ -244,6 +244,8 @@ class Records(unittest.TestCase):
                 post.power(folder)
             figures = dict(line.split(" = ") for line in printed.getvalue().splitlines())
             within(self, float(figures["pout_high_dbm"]), -10.0, 0.02, "pout_high_dbm")
+            within(self, float(figures["h2_high_dbm"]), -40.0, 0.1, "h2_high_dbm")
+            within(self, float(figures["h3_high_dbm"]), -50.0, 0.1, "h3_high_dbm")
             within(self, float(figures["psupply_high_mw"]), 2.4, 0.001, "psupply_high_mw")
             within(self, float(figures["eff_high_pct"]), 100 * 0.1 / 2.4, 0.01, "eff_high_pct")
             within(self, float(figures["isupply_high_ma"]), 2.0, 0.001, "isupply_high_ma")
