@@ -88,7 +88,8 @@ def worse(*values):
 # ==============================================================================
 # Each takes the folder, prints its figures and returns nothing.
 
-POWER_WINDOW = 100e-9
+# the last 80 ns of the power deck's measuring run, after 60 ns of lead
+POWER_WINDOW = 80e-9
 
 
 def power(folder):
