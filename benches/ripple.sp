@@ -4,8 +4,8 @@
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
-.param arf=0.4 ripple=0.02 fripple=10e6 window={max(400n, 2/fripple)} lead=60n
-.param rippled=1 steady=1
+.param arf=0.4 ripple=0.02 fripple=10e6 window={max(200n, 2/fripple)} lead=100n
+.param rippled=1 steady=1 step=8e-12
 .param vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .param cd=3.8n                  ; CD's design value, for the ripple's start only
 .csparam carrier={fc}
@@ -16,6 +16,7 @@
 .csparam swing_peak={ripple}
 .csparam capacitance={cd}
 .csparam first={lead-2n}
+.csparam tmax={step}
 .include ../circuits/orma.spice
 
 * rippled supply, reference and range
@@ -69,7 +70,7 @@ foreach case 1 2
     alterparam rippled = 0
     reset
     save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p 10n 0 4p
+    tran 1p 10n 0 8p
     let from = 10n - 10/$&carrier
     meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
     meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -88,7 +89,7 @@ foreach case 1 2
     alterparam rail_start = 0.31
     reset
     save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p 10n 0 4p
+    tran 1p 10n 0 8p
     let from = 10n - 10/$&carrier
     meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
     meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -108,9 +109,12 @@ foreach case 1 2
   end
 
 * measuring run
+* 100 ns of lead, since the sidebands of the first 100 ns still read 0.1 to
+* 0.2 dB off the settled ones. The 8 ps step moves them by 0.13 dB at most
+* (ORMA design notes, 4.5).
   reset
   save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-  tran 1p $&stop $&first 4p
+  tran 1p $&stop $&first $&tmax
   wrdata ripple{$case}.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
   echo "ripple{$case}.txt $&carrier 1 $levels[$case] fripple=$&offset window=$&span" >> runs.txt
 end

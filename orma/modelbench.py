@@ -590,7 +590,7 @@ def transistors(corner):
     ripple_folder = corner.folder / "ripple"
     for folder, deck, changes in (
             (power_folder, POWER_DECK, [("lead=60n window=80n", POWER_LENGTHS)]),
-            (ripple_folder, RIPPLE_DECK, [("window={max(400n, 2/fripple)} lead=60n", RIPPLE_WINDOW)])):
+            (ripple_folder, RIPPLE_DECK, [("window={max(200n, 2/fripple)} lead=100n", RIPPLE_WINDOW)])):
         folder.mkdir(exist_ok=True)
         sub = Corner(corner.name, corner.vdd, corner.vref, corner.header, corner.netlist, folder, corner.carrier)
         simulate(sub, deck.stem, edited(deck, common + changes))
