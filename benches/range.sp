@@ -1,19 +1,21 @@
 * ORMA range change
 * ------------------------------------------------------------------------------
-* range.sp : RANGE falls at 100 ns and rises at 550 ns, 1 ns edges
+* range.sp : RANGE falls at 100 ns and rises at 360 ns, 1 ns edges
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
+.param step=8e-12
 .param steady=1 vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .csparam carrier={fc}
 .csparam newton={steady}
+.csparam tmax={step}
 .include ../circuits/orma.spice
 
 * supply, reference and range
 vdd     vdd     0       {vdd}
 vref    vref0   0       {vref}
 rref    vref0   vref    1k
-vrange  range0  0       pwl(0 {vdd} 100n {vdd} 101n 0 550n 0 551n {vdd})
+vrange  range0  0       pwl(0 {vdd} 100n {vdd} 101n 0 360n 0 361n {vdd})
 rrange  range0  range   1k
 
 * carrier and antenna
@@ -48,7 +50,7 @@ if $&newton
   alterparam rforce = 0.1
   reset
   save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 1p 10n 0 8p
   let from = 10n - 10/$&carrier
   meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -65,7 +67,7 @@ if $&newton
   alterparam rail_start = 0.31
   reset
   save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 1p 10n 0 8p
   let from = 10n - 10/$&carrier
   meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -82,8 +84,10 @@ if $&newton
 end
 
 * measuring run
+* Each state is held 260 ns, so a settling time up to 210 ns can be read
+* against the state's last 50 ns, and a longer one fails.
 save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
-tran 1p 1000n 75n 4p
+tran 1p 620n 75n $&tmax
 wrdata range1.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
 echo "range1.txt $&carrier 1 0.4" > runs.txt
 .endc

@@ -4,7 +4,9 @@
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
+.param step=8e-12
 .csparam carrier={fc}
+.csparam tmax={step}
 .include ../circuits/orma.spice
 
 * ramped supply, reference and range
@@ -25,8 +27,10 @@ xorma   vdd 0 rfin vref range ant  orma
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* A settling time up to 700 ns can be read against the last 100 ns. A later
+* one reads as a failure, although the limit is 1000 ns.
 save v(ant) v(xorma.rail) v(xorma.vddd)
-tran 1p 1500n 0 4p
+tran 1p 800n 0 $&tmax
 wrdata startup1.txt v(ant) v(xorma.rail) v(xorma.vddd)
 echo "startup1.txt $&carrier 1 0.4" > runs.txt
 .endc

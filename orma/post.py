@@ -134,8 +134,8 @@ def ripple(folder):
         say("storage_pct", storage_pct(time, data, 1 / offset, start, stop))
 
 
-# RANGE falls at 100 ns and rises at 550 ns; each state is held 450 ns.
-RANGE_FALL, RANGE_RISE, RANGE_END = 100e-9, 550e-9, 1000e-9
+# RANGE falls at 100 ns and rises at 360 ns; each state is held 260 ns.
+RANGE_FALL, RANGE_RISE, RANGE_END = 100e-9, 360e-9, 620e-9
 FINAL_WINDOW = 50e-9
 
 
