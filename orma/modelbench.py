@@ -54,6 +54,9 @@ CHANNEL_BAND = (1e3, 1e6)           # baseband of a BLE channel's AM noise, Hz
 # from its idle operating point; after 24 ns the high range at ss_hot still
 # read 0.09 dB low against a 140 ns run, after 60 ns 0.02 dB.
 STAGE_STOP, STAGE_WINDOW = 60e-9, 8e-9
+# Larger steps than the whole-circuit benches' 4 ps, since the stage's
+# figures are means and crossings of SW, not harmonics.
+STAGE_MAX_STEP = 8e-12
 # step runs of the high range (VDDD or the rail): the step comes after the
 # first settling, and the run lasts about four of the pre-driver bias's time
 # constants
@@ -242,7 +245,7 @@ def stage_deck(corner, name, v_rail, v_ddd, level, frequency, stop, step=None):
             + f".include {WIRES}\n" + CONTROL_HEAD
             + f"op\nlet idle_rail = -i(vrail)\nlet idle_ddd = -i(vvddd)\n"
             + f"echo \"idle_rail $&idle_rail\" > {name}.values\necho \"idle_ddd $&idle_ddd\" >> {name}.values\n"
-            + f"tran 1p {stop} {record_from} 4p\n"
+            + f"tran 1p {stop} {record_from} {STAGE_MAX_STEP}\n"
             + f"wrdata {name}.txt v(sw) i(vsense) i(vrail) i(vvddd) v(ant)\n.endc\n.end\n")
 
 
