@@ -220,6 +220,59 @@ where a note names the extracted core.
    drops the saved vectors, so each run saves its own list, and a ``>`` inside a
    ``let`` line was read as a redirection, so the bench uses ``gt`` and ``lt``.
 
+4.5 Third harmonic against the time step
+   A larger step was tried to shorten the runs. Against 4 ps, a 5 ps step
+   moved H3 by 0.23 to 0.28 dB, a 6 ps step by 0.50 to 0.54 dB and an 8 ps
+   step by 1.0 to 1.8 dB, always downwards (power bench, ss_hot,
+   2.480 GHz, extracted core), while output power moved by 0.03 dB at
+   most. The 4 ps record resampled at 8 ps moved H3 by 0.07 dB, so the
+   error is the integration's and not the read-out's. The power bench's
+   measuring run keeps 4 ps. The start runs, whose start values moved by
+   less than 0.02 mV, and the benches that read output power, sidebands or
+   cycle means run at 8 ps. The worse sideband of the ripple bench moved
+   by 0.13 dB at most, the range bench's settling times by 0.2 ns, the
+   rail's overshoot by 0.1 point and the start-up time by 0.03 ns (ss_hot
+   and ss_cold, extracted core). The model bench's stage runs use 8 ps as
+   well. With them and the ripple deck at 8 ps, model_pout at ss_hot and
+   2.480 GHz read 0.53 dB instead of 0.51 dB and model_spur 1.41 dB
+   instead of 1.30 dB, most of it from the transistor sideband.
+
+4.6 Power window read on a start 0.5 mV off
+   With the 10 ns start runs, VDDD started 0.55 mV above its loaded value in
+   the low range at ss_hot with a 0.2 V carrier, and CD gave back 0.40% of
+   the supply's charge over the window from 100 to 200 ns (power bench,
+   2.480 GHz, extracted core). A window from 40 to 140 ns read 0.73%, so
+   the lead could not be shortened on that start. Start runs of 30 ns
+   bring the start within about 0.25 mV, and the measuring run now reads
+   80 ns after 60 ns of lead, where the storage charge reads 0.38%. Output
+   power moved by less than 0.01 dB, H2 and H3 in the high range by less
+   than 0.1 dB and H2 in the low range by up to 0.2 dB. The 8 ps step buys
+   little in the start runs. One took about 21,000 Newton iterations, as
+   many as 7,500 steps of 4 ps would, since a quarter of its steps were
+   rejected while the carrier and the bias started.
+
+4.7 Ripple read on 60 ns of lead
+   The ripple bench read four ripple periods after 60 ns of lead. At ss_hot
+   and 2.480 GHz the worse sideband of the first period still lay 0.1 to
+   0.2 dB off those of later periods, and the other sideband up to 0.9 dB
+   (extracted core), since the pre-driver's bias follows VDDD over the
+   first 100 ns. The bench now reads two periods after 100 ns of lead, as
+   the model bench's transistor runs do. The worse sideband at 0.2 V
+   carrier reads -42.83 dBc as before.
+
+4.8 Held states longer than their rows need
+   The range bench held each RANGE state for 450 ns and the start-up bench
+   ran for 1500 ns, against settling rows of 200 ns and 1000 ns. Together
+   they took 64 minutes of one core in the CI run of 2026-12-20 (ORMA
+   class-D driver, section 4.8). The range bench now holds each state for
+   260 ns, so a settling time up to 210 ns is read and a longer one fails.
+   The falling edge's figure moved from 104.9 ns to 103.3 ns at ss_hot and
+   2.480 GHz, since its final power is now read 210 to 260 ns after the
+   edge (extracted core). The start-up bench runs for 800 ns, so a settling
+   time past 700 ns reads as a failure, although the row allows 1000 ns.
+   On the record of the 1500 ns run at ss_cold the figure is 258.0 ns for
+   either length.
+
 5. Layout
 =========
 
