@@ -61,8 +61,7 @@ foreach case 1 2 3 4
 * Two short runs (force, 30 ns) hold VDDD and RAIL at two levels 15 mV and
 * 10 mV apart.
 * After 10 ns the pre-driver's bias has not settled and VDDD would start
-* about 0.5 mV off, so they last 30 ns. Only mean currents are read from
-* them, so their step is 8 ps.
+* about 0.5 mV off, so they last 30 ns.
 * The mean force current is zero at the loaded value, so one secant step on
 * it gives the start. steady=0 keeps the fixed guesses. The start's
 * measurements go to start.log, not among the figures.
@@ -70,7 +69,7 @@ foreach case 1 2 3 4
     alterparam rforce = 0.1
     reset
     save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p $&force_stop 0 8p
+    tran 1p $&force_stop 0 4p
     let from = $&force_stop - 10/$&carrier
     meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
     meas tran force_rail1 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
@@ -88,7 +87,7 @@ foreach case 1 2 3 4
     alterparam rail_start = $&lower
     reset
     save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p $&force_stop 0 8p
+    tran 1p $&force_stop 0 4p
     let from = $&force_stop - 10/$&carrier
     meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
     meas tran force_rail2 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log

@@ -227,9 +227,8 @@ where a note names the extracted core.
    2.480 GHz, extracted core), while output power moved by 0.03 dB at
    most. The 4 ps record resampled at 8 ps moved H3 by 0.07 dB, so the
    error is the integration's and not the read-out's. The power bench's
-   measuring run keeps 4 ps. The start runs, whose start values moved by
-   less than 0.02 mV, and the benches that read output power, sidebands or
-   cycle means run at 8 ps. The worse sideband of the ripple bench moved
+   measuring run keeps 4 ps, and the benches that read output power,
+   sidebands or cycle means run at 8 ps. The worse sideband of the ripple bench moved
    by 0.13 dB at most, the range bench's settling times by 0.2 ns, the
    rail's overshoot by 0.1 point and the start-up time by 0.03 ns (ss_hot
    and ss_cold, extracted core). The model bench's stage runs use 8 ps as
@@ -246,12 +245,18 @@ where a note names the extracted core.
    bring the start within about 0.25 mV, and the measuring run now reads
    80 ns after 60 ns of lead, where the storage charge reads 0.38%. Output
    power moved by less than 0.01 dB, H2 and H3 in the high range by less
-   than 0.1 dB and H2 in the low range by up to 0.2 dB. The 8 ps step buys
-   little in the start runs. One took about 21,000 Newton iterations, as
-   many as 7,500 steps of 4 ps would, since a quarter of its steps were
-   rejected while the carrier and the bias started.
+   than 0.1 dB and H2 in the low range by up to 0.2 dB.
 
-4.7 Ripple read on 60 ns of lead
+4.7 Start runs at 8 ps
+   With the start runs at 8 ps, the start of VDDD moved by 0.04 to 0.06 mV
+   at tt and 2.480 GHz, and the model bench's storage charge over its 40 ns
+   power window read 0.43% instead of 0.36% (extracted core). The step
+   also bought little there, since a quarter of a 30 ns start run's steps
+   were rejected while the carrier and the bias started, and the run took
+   about 21,000 Newton iterations, as many as 7,500 steps of 4 ps would.
+   The start runs keep 4 ps.
+
+4.8 Ripple read on 60 ns of lead
    The ripple bench read four ripple periods after 60 ns of lead. At ss_hot
    and 2.480 GHz the worse sideband of the first period still lay 0.1 to
    0.2 dB off those of later periods, and the other sideband up to 0.9 dB
@@ -260,7 +265,7 @@ where a note names the extracted core.
    the model bench's transistor runs do. The worse sideband at 0.2 V
    carrier reads -42.83 dBc as before.
 
-4.8 Held states longer than their rows need
+4.9 Held states longer than their rows need
    The range bench held each RANGE state for 450 ns and the start-up bench
    ran for 1500 ns, against settling rows of 200 ns and 1000 ns. Together
    they took 64 minutes of one core in the CI run of 2026-12-20 (ORMA
