@@ -5,11 +5,8 @@
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
 .param rng=1 arf=0.4 steady=1
-.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=30n
-.param lead=60n window=80n
+.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=10n
 .csparam carrier={fc}
-.csparam stop={lead+window}
-.csparam first={lead-10n}
 .csparam newton={steady}
 .csparam force_stop={force}
 .include ../circuits/orma.spice
@@ -58,10 +55,8 @@ foreach case 1 2 3 4
   alterparam vddd_drop = 0.03
 
 * loaded start
-* Two short runs (force, 30 ns) hold VDDD and RAIL at two levels 15 mV and
+* Two short runs (force, 10 ns) hold VDDD and RAIL at two levels 15 mV and
 * 10 mV apart.
-* After 10 ns the pre-driver's bias has not settled and VDDD would start
-* about 0.5 mV off, so they last 30 ns.
 * The mean force current is zero at the loaded value, so one secant step on
 * it gives the start. steady=0 keeps the fixed guesses. The start's
 * measurements go to start.log, not among the figures.
@@ -103,10 +98,9 @@ foreach case 1 2 3 4
   end
 
 * measuring run
-* The window (orma/post.py) is the last 80 ns, after 60 ns of lead.
   reset
   save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-  tran 1p $&stop $&first 4p
+  tran 1p 200n 90n 4p
   wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
   echo "power{$case}.txt $&carrier $ranges[$case] $levels[$case]" >> runs.txt
 end

@@ -546,13 +546,13 @@ def run_model(corner, frequencies, ripple):
 # their loaded start, and shorter windows: 40 ns of output power after 20 ns,
 # and two ripple periods after 100 ns. The ripple needs that lead because the
 # pre-driver's bias takes 20 to 30 ns to follow VDDD; after 30 ns the
-# sidebands at ss_hot read 1.5 to 2 dB low. The power deck's own start runs
-# last 30 ns, because after 10 ns the pre-driver's bias has not settled, and
-# VDDD's start is then a few tenths of a millivolt off, which CD carries as
-# storage charge through a short window (0.97% at ss_hot in the low range).
+# sidebands at ss_hot read 1.5 to 2 dB low. The power deck's start runs last 30 ns,
+# because after 10 ns the pre-driver's bias has not settled, and VDDD's start
+# is then a few tenths of a millivolt off, which CD carries as storage charge
+# through a short window (0.97% at ss_hot in the low range).
 
 POWER_WINDOW = (20e-9, 60e-9)
-POWER_LENGTHS = f"lead={POWER_WINDOW[0] * 1e9:.0f}n window={(POWER_WINDOW[1] - POWER_WINDOW[0]) * 1e9:.0f}n"
+POWER_FORCE = "force=30n"
 RIPPLE_WINDOW = "window=200n lead=100n"
 
 
@@ -592,7 +592,8 @@ def transistors(corner):
     power_folder = corner.folder / "power"
     ripple_folder = corner.folder / "ripple"
     for folder, deck, changes in (
-            (power_folder, POWER_DECK, [("lead=60n window=80n", POWER_LENGTHS)]),
+            (power_folder, POWER_DECK, [("tran 1p 200n 90n 4p", f"tran 1p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
+                                        ("force=10n", POWER_FORCE)]),
             (ripple_folder, RIPPLE_DECK, [("window={max(200n, 2/fripple)} lead=100n", RIPPLE_WINDOW)])):
         folder.mkdir(exist_ok=True)
         sub = Corner(corner.name, corner.vdd, corner.vref, corner.header, corner.netlist, folder, corner.carrier)

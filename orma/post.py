@@ -88,8 +88,7 @@ def worse(*values):
 # ==============================================================================
 # Each takes the folder, prints its figures and returns nothing.
 
-# the last 80 ns of the power deck's measuring run, after 60 ns of lead
-POWER_WINDOW = 80e-9
+POWER_WINDOW = 100e-9
 
 
 def power(folder):
