@@ -223,38 +223,39 @@ where a note names the extracted core.
 4.5 Third harmonic against the time step
    A larger step was tried to shorten the runs. Against 4 ps, a 5 ps step
    moved H3 by 0.23 to 0.28 dB, a 6 ps step by 0.50 to 0.54 dB and an 8 ps
-   step by 1.0 to 1.8 dB, always downwards (power bench, ss_hot,
-   2.480 GHz, extracted core), while output power moved by 0.03 dB at
-   most. The 4 ps record resampled at 8 ps moved H3 by 0.07 dB, so the
-   error is the integration's and not the read-out's. The power bench's
-   measuring run keeps 4 ps, and the benches that read output power,
-   sidebands or cycle means run at 8 ps. The worse sideband of the ripple bench moved
-   by 0.13 dB at most, the range bench's settling times by 0.2 ns, the
-   rail's overshoot by 0.1 point and the start-up time by 0.03 ns (ss_hot
-   and ss_cold, extracted core). The model bench's stage runs use 8 ps as
-   well. With them and the ripple deck at 8 ps, model_pout at ss_hot and
-   2.480 GHz read 0.53 dB instead of 0.51 dB and model_spur 1.41 dB
-   instead of 1.30 dB, most of it from the transistor sideband.
+   step by 1.0 to 1.8 dB, always downwards (power bench, ss_hot, 2.480 GHz,
+   extracted core), while output power moved by 0.03 dB at most. The 4 ps
+   record resampled at 8 ps moved H3 by 0.07 dB, so the error is the
+   integration's and not the read-out's. The power bench's measuring run
+   keeps 4 ps, and the benches that read output power, sidebands or cycle
+   means run at 8 ps. The worse sideband of the ripple bench moved by 0.13
+   dB at most, the range bench's settling times by 0.2 ns, the rail's
+   overshoot by 0.1 point and the start-up time by 0.03 ns (ss_hot and
+   ss_cold, extracted core). The model bench's stage runs use 8 ps as well.
+   With them and the ripple deck at 8 ps, model_pout at ss_hot and 2.480
+   GHz read 0.53 dB instead of 0.51 dB and model_spur 1.40 dB instead of
+   1.30 dB, most of it from the transistor sideband.
 
 4.6 Power window read on a start 0.5 mV off
-   With the 10 ns start runs, VDDD started 0.55 mV above its loaded value in
-   the low range at ss_hot with a 0.2 V carrier, and CD gave back 0.40% of
-   the supply's charge over the window from 100 to 200 ns (power bench,
-   2.480 GHz, extracted core). A window from 40 to 140 ns read 0.73%, so
-   the lead could not be shortened on that start. Start runs of 30 ns
-   bring the start within about 0.25 mV, and the measuring run now reads
-   80 ns after 60 ns of lead, where the storage charge reads 0.38%. Output
-   power moved by less than 0.01 dB, H2 and H3 in the high range by less
-   than 0.1 dB and H2 in the low range by up to 0.2 dB.
+   The power bench's lead was shortened on the loaded start. With the 10 ns
+   start runs, VDDD started 0.55 mV above its loaded value in the low range
+   at ss_hot with a 0.2 V carrier, and CD gave back 0.40% of the supply's
+   charge over the window from 100 to 200 ns (2.480 GHz, extracted core).
+   In a run at 8 ps a window from 40 to 140 ns read 0.73%. Start runs of 30
+   ns brought the start within about 0.25 mV, and a window from 60 to 140
+   ns then read 0.40% again, while the longer start runs took back most of
+   the shorter lead (about a tenth of the bench's simulated time was
+   saved). The bench keeps its 10 ns start runs and reads 100 ns after 100
+   ns of lead.
 
 4.7 Start runs at 8 ps
    With the start runs at 8 ps, the start of VDDD moved by 0.04 to 0.06 mV
    at tt and 2.480 GHz, and the model bench's storage charge over its 40 ns
-   power window read 0.43% instead of 0.36% (extracted core). The step
-   also bought little there, since a quarter of a 30 ns start run's steps
-   were rejected while the carrier and the bias started, and the run took
-   about 21,000 Newton iterations, as many as 7,500 steps of 4 ps would.
-   The start runs keep 4 ps.
+   power window read 0.43% instead of 0.36% (extracted core). The step also
+   bought little there, since a quarter of a 30 ns start run's steps were
+   rejected while the carrier and the bias started, and the run took about
+   21,000 Newton iterations, as many as 7,500 steps of 4 ps would. The
+   start runs keep 4 ps.
 
 4.8 Ripple read on 60 ns of lead
    The ripple bench read four ripple periods after 60 ns of lead. At ss_hot
@@ -274,8 +275,8 @@ where a note names the extracted core.
    The falling edge's figure moved from 104.9 ns to 103.3 ns at ss_hot and
    2.480 GHz, since its final power is now read 210 to 260 ns after the
    edge (extracted core). The start-up bench runs for 800 ns, so a settling
-   time past 700 ns reads as a failure, although the row allows 1000 ns.
-   On the record of the 1500 ns run at ss_cold the figure is 258.0 ns for
+   time past 700 ns reads as a failure, although the row allows 1000 ns. On
+   the record of the 1500 ns run at ss_cold the figure is 258.0 ns for
    either length.
 
 5. Layout
