@@ -54,8 +54,8 @@ CHANNEL_BAND = (1e3, 1e6)           # baseband of a BLE channel's AM noise, Hz
 # from its idle operating point; after 24 ns the high range at ss_hot still
 # read 0.09 dB low against a 140 ns run, after 60 ns 0.02 dB.
 STAGE_STOP, STAGE_WINDOW = 60e-9, 8e-9
-# Larger steps than the whole-circuit benches' 4 ps, since the stage's
-# figures are means and crossings of SW, not harmonics.
+# The stage's figures are means and crossings of SW, not harmonics, so its
+# runs take 8 ps steps, like the benches that read no harmonics.
 STAGE_MAX_STEP = 8e-12
 # step runs of the high range (VDDD or the rail): the step comes after the
 # first settling, and the run lasts about four of the pre-driver bias's time
