@@ -5,7 +5,7 @@
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
 .param rng=1 arf=0.4 steady=1
-.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=10n
+.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=30n
 .csparam carrier={fc}
 .csparam newton={steady}
 .csparam force_stop={force}
@@ -55,8 +55,10 @@ foreach case 1 2 3 4
   alterparam vddd_drop = 0.03
 
 * loaded start
-* Two short runs (force, 10 ns) hold VDDD and RAIL at two levels 15 mV and
-* 10 mV apart.
+* Two runs (force, 30 ns) hold VDDD and RAIL at two levels 15 mV and 10 mV
+* apart. They last 30 ns because the pre-driver's bias is still settling at
+* 10 ns, which left VDDD's start a few tenths of a millivolt off and needed
+* a 100 ns lead before the window.
 * The mean force current is zero at the loaded value, so one secant step on
 * it gives the start. steady=0 keeps the fixed guesses. The start's
 * measurements go to start.log, not among the figures.
@@ -100,7 +102,7 @@ foreach case 1 2 3 4
 * measuring run
   reset
   save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-  tran 1p 200n 90n 4p
+  tran 1p 100n 55n 4p
   wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
   echo "power{$case}.txt $&carrier $ranges[$case] $levels[$case]" >> runs.txt
 end

@@ -27,10 +27,10 @@ xorma   vdd 0 rfin vref range ant  orma
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* A settling time up to 700 ns can be read against the last 100 ns. A later
-* one reads as a failure, although the limit is 1000 ns.
+* A settling time up to 1000 ns, the limit, can be read against the last
+* 100 ns; a later one reads as a failure.
 save v(ant) v(xorma.rail) v(xorma.vddd)
-tran 1p 800n 0 $&tmax
+tran 1p 1100n 0 $&tmax
 wrdata startup1.txt v(ant) v(xorma.rail) v(xorma.vddd)
 echo "startup1.txt $&carrier 1 0.4" > runs.txt
 .endc

@@ -279,6 +279,18 @@ where a note names the extracted core.
    the record of the 1500 ns run at ss_cold the figure is 258.0 ns for
    either length.
 
+4.10 Power window after 30 ns start runs
+   The power bench's measuring run spent 90 ns of its 200 ns on the lead,
+   because the 10 ns start runs left VDDD a few tenths of a millivolt off
+   (note 4.6). With 30 ns start runs, as in the model bench, and the window
+   from 60 to 100 ns, a case costs 160 ns instead of 220 ns, and the bench
+   took 27 % less CPU at tt (two copies of the tt deck run side by side,
+   2.480 GHz). At ss_hot and 2.480 GHz the output power moved by 0.01 dB,
+   H2 and H3 by 0.1 dB, and power_storage read 0.45 % instead of 0.38 %
+   (extracted core). A window from 50 to 90 ns read 0.46 %. The start-up
+   bench runs for 1100 ns, so that a settling time up to the row's 1000 ns
+   is read against the last 100 ns.
+
 5. Layout
 =========
 

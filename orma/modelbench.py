@@ -592,8 +592,8 @@ def transistors(corner):
     power_folder = corner.folder / "power"
     ripple_folder = corner.folder / "ripple"
     for folder, deck, changes in (
-            (power_folder, POWER_DECK, [("tran 1p 200n 90n 4p", f"tran 1p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
-                                        ("force=10n", POWER_FORCE)]),
+            (power_folder, POWER_DECK, [("tran 1p 100n 55n 4p", f"tran 1p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
+                                        ("force=30n", POWER_FORCE)]),
             (ripple_folder, RIPPLE_DECK, [("window={max(200n, 2/fripple)} lead=100n", RIPPLE_WINDOW)])):
         folder.mkdir(exist_ok=True)
         sub = Corner(corner.name, corner.vdd, corner.vref, corner.header, corner.netlist, folder, corner.carrier)

@@ -88,7 +88,7 @@ def worse(*values):
 # ==============================================================================
 # Each takes the folder, prints its figures and returns nothing.
 
-POWER_WINDOW = 100e-9
+POWER_WINDOW = 40e-9
 
 
 def power(folder):
