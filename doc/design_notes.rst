@@ -274,10 +274,10 @@ where a note names the extracted core.
    260 ns, so a settling time up to 210 ns is read and a longer one fails.
    The falling edge's figure moved from 104.9 ns to 103.3 ns at ss_hot and
    2.480 GHz, since its final power is now read 210 to 260 ns after the
-   edge (extracted core). The start-up bench runs for 800 ns, so a settling
-   time past 700 ns reads as a failure, although the row allows 1000 ns. On
-   the record of the 1500 ns run at ss_cold the figure is 258.0 ns for
-   either length.
+   edge (extracted core). The start-up bench was cut to 800 ns, which read
+   a settling time past 700 ns as a failure although the row allows 1000
+   ns, so it now runs for 1100 ns (note 4.10). On the record of the 1500 ns
+   run at ss_cold the figure is 258.0 ns for either length.
 
 4.10 Power window after 30 ns start runs
    The power bench's measuring run spent 90 ns of its 200 ns on the lead,
