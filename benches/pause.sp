@@ -5,10 +5,12 @@
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
 .param arf=0.4
+.param step=8e-12
 .param steady=1 vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .csparam carrier={fc}
 .csparam newton={steady}
 .csparam level={arf}
+.csparam tmax={step}
 .include ../circuits/orma.spice
 
 * supply, reference and range
@@ -89,7 +91,7 @@ end
 
 * measuring run
 save v(ant) i(vdd) v(xorma.rail)
-tran 1p 600n 40n 4p
+tran 1p 600n 40n $&tmax
 wrdata pause1.txt v(ant) i(vdd) v(xorma.rail)
 echo "pause1.txt $&carrier 1 $&level" > runs.txt
 .endc

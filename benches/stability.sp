@@ -4,9 +4,11 @@
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
+.param step=8e-12
 .param steady=1 vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .csparam carrier={fc}
 .csparam newton={steady}
+.csparam tmax={step}
 .include ../circuits/orma.spice
 
 * supply, reference and range
@@ -86,7 +88,7 @@ end
 
 * measuring run
 save i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-tran 1p 400n 80n 4p
+tran 1p 400n 80n $&tmax
 wrdata stability1.txt i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
 echo "stability1.txt $&carrier 1 0.4" > runs.txt
 .endc

@@ -54,6 +54,9 @@ CHANNEL_BAND = (1e3, 1e6)           # baseband of a BLE channel's AM noise, Hz
 # from its idle operating point; after 24 ns the high range at ss_hot still
 # read 0.09 dB low against a 140 ns run, after 60 ns 0.02 dB.
 STAGE_STOP, STAGE_WINDOW = 60e-9, 8e-9
+# The stage's figures are means and crossings of SW, not harmonics, so its
+# runs take 8 ps steps, like the benches that read no harmonics.
+STAGE_MAX_STEP = 8e-12
 # step runs of the high range (VDDD or the rail): the step comes after the
 # first settling, and the run lasts about four of the pre-driver bias's time
 # constants
@@ -242,7 +245,7 @@ def stage_deck(corner, name, v_rail, v_ddd, level, frequency, stop, step=None):
             + f".include {WIRES}\n" + CONTROL_HEAD
             + f"op\nlet idle_rail = -i(vrail)\nlet idle_ddd = -i(vvddd)\n"
             + f"echo \"idle_rail $&idle_rail\" > {name}.values\necho \"idle_ddd $&idle_ddd\" >> {name}.values\n"
-            + f"tran 1p {stop} {record_from} 4p\n"
+            + f"tran 1p {stop} {record_from} {STAGE_MAX_STEP}\n"
             + f"wrdata {name}.txt v(sw) i(vsense) i(vrail) i(vvddd) v(ant)\n.endc\n.end\n")
 
 
@@ -589,9 +592,9 @@ def transistors(corner):
     power_folder = corner.folder / "power"
     ripple_folder = corner.folder / "ripple"
     for folder, deck, changes in (
-            (power_folder, POWER_DECK, [("tran 1p 200n 90n 4p", f"tran 1p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
-                                        ("force=10n", POWER_FORCE)]),
-            (ripple_folder, RIPPLE_DECK, [("window={max(400n, 2/fripple)} lead=60n", RIPPLE_WINDOW)])):
+            (power_folder, POWER_DECK, [("tran 1p 100n 55n 4p", f"tran 1p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
+                                        ("force=30n", POWER_FORCE)]),
+            (ripple_folder, RIPPLE_DECK, [("window={max(200n, 2/fripple)} lead=100n", RIPPLE_WINDOW)])):
         folder.mkdir(exist_ok=True)
         sub = Corner(corner.name, corner.vdd, corner.vref, corner.header, corner.netlist, folder, corner.carrier)
         simulate(sub, deck.stem, edited(deck, common + changes))
