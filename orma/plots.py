@@ -145,7 +145,7 @@ def range_plot(folder, out):
     axes.set_ylabel("output power (dBm)")
     axes.axvline(post.RANGE_FALL * 1e9, color="grey", linewidth=0.5)
     axes.axvline(post.RANGE_RISE * 1e9, color="grey", linewidth=0.5)
-    finish(figure, axes, f"RANGE falls at 100 ns and rises at 550 ns, {carrier / 1e9:.3f} GHz, tt (extracted core, range bench)", out)
+    finish(figure, axes, f"RANGE falls at {post.RANGE_FALL * 1e9:.0f} ns and rises at {post.RANGE_RISE * 1e9:.0f} ns, {carrier / 1e9:.3f} GHz, tt (extracted core, range bench)", out)
 
 
 def channels(runs, out):
