@@ -29,9 +29,10 @@ class ModelError(ValueError):
 # ==============================================================================
 # Match network
 # ==============================================================================
-# SW - L1 - RL1 - CB - M - L2 - RL2 - ANT, with CM from M to ground. RL1 and
-# RL2 are the inductors' series losses (Q = w L / R), RCB and RCM the MIM
-# capacitors' series resistance.
+# SW - L1 - RL1 - CB - M - L2 - RL2 - ANT, with the shunt LT - RLT - CM from
+# M to ground. RL1, RL2 and RLT are the inductors' series losses (Q = w L / R),
+# RCB and RCM the MIM capacitors' series resistance. LT and CM form a trap at
+# the second harmonic; with LT at zero the shunt is CM alone.
 
 @dataclass(frozen=True)
 class Match:
@@ -43,6 +44,8 @@ class Match:
     r2: float
     rcb: float = 0.0
     rcm: float = 0.0
+    lt: float = 0.0
+    rlt: float = 0.0
 
     def quality(self, frequency):
         """Q of L1 and of L2 at a frequency."""
@@ -54,10 +57,23 @@ def branches(match, frequency, load=ANTENNA):
     """(Z into SW, Z of the shunt at M, Z of the series branch M to ground through the load)."""
     jw = 2j * math.pi * frequency
     z_out = match.r2 + jw * match.l2 + load                 # L2 and the antenna
-    z_cm = match.rcm + 1 / (jw * match.cm)                  # shunt CM
-    z_m = z_cm * z_out / (z_cm + z_out)                     # both, seen at M
+    z_shunt = shunt(match, frequency)
+    z_m = z_shunt * z_out / (z_shunt + z_out)               # both, seen at M
     z_in = match.r1 + jw * match.l1 + match.rcb + 1 / (jw * match.cb) + z_m
     return z_in, z_m, z_out
+
+
+def shunt(match, frequency):
+    """Impedance of the shunt branch from M to ground: LT, RLT and CM in series."""
+    jw = 2j * math.pi * frequency
+    return match.rlt + match.rcm + jw * match.lt + 1 / (jw * match.cm)
+
+
+def trap_frequency(match):
+    """Series resonance of the shunt branch; infinite when it holds no inductor."""
+    if match.lt <= 0:
+        return math.inf
+    return 1 / (2 * math.pi * math.sqrt(match.lt * match.cm))
 
 
 def impedance(match, frequency, load=ANTENNA):

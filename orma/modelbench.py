@@ -193,15 +193,20 @@ MATCH_PROBES = {
     "cb": "@c.xmatch.xcb.c1[capacitance]", "rcb": "@r.xmatch.xcb.r1[resistance]",
     "cm": "@c.xmatch.xcm.c1[capacitance]", "rcm": "@r.xmatch.xcm.r1[resistance]",
     "l2": "@l.xmatch.l2[inductance]", "r2": "@r.xmatch.rl2[resistance]",
+    "lt": "@l.xmatch.lt[inductance]", "rlt": "@r.xmatch.rlt[resistance]",
 }
+MATCH_ORDERS = (1, 2, 3)        # the trap acts at 2f, so the equations are checked at the harmonics too
+MATCH_TOLERANCE = 0.01
 
 
 def match_network(corner, frequencies):
-    """The match's element values read from its simulation, and its simulated impedance at SW."""
+    """The match's element values read from its simulation, and its simulated impedance at SW
+    and transfer V(ANT) / V(SW) at each frequency."""
     lines = "".join(f"let {key} = {probe}\necho \"{key} $&{key}\" >> match.values\n"
                     for key, probe in MATCH_PROBES.items())
     sweep = "".join(f"ac lin 1 {f} {f}\nlet z = -1/i(vsw)\nlet zr = real(z)\nlet zi = imag(z)\n"
-                    f"echo \"z{k} $&zr $&zi\" >> match.values\n"
+                    f"let tr = real(v(ant))\nlet ti = imag(v(ant))\n"
+                    f"echo \"z{k} $&zr $&zi\" >> match.values\necho \"t{k} $&tr $&ti\" >> match.values\n"
                     for k, f in enumerate(frequencies))
     text = (corner.preamble("ORMA model: match network") + "vvss vss 0 0\nvsw sw vss dc 0 ac 1\n"
             + "xmatch sw ant vss orma_match\nrant ant vss 50\n" + CONTROL_HEAD + "op\n" + lines + sweep
@@ -210,10 +215,26 @@ def match_network(corner, frequencies):
     match = model.Match(**{key: scalar(found, key, "match") for key in MATCH_PROBES})
     simulated = []
     for k in range(len(frequencies)):
-        if f"z{k}" not in found or len(found[f"z{k}"]) != 2:
-            raise BenchError(f"match: no impedance z{k}")
-        simulated.append(complex(*found[f"z{k}"]))
+        for key in (f"z{k}", f"t{k}"):
+            if key not in found or len(found[key]) != 2:
+                raise BenchError(f"match: no simulated {key}")
+        simulated.append((complex(*found[f"z{k}"]), complex(*found[f"t{k}"])))
     return match, simulated
+
+
+def check_match(match, frequencies, simulated, tolerance=MATCH_TOLERANCE):
+    """Fail unless the equations give the simulated impedance at SW and transfer to ANT at every frequency."""
+    if len(simulated) != len(frequencies) or not frequencies:
+        raise BenchError(f"match: {len(simulated)} simulated points for {len(frequencies)} frequencies")
+    for f, (z_seen, t_seen) in zip(frequencies, simulated):
+        for what, computed, seen in (("impedance", model.impedance(match, f), z_seen),
+                                     ("transfer", model.transfer(match, f), t_seen)):
+            if not (math.isfinite(abs(seen)) and abs(seen) > 0):
+                raise BenchError(f"match: simulated {what} at {f / 1e9:.3f} GHz is {seen}")
+            error = abs(computed - seen) / abs(seen)
+            if not error <= tolerance:
+                raise BenchError(f"match: the equations give a {what} of {computed:.4g} at {f / 1e9:.3f} GHz,"
+                                 f" the simulation {seen:.4g}")
 
 
 def stepped(level, step):
@@ -479,11 +500,9 @@ def run_model(corner, frequencies, ripple):
     lines = load_lines(corner)
     rail_of = {rng: model.load_line(*lines[rng]) for rng in RANGES}
     r_filter = filter_resistance(corner)
-    match, simulated = match_network(corner, [MID_BAND])
-    computed = model.impedance(match, MID_BAND)
-    mismatch = abs(computed - simulated[0]) / abs(simulated[0])
-    if mismatch > 0.01:
-        raise BenchError(f"match: the equations give {computed:.2f} ohm at SW, the simulation {simulated[0]:.2f}")
+    checked = [n * MID_BAND for n in MATCH_ORDERS]
+    match, simulated = match_network(corner, checked)
+    check_match(match, checked, simulated)
 
     result = Prediction({}, {}, {}, {}, {}, {}, math.nan, match, {}, {})
     for level in LEVELS:
@@ -631,6 +650,8 @@ def prediction(corner):
     say("match_l1_nh", match.l1 * 1e9)
     say("match_cb_pf", match.cb * 1e12)
     say("match_cm_pf", match.cm * 1e12)
+    say("match_lt_nh", match.lt * 1e9)
+    say("match_trap_ghz", model.trap_frequency(match) / 1e9)
     say("match_l2_nh", match.l2 * 1e9)
     say("match_q1", q1)
     say("match_q2", q2)

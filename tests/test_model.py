@@ -20,6 +20,8 @@ HUGE      = 1.0                     # F, a CB that is shorted at every harmonic
 MATCH     = model.Match(l1=17e-9, r1=26.1, cb=0.28e-12, cm=0.75e-12, l2=3.6e-9, r2=5.52, rcb=0.8, rcm=0.4)
 LOSSLESS  = replace(MATCH, r1=0.0, r2=0.0, rcb=0.0, rcm=0.0)
 RESISTIVE = model.Match(l1=0.0, r1=10.0, cb=HUGE, cm=TINY, l2=0.0, r2=5.0)
+TRAP      = model.Match(l1=17e-9, r1=26.1, cb=0.28e-12, cm=0.562e-12, l2=3.6e-9, r2=5.52, rcb=0.055, rcm=0.055,
+                        lt=1.9e-9, rlt=2.91)
 
 
 def switch(**changes):
@@ -67,6 +69,39 @@ class Match(unittest.TestCase):
                             l2=3.6e-9, r2=0.0, rcb=0.7)
         expected = 2.0 + 0.7 + 50 * (1 + (reactance / 50) ** 2)
         self.assertAlmostEqual(model.impedance(match, CARRIER), expected, delta=1e-9)
+
+    def test_lossless_trap_passes_all_power(self):
+        lossless = replace(TRAP, r1=0.0, r2=0.0, rcb=0.0, rcm=0.0, rlt=0.0)
+        for n in model.ORDERS:
+            with self.subTest(order=n):
+                sent = power_in(lossless, n * CARRIER, 0.3 - 0.1j)
+                self.assertAlmostEqual(power_out(lossless, n * CARRIER, 0.3 - 0.1j) / sent, 1.0, delta=1e-9)
+
+    def test_trap_frequency(self):
+        self.assertAlmostEqual(model.trap_frequency(TRAP), 1 / (2 * math.pi * math.sqrt(1.9e-9 * 0.562e-12)),
+                               delta=1.0)
+        self.assertEqual(model.trap_frequency(MATCH), math.inf)
+
+    def test_shunt_at_trap_resonance_is_its_resistance(self):
+        at = model.trap_frequency(TRAP)
+        self.assertAlmostEqual(model.shunt(TRAP, at), 2.91 + 0.055, delta=1e-9)
+        self.assertAlmostEqual(model.shunt(TRAP, 1.01 * at).imag, -model.shunt(TRAP, at / 1.01).imag, delta=1e-6)
+        self.assertGreater(model.shunt(TRAP, 1.01 * at).imag, 0.0)
+
+    def test_lossless_trap_shorts_its_harmonic(self):
+        lossless = replace(TRAP, rlt=0.0, rcm=0.0)
+        self.assertAlmostEqual(abs(model.transfer(lossless, model.trap_frequency(lossless))), 0.0, delta=1e-12)
+
+    def test_trap_at_carrier_equals_capacitor(self):
+        # LT in series with CM reads as CM / (1 - (f/f0)^2) below its resonance.
+        ratio = (CARRIER / model.trap_frequency(TRAP)) ** 2
+        plain = replace(TRAP, cm=TRAP.cm / (1 - ratio), lt=0.0, rlt=0.0, rcm=0.0)
+        lossless = replace(TRAP, rlt=0.0, rcm=0.0)
+        self.assertAlmostEqual(model.shunt(lossless, CARRIER), model.shunt(plain, CARRIER), delta=1e-9)
+        self.assertAlmostEqual(model.impedance(lossless, CARRIER), model.impedance(plain, CARRIER), delta=1e-9)
+        self.assertAlmostEqual(model.transfer(lossless, CARRIER), model.transfer(plain, CARRIER), delta=1e-12)
+        self.assertNotAlmostEqual(abs(model.transfer(lossless, 2 * CARRIER)),
+                                  abs(model.transfer(plain, 2 * CARRIER)), delta=1e-3)
 
     def test_quality(self):
         q1, q2 = MATCH.quality(CARRIER)
@@ -291,6 +326,28 @@ def delayed_sine():
 
 
 class Bench(unittest.TestCase):
+    def test_match_check(self):
+        checked = [CARRIER, 2 * CARRIER, 3 * CARRIER]
+        exact = [(model.impedance(TRAP, f), model.transfer(TRAP, f)) for f in checked]
+        modelbench.check_match(TRAP, checked, exact)
+        near = [(z * 1.005, t * (1 - 0.005j)) for z, t in exact]
+        modelbench.check_match(TRAP, checked, near)
+        bad = {
+            "impedance 2 % off": [(exact[0][0] * 1.02, exact[0][1])] + exact[1:],
+            "transfer halved at 2f": exact[:1] + [(exact[1][0], exact[1][1] / 2)] + exact[2:],
+            "transfer of swapped sign at 3f": exact[:2] + [(exact[2][0], -exact[2][1])],
+            "no trap in the equations": exact,
+            "missing point": exact[:2],
+            "non-finite": exact[:2] + [(complex(math.nan, 0.0), exact[2][1])],
+            "zero transfer": exact[:2] + [(exact[2][0], 0j)],
+        }
+        for name, simulated in bad.items():
+            match = replace(TRAP, lt=0.0, rlt=0.0) if name == "no trap in the equations" else TRAP
+            with self.subTest(name), self.assertRaises(modelbench.BenchError):
+                modelbench.check_match(match, checked, simulated)
+        with self.assertRaises(modelbench.BenchError):
+            modelbench.check_match(TRAP, [], [])
+
     def test_crossings_of_a_sine(self):
         time, values = delayed_sine()
         rising = modelbench.crossings(time, values, 0.0, True)
