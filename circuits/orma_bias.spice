@@ -7,24 +7,36 @@
 * ==============================================================================
 * Reference divider
 * ==============================================================================
-* tap_high and tap_low are the divider voltages, not the rail. They were set
-* with the power bench on the extracted core so that the output power is
+* tap_high and tap_low are the divider voltages at tt, not the rail. They were
+* set with the power bench on the extracted core so that the output power is
 * centred in its window over the four corners. The rail sits near the tap in
-* the high range and about 12 mV above it in the low range at tt, because MF
+* the high range and about 20 mV above it in the low range at tt, because MF
 * works at a Vds of VDD less the rail while MR works at its own Vgs. To
 * retune, move a target by the rail error wanted; the total length, and so
 * the current from VREF, stays put.
+*
+* XTRACK closes the divider's foot. It is a thick-oxide NMOS with its gate at
+* VDD, so its on-resistance rises with slow devices, heat and a low supply, as
+* the switches' does, and both taps rise where the stage gives the least
+* power. With the trap match the low range spread over 1.5 dB of corners
+* without it and over 0.5 dB with it (power bench, extracted core, 2.480 GHz).
+* track_drop is the share of the bottom leg that XTRACK replaces. XTRACK
+* drops 24 mV at tt, 40 mV at ss_hot, 30 mV at ss_cold and 18 mV at ff_cold
+* (rail bench), so at tt both taps sit about 5 mV above the values below.
 .param tap_high   = 0.372
-.param tap_low    = 0.092
-.param div_total  = 138u                                 ; 35.5 kohm, 16.6 uA from VREF at tt, 18.5 uA at ff_cold
+.param tap_low    = 0.103                                ; low range centred on -19 dBm, above the -20 dBm floor
+.param div_total  = 138u                                 ; 35.5 kohm, 17.0 uA from VREF at tt, 18.9 uA at ff_cold
 .param div_pin    = 0.584                                ; VREF pin behind the 1 kohm source
-.param len_bot    = {div_total*tap_low/div_pin}
+.param track_drop = 0.019
+.param len_track  = {div_total*track_drop/div_pin}
+.param len_bot    = {div_total*(tap_low-track_drop)/div_pin}
 .param len_mid    = {div_total*(tap_high-tap_low)/div_pin}
-.param len_top    = {div_total-len_bot-len_mid}
+.param len_top    = {div_total-len_track-len_bot-len_mid}
 
 xrtop   vref  high  vss  rppd  w=1u l={len_top}                 ; lengths from div_total and the taps
 xrmid   high  low   vss  rppd  w=1u l={len_mid}                 ; as xrtop
-xrbot   low   vss   vss  rppd  w=1u l={len_bot}                 ; as xrtop
+xrbot   low   foot  vss  rppd  w=1u l={len_bot}                 ; as xrtop
+xtrack  foot  vdd   vss   vss  sg13_hv_nmos  w=3u  l=0.45u      ; 1.4 kohm at tt, 2.6 kohm at ss_hot; minimum length
 
 * ==============================================================================
 * RANGE buffer and tap switches

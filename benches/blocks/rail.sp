@@ -31,7 +31,7 @@ xfol   vdd fg g tap rail 0           orma_follower
 rload  rail 0  700
 cload  rail 0  150f
 
-.save v(rail) v(fg) v(vrefpin) i(vref)
+.save v(rail) v(fg) v(vrefpin) i(vref) v(xbias.foot)
 
 .control
 set num_threads=1
@@ -88,6 +88,8 @@ let rail_low_v  = v(rail)
 let ir_low_ua   = 1e6*@n.xfol.xmr.nsg13_lv_nmos[ids]
 let iref_low_ua = -1e6*i(vref)
 let dens_low    = 100*(width_ratio*ir_low_ua*1e-6/@n.xfol.xmf.nsg13_lv_nmos[ids] - 1)
+let track_mv    = 1000*v(xbias.foot)
+set track_mv    = "$&track_mv"
 set rail_low_v  = "$&rail_low_v"
 set ir_low_ua   = "$&ir_low_ua"
 set iref_low_ua = "$&iref_low_ua"
@@ -157,5 +159,6 @@ echo "density_err_pct = $&density"
 echo "density_high_pct = $dens_high"
 echo "density_low_pct = $dens_low"
 echo "startup_ns = $startup_ns"
+echo "track_mv = $track_mv"
 .endc
 .end
