@@ -351,3 +351,101 @@ where a note names the extracted core.
    settles over 20 to 30 ns, so at ss_hot in the high range with a 0.2 V
    carrier the stage's output read 0.09 dB below that of a 140 ns run of the
    same point (model bench). The stage runs now last 60 ns (0.02 dB).
+
+
+7. Output floor and harmonics
+=============================
+
+The figures in this section come from the power, switch and rail benches on
+the extracted core with the schematic orma_filter, orma_bias and orma_match,
+run one at a time with signoff sim, unless a note names another source.
+
+7.1 Second harmonic at the antenna near the restricted-band limit
+   H2 at the antenna in the high range read -42.7 dBm at ss_hot and in a
+   mismatch sample at tt (0.2 V carrier), against -47 dBm. H2 is set at SW by
+   the gates' duty error, and CM alone let the match reject 2f by only 15 to
+   19 dB. CM was replaced by a series trap, LT of 1.9 nH (Q = 10 at
+   2.441 GHz, 2.91 ohm) and CM of 0.562 pF, tuned to 4.87 GHz and equal to
+   0.75 pF at the carrier. The match now rejects 2f by 34.3 to 43.8 dB and 3f
+   by 30.8 to 31.4 dB at tt, ss_hot and ff_cold and both band edges (switch
+   bench; ss_cold has ss_hot's MIM corner), against 15.2 to 18.9 dB and 29.6
+   to 32.3 dB at 2.441 GHz with CM alone (switch bench, CI run of
+   2026-12-20). H2 at the
+   antenna reads -60.1 dBm at worst (ss_hot, 2.480 GHz, 0.2 V carrier) and
+   H3 -51.0 dBm at worst (ff_cold, 2.480 GHz, 0.4 V carrier).
+
+7.2 Trap frequency against the MIM corners
+   The trap's capacitor moves by 10% with the MIM corner, which moves its
+   resonance by about 5%, as far as the band's width at 2f. It is tuned to
+   4.87 GHz, so that the band's upper 2f edge lies as far above the
+   resonance at the +10% corner (6.8%) as its lower edge lies below the
+   resonance at the -10% corner (6.4%). The worst rejections are
+   37.9 dB at ss_hot and 2.480 GHz and 34.3 dB at ff_cold and 2.402 GHz
+   (switch bench).
+
+7.3 Impedance at SW under its block budget at the slow corners
+   Below its resonance the trap reads as CM / (1 - (f/f0)^2), so the MIM
+   corner moves it by 14% rather than 10%, and the impedance at SW spans
+   113.9 to 132.6 ohm over corners and band edges (switch bench) against the
+   plan's 120 to 170 ohm budget. The trap's loss takes 0.1 to 0.2 dB from
+   the high range at tt. No row judges the impedance, and the high range and the
+   supply power stay inside their rows (note 7.5), so the budget is left
+   missed at the slow corners.
+
+7.4 Low range under the Bluetooth floor
+   The low range read -20.91 dBm at ss_hot, -20.76 dBm at ss_cold,
+   -20.16 dBm at tt and -19.42 dBm at ff_cold with the trap match (the worst
+   of both band edges and both carrier levels), against the -20 dBm floor.
+   The rail is a ratio of the divider and tracks no corner, while the
+   switches' on-resistance rises by a factor of 1.7 (ML) to 4.3 (MH) from
+   ff_cold to ss_hot, so the spread over corners was 1.5 dB. Three changes were tried.
+
+   * The PMOS mirror of IR at 2 um length, to cut IR's rise with VDD. IR
+     still rose by 7.8% from 1.08 V to 1.32 V (8.8% before), because MS's
+     drain follows VDD; the low rail moved by 5.4 mV instead of 5.8 mV (rail
+     bench, ss_cold), and the change was dropped.
+   * MS at 20 um by 4 um. IR's rise with VDD fell to 5%, but MS no longer
+     ran at MR's density and the density error of IR against MF went to
+     +28 to +40% (rail bench), so this was dropped too.
+   * XTRACK, a 3 um by 0.45 um thick-oxide NMOS with its gate at VDD, closing
+     the divider's foot. It drops 24 mV at tt, 40 mV at ss_hot, 30 mV at
+     ss_cold and 18 mV at ff_cold (rail bench), so both taps rise at the
+     slow, hot and low-supply corners where the switches are weak. With the
+     low tap at 0.103 V the low range reads -19.33 dBm at worst (ss_cold,
+     2.480 GHz, 0.2 V carrier) and -18.76 dBm at best (ff_cold, 2.402 GHz),
+     a spread of 0.57 dB, and XTRACK was kept.
+
+7.5 High range and supply power with the trap and XTRACK
+   The high range reads -10.99 dBm at worst (ss_hot, 2.480 GHz, 0.2 V
+   carrier) and -9.25 dBm at best (ff_cold), close to the centre of its
+   window. The supply power at tt reads 2.89 mW at 2.480 GHz against
+   3.0 mW, so the high tap was not raised to centre the range further.
+
+7.6 Low range over mismatch
+   Over the ten mismatch samples at tt and 2.441 GHz the low range reads
+   -19.62 dBm at worst (sample 2, 0.4 V carrier) and -18.66 dBm at best
+   (sample 6, 0.2 V carrier), with the nominal at -19.08 and -18.96 dBm.
+   The spread of 0.96 dB is wider than the 0.70 dB of the CI run of
+   2026-12-20, which had neither the trap nor XTRACK, and the worst sample
+   keeps 0.38 dB above the floor.
+
+7.7 Model of the trap
+   The model read CM alone and would have taken the trap's capacitor for the
+   whole shunt. The model's match now holds LT and its series loss, read from
+   the match's simulation like the other elements, and the model bench
+   checks the equations against the simulated impedance at SW and transfer
+   to the antenna at f, 2f and 3f, each to 1%, since the trap acts at 2f
+   where an impedance at SW alone would not see it.
+
+7.8 Model spur error with the trap
+   With the trap the model bench's spur error at ss_hot and 2.402 GHz reads
+   2.07 dB, and 2.29 dB with XTRACK too, against 2 dB and against 0.71 dB
+   with CM alone (model bench at that corner, each on its own commit). The
+   transistors' sidebands did not move (-45.7 dBc at 0.4 V either way), but
+   the model's AM rose from 0.69% to 0.99%. The cause is SW's fall time in
+   the rail step run. With the trap, SW rings near its low level in another
+   way, its fall time timed from the 20% and 80% crossings (note 6.5) moves
+   by -1840 ps per volt of rail instead of +309 ps per volt, and the
+   model's AM per volt of rail rises from 186% to 448%. The fix belongs in
+   the edge timing of the stage runs, which must not follow the ringing,
+   and is left open.
