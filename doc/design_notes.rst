@@ -442,10 +442,10 @@ run one at a time with signoff sim, unless a note names another source.
    2.07 dB, and 2.29 dB with XTRACK too, against 2 dB and against 0.71 dB
    with CM alone (model bench at that corner, each on its own commit). The
    transistors' sidebands did not move (-45.7 dBc at 0.4 V either way), but
-   the model's AM rose from 0.69% to 0.99%. The cause is SW's fall time in
-   the rail step run. With the trap, SW rings near its low level in another
-   way, its fall time timed from the 20% and 80% crossings (note 6.5) moves
-   by -1840 ps per volt of rail instead of +309 ps per volt, and the
-   model's AM per volt of rail rises from 186% to 448%. The fix belongs in
-   the edge timing of the stage runs, which must not follow the ringing,
-   and is left open.
+   the model's AM rose from 0.69% to 0.99%. The difference lies in SW's fall
+   time in the rail step run. Timed from the 20% and 80% crossings (note
+   6.5), it moves by -1840 ps per volt of rail with the trap instead of
+   +309 ps per volt, and the model's AM per volt of rail rises from 186% to
+   448% at 0.4 V. With the fall time's slope set back to +309 ps per volt,
+   the same stage gives 188%. The fix belongs in the edge timing of the
+   stage runs and is left open.
