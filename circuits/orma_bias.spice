@@ -15,19 +15,16 @@
 * retune, move a target by the rail error wanted; the total length, and so
 * the current from VREF, stays put.
 *
-* XTRACK closes the divider's foot. It is a thick-oxide NMOS with its gate at
-* VDD, so its on-resistance rises with slow devices, heat and a low supply, as
-* the switches' does, and both taps rise where the stage gives the least
-* power. With the trap match the low range spread over 1.5 dB of corners
-* without it and over 0.5 dB with it (power bench, extracted core, 2.480 GHz).
-* track_drop is the share of the bottom leg that XTRACK replaces. XTRACK
-* drops 24 mV at tt, 40 mV at ss_hot, 30 mV at ss_cold and 18 mV at ff_cold
-* (rail bench), so at tt both taps sit about 5 mV above the values below.
-.param tap_high   = 0.372
-.param tap_low    = 0.103                                ; low range centred on -19 dBm, above the -20 dBm floor
-.param div_total  = 138u                                 ; 35.5 kohm, 17.0 uA from VREF at tt, 18.9 uA at ff_cold
+* XTRACK closes the divider's foot. It is an NMOS in triode with its gate at
+* VREF, so its on-resistance rises with slow devices and heat, and both taps
+* rise where the switches are weak and the stage gives the least power. Its
+* gate sees no supply ripple. track_drop is its drop at tt: 34.7 mV at tt,
+* 43.7 mV at ss_hot, 34.7 mV at ss_cold and 29.5 mV at ff_cold (rail bench).
+.param tap_high   = 0.377
+.param tap_low    = 0.108                                ; low range centred on -19 dBm, above the -20 dBm floor
+.param div_total  = 138u                                 ; 35.5 kohm, 17.1 uA from VREF at tt, 19.0 uA at ff_cold
 .param div_pin    = 0.584                                ; VREF pin behind the 1 kohm source
-.param track_drop = 0.019
+.param track_drop = 0.034                                ; XTRACK's share of the bottom leg at tt
 .param len_track  = {div_total*track_drop/div_pin}
 .param len_bot    = {div_total*(tap_low-track_drop)/div_pin}
 .param len_mid    = {div_total*(tap_high-tap_low)/div_pin}
@@ -36,7 +33,7 @@
 xrtop   vref  high  vss  rppd  w=1u l={len_top}                 ; lengths from div_total and the taps
 xrmid   high  low   vss  rppd  w=1u l={len_mid}                 ; as xrtop
 xrbot   low   foot  vss  rppd  w=1u l={len_bot}                 ; as xrtop
-xtrack  foot  vdd   vss   vss  sg13_hv_nmos  w=3u  l=0.45u      ; 1.4 kohm at tt, 2.6 kohm at ss_hot; minimum length
+xtrack  foot  vref  vss   vss  sg13_lv_nmos  w=4u  l=1u       ; 2.0 kohm at tt; the low overdrive from VREF makes it follow the process
 
 * ==============================================================================
 * RANGE buffer and tap switches
