@@ -398,7 +398,8 @@ run one at a time with signoff sim, unless a note names another source.
    of both band edges and both carrier levels), against the -20 dBm floor.
    The rail is a ratio of the divider and tracks no corner, while the
    switches' on-resistance rises by a factor of 1.7 (ML) to 4.3 (MH) from
-   ff_cold to ss_hot, so the spread over corners was 1.5 dB. Three changes were tried.
+   ff_cold to ss_hot, so the spread over corners was 1.5 dB. The changes
+   below were tried in turn.
 
    * The PMOS mirror of IR at 2 um length, to cut IR's rise with VDD. IR
      still rose by 7.8% from 1.08 V to 1.32 V (8.8% before), because MS's
@@ -407,27 +408,38 @@ run one at a time with signoff sim, unless a note names another source.
    * MS at 20 um by 4 um. IR's rise with VDD fell to 5%, but MS no longer
      ran at MR's density and the density error of IR against MF went to
      +28 to +40% (rail bench), so this was dropped too.
-   * XTRACK, a 3 um by 0.45 um thick-oxide NMOS with its gate at VDD, closing
-     the divider's foot. It drops 24 mV at tt, 40 mV at ss_hot, 30 mV at
-     ss_cold and 18 mV at ff_cold (rail bench), so both taps rise at the
-     slow, hot and low-supply corners where the switches are weak. With the
-     low tap at 0.103 V the low range reads -19.33 dBm at worst (ss_cold,
-     2.480 GHz, 0.2 V carrier) and -18.76 dBm at best (ff_cold, 2.402 GHz),
-     a spread of 0.57 dB, and XTRACK was kept.
+   * XTRACK, an NMOS in triode closing the divider's foot, so that both
+     taps rise where the switches are weak. As a 3 um by 0.45 um
+     thick-oxide device with its gate at VDD it dropped 24 mV at tt, 40 mV
+     at ss_hot, 30 mV at ss_cold and 18 mV at ff_cold (rail bench), and the
+     low range read -19.33 to -18.76 dBm over corners and band edges. The
+     specification allows sg13_lv MOS only, so it was replaced.
+   * XTRACK as a 1 um by 1 um sg13_lv_nmos with its gate at VDD. Its drop
+     fell from tt to ss_cold (49.8 mV to 47.4 mV, rail bench), because the
+     thin oxide's mobility at 0 C outweighs its threshold, so ss_cold, the
+     lowest corner, would have lost power.
+   * XTRACK as a 4 um by 1 um sg13_lv_nmos with its gate at VREF, where
+     the lower overdrive makes the threshold count. It drops 34.7 mV at tt,
+     43.7 mV at ss_hot, 34.7 mV at ss_cold and 29.5 mV at ff_cold (rail
+     bench), and its gate sees no supply ripple. With the low tap at
+     0.108 V the low range reads -19.58 dBm at worst (ss_cold, 2.480 GHz,
+     0.2 V carrier) and -18.63 dBm at best (ff_cold, 2.480 GHz, 0.2 V), a
+     spread of 0.95 dB, and this device was kept.
 
 7.5 High range and supply power with the trap and XTRACK
-   The high range reads -10.99 dBm at worst (ss_hot, 2.480 GHz, 0.2 V
-   carrier) and -9.25 dBm at best (ff_cold), close to the centre of its
-   window. The supply power at tt reads 2.89 mW at 2.480 GHz against
-   3.0 mW, so the high tap was not raised to centre the range further.
+   The high range reads -10.98 dBm at worst (ss_hot, 2.480 GHz, 0.2 V
+   carrier) and -9.17 dBm at best (ff_cold), near the centre of its window.
+   The supply power at tt reads 2.89 mW at 2.480 GHz against 3.0 mW, so the
+   high tap was not raised to centre the range further.
 
 7.6 Low range over mismatch
-   Over the ten mismatch samples at tt and 2.441 GHz the low range reads
-   -19.62 dBm at worst (sample 2, 0.4 V carrier) and -18.66 dBm at best
-   (sample 6, 0.2 V carrier), with the nominal at -19.08 and -18.96 dBm.
-   The spread of 0.96 dB is wider than the 0.70 dB of the CI run of
-   2026-12-20, which had neither the trap nor XTRACK, and the worst sample
-   keeps 0.38 dB above the floor.
+   With the thick-oxide XTRACK of note 7.4, the ten mismatch samples at tt
+   and 2.441 GHz read -19.62 dBm at worst (sample 2, 0.4 V carrier) and
+   -18.66 dBm at best (sample 6, 0.2 V carrier), a spread of 0.96 dB
+   against 0.70 dB in the CI run of 2026-12-20.
+   With the final XTRACK the nominal at tt and 2.441 GHz reads -18.99 and
+   -18.88 dBm, and the first three mismatch samples read -19.55 dBm at
+   worst (sample 2, 0.4 V carrier); the other seven were not rerun.
 
 7.7 Model of the trap
    The model read CM alone and would have taken the trap's capacitor for the
@@ -439,8 +451,9 @@ run one at a time with signoff sim, unless a note names another source.
 
 7.8 Model spur error with the trap
    With the trap the model bench's spur error at ss_hot and 2.402 GHz reads
-   2.07 dB, and 2.29 dB with XTRACK too, against 2 dB and against 0.71 dB
-   with CM alone (model bench at that corner, each on its own commit). The
+   2.07 dB, and 2.29 dB with the thick-oxide XTRACK too (note 7.4), against
+   2 dB, and 0.71 dB with CM alone (model bench at that corner, each on its
+   own commit). The
    transistors' sidebands did not move (-45.7 dBc at 0.4 V either way), but
    the model's AM rose from 0.69% to 0.99%. The difference lies in SW's fall
    time in the rail step run. Timed from the 20% and 80% crossings (note
