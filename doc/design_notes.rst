@@ -423,8 +423,9 @@ run one at a time with signoff sim, unless a note names another source.
      43.7 mV at ss_hot, 34.7 mV at ss_cold and 29.5 mV at ff_cold (rail
      bench), and its gate sees no supply ripple. With the low tap at
      0.108 V the low range reads -19.58 dBm at worst (ss_cold, 2.480 GHz,
-     0.2 V carrier) and -18.63 dBm at best (ff_cold, 2.480 GHz, 0.2 V), a
-     spread of 0.95 dB, and this device was kept.
+     0.2 V carrier) and -18.61 dBm at best (ff_cold, 2.402 GHz), a spread
+     of 0.97 dB, and this device was kept. The band's lower edge was run at
+     ss_cold and ff_cold only.
 
 7.5 High range and supply power with the trap and XTRACK
    The high range reads -10.98 dBm at worst (ss_hot, 2.480 GHz, 0.2 V
@@ -438,8 +439,9 @@ run one at a time with signoff sim, unless a note names another source.
    -18.66 dBm at best (sample 6, 0.2 V carrier), a spread of 0.96 dB
    against 0.70 dB in the CI run of 2026-12-20.
    With the final XTRACK the nominal at tt and 2.441 GHz reads -18.99 and
-   -18.88 dBm, and the first three mismatch samples read -19.55 dBm at
-   worst (sample 2, 0.4 V carrier); the other seven were not rerun.
+   -18.88 dBm, and the first four mismatch samples read -19.55 dBm at
+   worst (sample 2, 0.4 V carrier) and -18.94 dBm at best; the other six
+   were not rerun.
 
 7.7 Model of the trap
    The model read CM alone and would have taken the trap's capacitor for the
