@@ -7,24 +7,33 @@
 * ==============================================================================
 * Reference divider
 * ==============================================================================
-* tap_high and tap_low are the divider voltages, not the rail. They were set
-* with the power bench on the extracted core so that the output power is
+* tap_high and tap_low are the divider voltages at tt, not the rail. They were
+* set with the power bench on the extracted core so that the output power is
 * centred in its window over the four corners. The rail sits near the tap in
-* the high range and about 12 mV above it in the low range at tt, because MF
+* the high range and about 20 mV above it in the low range at tt, because MF
 * works at a Vds of VDD less the rail while MR works at its own Vgs. To
 * retune, move a target by the rail error wanted; the total length, and so
 * the current from VREF, stays put.
-.param tap_high   = 0.372
-.param tap_low    = 0.092
-.param div_total  = 138u                                 ; 35.5 kohm, 16.6 uA from VREF at tt, 18.5 uA at ff_cold
+*
+* XTRACK closes the divider's foot. It is an NMOS in triode with its gate at
+* VREF, so its on-resistance rises with slow devices and heat, and both taps
+* rise where the switches are weak and the stage gives the least power. Its
+* gate sees no supply ripple. track_drop is its drop at tt: 34.7 mV at tt,
+* 43.7 mV at ss_hot, 34.7 mV at ss_cold and 29.5 mV at ff_cold (rail bench).
+.param tap_high   = 0.377
+.param tap_low    = 0.108                                ; low range centred on -19 dBm, above the -20 dBm floor
+.param div_total  = 138u                                 ; 35.5 kohm, 17.1 uA from VREF at tt, 19.0 uA at ff_cold
 .param div_pin    = 0.584                                ; VREF pin behind the 1 kohm source
-.param len_bot    = {div_total*tap_low/div_pin}
+.param track_drop = 0.034                                ; XTRACK's share of the bottom leg at tt
+.param len_track  = {div_total*track_drop/div_pin}
+.param len_bot    = {div_total*(tap_low-track_drop)/div_pin}
 .param len_mid    = {div_total*(tap_high-tap_low)/div_pin}
-.param len_top    = {div_total-len_bot-len_mid}
+.param len_top    = {div_total-len_track-len_bot-len_mid}
 
 xrtop   vref  high  vss  rppd  w=1u l={len_top}                 ; lengths from div_total and the taps
 xrmid   high  low   vss  rppd  w=1u l={len_mid}                 ; as xrtop
-xrbot   low   vss   vss  rppd  w=1u l={len_bot}                 ; as xrtop
+xrbot   low   foot  vss  rppd  w=1u l={len_bot}                 ; as xrtop
+xtrack  foot  vref  vss   vss  sg13_lv_nmos  w=4u  l=1u       ; 2.0 kohm at tt; the low overdrive from VREF makes it follow the process
 
 * ==============================================================================
 * RANGE buffer and tap switches
