@@ -17,7 +17,7 @@ xcdec  vddd vss             cap_cmim      w=70u    l=70u   m=2          ; 14.7 p
 * ==============================================================================
 
 * coupling
-xcn    rfin gn              cap_cmim      w=20u    l=20u                ; 600 fF, 93% of the carrier at gn at tt
+xcn    gn   rfin            cap_cmim      w=20u    l=20u                ; 600 fF, 93% of the carrier at gn at tt
 xcp    rfin gp              cap_cmim      w=20u    l=20u                ; 600 fF, 87% of the carrier at gp at tt
 
 * replicas

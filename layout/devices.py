@@ -53,6 +53,38 @@ CUT_RULES = {
     "TopVia1": (0.42,  0.42,  0.10,  0.42),   # TV1.a, TV1.b, TV1.c, TV1.d
 }
 
+# Wiring resistance, the kit's typical extraction values: ohm per square and
+# ohm per cut
+SHEET = {"Metal1": 0.110, "Metal2": 0.088, "Metal3": 0.088, "Metal4": 0.088,
+         "Metal5": 0.088, "TopMetal1": 0.018}
+CUT_OHM = {"Cont": 17.0, "Via1": 9.0, "Via2": 9.0, "Via3": 9.0, "Via4": 9.0, "TopVia1": 2.2}
+
+# Mean current limits, SG13G2 Process Specification section 2.15 (11 years at
+# 105 C): mA per um of width for metals, with the narrow-line figure below the
+# width given, and mA per cut
+EM_METAL = {
+    # metal       mA/um  narrow  up to um
+    "Metal1":    (1.0,   0.36,   0.36),
+    "Metal2":    (2.0,   0.60,   0.30),
+    "Metal3":    (2.0,   0.60,   0.30),
+    "Metal4":    (2.0,   0.60,   0.30),
+    "Metal5":    (2.0,   0.60,   0.30),
+    "TopMetal1": (15.0,  None,   0.0),
+}
+EM_CUT = {"Cont": 0.3, "Via1": 0.4, "Via2": 0.4, "Via3": 0.4, "Via4": 0.4, "TopVia1": 1.4}
+EM_MARGIN = 0.8
+
+
+def em_limit(layer, size):
+    """Mean current limit in mA, with margin: size is a metal's width in um or a cut count."""
+    if layer in EM_CUT:
+        return EM_MARGIN * EM_CUT[layer] * size
+    per_um, narrow, below = EM_METAL[layer]
+    if narrow is not None and size <= below:
+        return EM_MARGIN * narrow
+    return EM_MARGIN * per_um * size
+
+
 M1_SPACE   = 0.30   # M1.b is 0.18, M1.e 0.22 next to wide metal
 POLY_CAP   = 0.36   # gate bar, Cont plus Cnt.d on both sides
 ISLAND     = 2.0    # top-plate island and its TopMetal1 tab, TM1.a 1.64 with margin
@@ -80,8 +112,8 @@ def rect(cell, layer, x0, y0, x1, y1, net=None):
     return (x0, y0, x1, y1)
 
 
-def cuts(cell, cut, box):
-    """Fill a box with an array of one cut layer."""
+def array(cut, box):
+    """Columns, rows and pitch of the cut array that fills a box."""
     size, space, _, _ = CUT_RULES[cut]
     x0, y0, x1, y1 = box
     columns = max(1, int((x1 - x0 + space) // (size + space)))
@@ -90,6 +122,27 @@ def cuts(cell, cut, box):
         space = {"Cont": 0.18, "TopVia1": 0.42}.get(cut, 0.22)
         columns = max(1, int((x1 - x0 + space) // (size + space)))
         rows    = max(1, int((y1 - y0 + space) // (size + space)))
+    return columns, rows, space
+
+
+def stack(box, bottom, top):
+    """Cut count of each level of a via stack over a box."""
+    counts = {}
+    x0, y0, x1, y1 = box
+    for level in range(METALS.index(bottom), METALS.index(top)):
+        cut = CUTS[level]
+        _, _, below, above = CUT_RULES[cut]
+        edge = max(below, above)
+        columns, rows, _ = array(cut, (x0 + edge, y0 + edge, x1 - edge, y1 - edge))
+        counts[cut] = columns * rows
+    return counts
+
+
+def cuts(cell, cut, box):
+    """Fill a box with an array of one cut layer."""
+    size, _, _, _ = CUT_RULES[cut]
+    x0, y0, x1, y1 = box
+    columns, rows, space = array(cut, box)
     width  = columns * size + (columns - 1) * space
     height = rows * size + (rows - 1) * space
     left   = snap((x0 + x1 - width) / 2)
@@ -283,13 +336,14 @@ def mos(name, pcell, bus=0.5, gate="s", tap_cell=None, dummy=False):
     return device
 
 
-def mim(name, pcell, top_at=None, bottom_at=None):
+def mim(name, pcell, top_at=None, bottom_at=None, island=ISLAND):
     """MIM with both plates brought down to Metal3 pads below its lower edge.
 
     The bottom plate (Metal5) gets a tab with a via stack; the top plate
     (TopMetal1) gets a tab down to a Metal5 island, through TopVia1, and a
     stack from there. top_at and bottom_at place the tabs, in um from the
-    plate's left edge; None leaves a plate without one."""
+    plate's left edge; None leaves a plate without one. A wider island
+    takes a row of TopVia1 cuts."""
     cell = gdstk.Cell(name)
     cell.add(gdstk.Reference(pcell))
     plate = boxes(pcell, "MIM")[0]
@@ -307,11 +361,11 @@ def mim(name, pcell, top_at=None, bottom_at=None):
     # top plate, island 1 um clear of the bottom plate
     if top_at is not None:
         xt = snap(plate[0] + top_at)
-        half = ISLAND / 2
-        island = (xt - half, edge - 1.0 - ISLAND, xt + half, edge - 1.0)
-        rect(cell, "TopMetal1", xt - half, island[1], xt + half, plate[1] + 1.0)
-        cuts(cell, "TopVia1", (xt - 0.21, island[1] + 0.79, xt + 0.21, island[1] + 1.21))
-        pins["top"] = via(cell, island, "Metal3", "Metal5")
+        half = island / 2
+        pad = (xt - half, edge - 1.0 - ISLAND, xt + half, edge - 1.0)
+        rect(cell, "TopMetal1", xt - half, pad[1], xt + half, plate[1] + 1.0)
+        cuts(cell, "TopVia1", (xt - half + 0.42, pad[1] + 0.79, xt + half - 0.42, pad[1] + 1.21))
+        pins["top"] = via(cell, pad, "Metal3", "Metal5")
     return Device(name, cell, pins)
 
 

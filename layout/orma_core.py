@@ -3,14 +3,15 @@
 # orma_core.py : floor plan and wiring of the ORMA core
 # ------------------------------------------------------------------------------
 
+import json
 import os
 import sys
 
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from devices import (M1_SPACE, generate, label, microns, mim, mos, rect,  # noqa: E402
-                     resistor, snap, via, wire)
+from devices import (CUT_OHM, M1_SPACE, SHEET, em_limit, generate, label,  # noqa: E402
+                     microns, mim, mos, rect, resistor, snap, stack, via, wire)
 
 BUILD = "build/layout"
 
@@ -94,12 +95,16 @@ SLOT      = 80.0          # plate 73 um, Metal5 74.2 um, room for the top-plate 
 GRID_X    = 80.0
 PLATE     = 4.0           # plate above its slot's corner
 DRAIN_Y   = 7.0           # drain buses of the driver pairs
-GH_Y      = 0.0           # GH route under the pairs
+DRIVER_BUS = 1.0          # two rows of cuts on every source and drain bus
+GH_Y      = -0.3          # GH route under the pairs, 1 um wide past the axis
 GL_Y      = 10.0          # GL route over the pairs
 SWITCH_X  = 86.0
 SWITCH_Y  = 10.5          # MH's top edge of diffusion, the SW bus just above
 FOLLOW_X  = 110.0
 RAIL_BAND = 1.0           # strapped half of the 2 um RAIL buses, 1.3 um clear of GH and FG
+RAIL_SHEET = (90.0, -4.0) # Metal4 under the band from here, clear of the VSS rail
+CR_ISLAND = 10.0          # CR top-plate islands, a row of 11 TopVia1 cuts
+CR_DROP   = 4.0           # Metal4 from the upper CR row down to the band
 ACTIV_GAP = 0.6           # between follower groups, Act.b 0.21 and M1.b 0.18 with margin
 HEADS_Y   = 35.5          # origin of the folded resistors
 BANK_X    = 1.0
@@ -153,7 +158,9 @@ BANK = [
 # carrier, take the row nearest the channel, and the bias capacitors the
 # farthest. A drop over the bank must fall between two resistors
 # (x = 2.85 + 2.5 k), where check_drops finds no head; a top-plate drop needs
-# 1.55 um from the plate's edge for its TopMetal1 tab.
+# 1.55 um from the plate's edge for its TopMetal1 tab. xcn has gn on its top
+# plate: its Metal5 plate on xmn's gate was over the kit's cumulative antenna
+# ratio (Ant.b, 217 against 200).
 CAP_ROWS = [
     [("xchn", 1.0, ("sx",   1.85), ("ghn",  6.85)),
      ("xchp", 2.0, ("sx",   1.95), ("ghp",  6.95)),
@@ -162,13 +169,30 @@ CAP_ROWS = [
      ("xc2n", 2.0, ("glb",  1.7),  ("gln",  6.6)),
      ("xc2p", 2.0, ("glb",  1.7),  ("glp",  6.6))],
     [("xcp",  1.0, ("rfin", 4.35), ("gp",   11.85)),
-     ("xcn",  2.0, ("rfin", 2.35), ("gn",   15.5))],
+     ("xcn",  2.0, ("gn",   2.35), ("rfin", 15.5))],
     [("xcbn", 1.0, ("bn",   9.35), ("vss",  16.85)),
      ("xcbp", 2.0, ("bp",   4.5),  ("vddd", 16.0))],
 ]
 MIM_GAP   = 2.0           # Metal5 0.6 beyond each plate, M5.b 0.21, with margin
 CAPS_Y    = 42.0
 ROW_GAP   = 5.5           # room for the top-plate islands below each row
+
+# The drivers' sources reach CDEC on two rails under the driver row, so their
+# carrier current never runs on the Metal4 tracks of the channel: VSS on
+# Metal4 and Metal5 into CDEC's bottom plate, VDDD on TopMetal1 into its top
+# plate. Each source bus is strapped over its whole length and dropped to its
+# rail on Metal3 as wide as the bus.
+VSS_RAIL  = (-6.5, -1.0)  # Metal4 and Metal5
+VDDD_RAIL = (-14.5, -8.5) # TopMetal1
+VSS_TAB   = 8.0           # Metal5 from the VSS rail into the bottom plate
+VDDD_TAB  = (12.0, 24.0)  # TopMetal1 from the VDDD rail into the top plate
+
+# On-resistance at ss_cold in ohm um, full gate drive (sg13_lv, 0.13 um,
+# 1.08 V and 0 C, 50 mV across the channel). MH and ML take the switch
+# bench's 23 ohm each.
+RON_N = 946.0
+RON_P = 2665.0
+RON_SWITCH = 23.0
 
 
 # ==============================================================================
@@ -270,6 +294,119 @@ def tracks(top, ends):
 
 
 # ==============================================================================
+# Strap budget
+# ==============================================================================
+# Every strap and cut group on a driver's, a switch's or the rail's current
+# path, with the devices' terminals whose mean current it carries. Paths add
+# their series resistance up against a tenth of the device's on-resistance.
+
+STRAPS = []
+PATHS = []
+
+
+def strap(name, layer, size, carries):
+    """size: width in um of a metal, or the cut count of a cut layer."""
+    STRAPS.append({"name": name, "layer": layer, "size": round(size, 3),
+                   "carries": carries, "limit_ma": round(em_limit(layer, size), 4)})
+
+
+def cut_group(name, counts, carries):
+    for cut, count in counts.items():
+        strap(name, cut, count, carries)
+
+
+def path(name, limit, parts):
+    """parts: (layer, squares) for metal, (cut, count) for a cut group."""
+    ohm = 0.0
+    for layer, amount in parts:
+        ohm += CUT_OHM[layer] / amount if layer in CUT_OHM else SHEET[layer] * amount
+    PATHS.append((name, ohm, limit))
+
+
+def report(folder):
+    """Print the budgets and write the strap list for the EM table."""
+    print(f"{'strap':28s} {'layer':10s} {'width/cuts':>10s} {'budget mA':>10s}  carries")
+    for entry in STRAPS:
+        print(f"{entry['name']:28s} {entry['layer']:10s} {entry['size']:10g} "
+              f"{entry['limit_ma']:10.3f}  {' '.join(entry['carries'])}")
+    print(f"\n{'path':28s} {'ohm':>8s} {'limit':>8s}")
+    misses = []
+    for name, ohm, limit in PATHS:
+        print(f"{name:28s} {ohm:8.2f} {limit:8.2f}")
+        if ohm > limit:
+            misses.append(name)
+    with open(os.path.join(folder, "straps.json"), "w") as handle:
+        json.dump({"straps": STRAPS, "paths": [list(p) for p in PATHS]}, handle, indent=1)
+    if misses:
+        print("orma_core: over budget: " + ", ".join(misses))
+
+
+# ==============================================================================
+# Supply rails of the drivers
+# ==============================================================================
+
+def source_strap(top, device, net, instance, ron):
+    """Source bus strapped to Metal3 over its length, dropped to its rail."""
+    x0, y0, x1, y1 = device.pins["s"]
+    bus = via(top, device.pins["s"], "Metal1", "Metal3")
+    rail = VSS_RAIL if net == "vss" else VDDD_RAIL
+    rect(top, "Metal3", x0, rail[0], x1, y1, net=net)
+    landing = (x0, rail[0], x1, rail[1])
+    via(top, landing, "Metal3", "Metal4" if net == "vss" else "TopMetal1")
+
+    carries = [f"{instance}:s"]
+    width = x1 - x0
+    strap(f"{device.name} source bus", "Metal1", y1 - y0, carries)
+    bus_cuts = stack(bus, "Metal1", "Metal3")
+    cut_group(f"{device.name} source bus", bus_cuts, carries)
+    strap(f"{device.name} source drop", "Metal3", width, carries)
+    land_cuts = stack(landing, "Metal3", "Metal4" if net == "vss" else "TopMetal1")
+    cut_group(f"{device.name} rail landing", land_cuts, carries)
+    parts = [(cut, count) for cut, count in {**bus_cuts}.items()]
+    parts += [("Metal3", (y1 - rail[1]) / width)]
+    parts += [(cut, count) for cut, count in land_cuts.items()]
+    return parts
+
+
+def rails(top, sources, cdec):
+    """VSS and VDDD rails from the driver row into CDEC's plates."""
+    plate, top_plate = cdec.pins["plate"], cdec.pins["top_plate"]
+    left = min(device.pins["s"][0] for device, _, _, _ in sources)
+
+    # VSS on Metal4 and Metal5 into the bottom plate
+    vss = (left, VSS_RAIL[0], plate[0] + VSS_TAB, VSS_RAIL[1])
+    via(top, vss, "Metal4", "Metal5")
+    rect(top, "Metal5", plate[0], VSS_RAIL[0], plate[0] + VSS_TAB, plate[1] + 1.0, net="vss")
+
+    # VDDD on TopMetal1 into the top plate
+    tab0, tab1 = plate[0] + VDDD_TAB[0], plate[0] + VDDD_TAB[1]
+    rect(top, "TopMetal1", left, VDDD_RAIL[0], tab1, VDDD_RAIL[1], net="vddd")
+    rect(top, "TopMetal1", tab0, VDDD_RAIL[0], tab1, top_plate[1] + 2.0, net="vddd")
+
+    nmos_ = [f"{instance}:s" for _, net, instance, _ in sources if net == "vss"]
+    pmos_ = [f"{instance}:s" for _, net, instance, _ in sources if net == "vddd"]
+    vss_height = VSS_RAIL[1] - VSS_RAIL[0]
+    vddd_height = VDDD_RAIL[1] - VDDD_RAIL[0]
+    strap("vss rail", "Metal4", vss_height, nmos_)
+    strap("vss rail", "Metal5", vss_height, nmos_)
+    strap("vss tab", "Metal5", VSS_TAB, nmos_)
+    strap("vddd rail", "TopMetal1", vddd_height, pmos_)
+    strap("vddd tab", "TopMetal1", tab1 - tab0, pmos_)
+
+    # each source's path to CDEC
+    for device, net, instance, (ron, parts) in sources:
+        x_mid = (device.pins["s"][0] + device.pins["s"][2]) / 2
+        if net == "vss":
+            run = (plate[0] + VSS_TAB / 2 - x_mid) / vss_height
+            # Metal4 and Metal5 in parallel, the Via4 array along the rail
+            rail = [("Metal4", run / 2), ("Metal5", (plate[1] - VSS_RAIL[1]) / VSS_TAB)]
+        else:
+            run = ((tab0 + tab1) / 2 - x_mid) / vddd_height
+            rail = [("TopMetal1", run), ("TopMetal1", (top_plate[1] - VDDD_RAIL[1]) / (tab1 - tab0))]
+        path(f"{device.name} source to CDEC", ron / 10, parts + rail)
+
+
+# ==============================================================================
 # Switches
 # ==============================================================================
 
@@ -295,6 +432,33 @@ def switches(top, cells):
     # VSS bus of ML up to the Metal5 plane
     via(top, ml.pins["s"], "Metal1", "Metal5")
     return mh, ml
+
+
+def switch_budget(mh, ml, cr, rail_y):
+    """Straps and paths of MH to CR and ML to VSS; CR's nearest plate only."""
+    x0, _, x1, y1 = mh.pins["d"]
+    band = (x0, y1 - RAIL_BAND, x1, y1)
+    mh_cuts = stack(band, "Metal1", "Metal3")
+    sw_cuts = stack(mh.pins["s"], "Metal1", "Metal4")
+    ml_cuts = stack(ml.pins["s"], "Metal1", "Metal5")
+    tab = cr.pins["top"]
+    tab_cuts = stack(tab, "Metal3", "Metal5")
+    tab_cuts["TopVia1"] = int((tab[2] - tab[0] - 0.84 + 0.42) // 0.84)
+
+    strap("MH rail bus", "Metal1", mh.pins["d"][3] - mh.pins["d"][1], ["xsw.xmh:d"])
+    cut_group("MH rail strap", mh_cuts, ["xsw.xmh:d"])
+    strap("MH sw bus", "Metal1", mh.pins["s"][3] - mh.pins["s"][1], ["xsw.xmh:s", "xsw.xml:d"])
+    cut_group("MH sw strap", sw_cuts, ["xsw.xmh:s", "xsw.xml:d"])
+    strap("ML vss bus", "Metal1", ml.pins["s"][3] - ml.pins["s"][1], ["xsw.xml:s"])
+    cut_group("ML vss strap", ml_cuts, ["xsw.xml:s"])
+    strap("rail band", "Metal3", RAIL_BAND, ["xsw.xmh:d"])
+    strap("rail band and sheet", "Metal4", rail_y[1] - RAIL_SHEET[1], ["xsw.xmh:d"])
+
+    run = ((tab[0] + tab[2]) / 2 - (x0 + x1) / 2) / (rail_y[1] - RAIL_SHEET[1])
+    rise = (rail_y[1] - tab[3]) / (tab[2] - tab[0])
+    path("MH drain to CR", RON_SWITCH / 10,
+         list(mh_cuts.items()) + [("Metal4", run), ("Metal3", rise)] + list(tab_cuts.items()))
+    path("ML source to VSS", RON_SWITCH / 10, list(ml_cuts.items()))
 
 
 # ==============================================================================
@@ -369,7 +533,8 @@ def plates(top, cells, rail_y):
         y = row * SLOT + PLATE
         kind = name.split("_")[0]
         top_at = {"xcr": side / 4, "xcdec": 3.7}[kind] if name != "xcdec_0" else None
-        device = mim(name, cells[kind], top_at=top_at)
+        island = CR_ISLAND if kind == "xcr" else 2.0
+        device = mim(name, cells[kind], top_at=top_at, island=island)
         device.place(top, x, y)
         placed[name] = device
 
@@ -382,11 +547,13 @@ def plates(top, cells, rail_y):
         if PLATES[name][1] == 0:
             rect(top, "Metal3", pad[0], pad[1], pad[2], rail_y[1], net="rail")
         else:
-            wire(top, "rail", "Metal4", [(xm, pad[1]), (xm, rail_y[1] - RAIL_BAND / 2)], 1.0)
+            wire(top, "rail", "Metal4", [(xm, pad[1]), (xm, rail_y[1] - RAIL_BAND / 2)], CR_DROP)
 
-    # RAIL band on Metal3 and Metal4 from MH to the last CR drop
-    band = (SWITCH_X, rail_y[1] - RAIL_BAND, GRID_X + 3 * SLOT + 1.2 + side / 4 + 1.0, rail_y[1])
+    # RAIL band on Metal3 and Metal4 from MH to the last CR drop, with a
+    # Metal4 sheet under it
+    band = (SWITCH_X, rail_y[1] - RAIL_BAND, GRID_X + 3 * SLOT + 1.2 + side / 4 + CR_ISLAND / 2, rail_y[1])
     via(top, band, "Metal3", "Metal4")
+    rect(top, "Metal4", RAIL_SHEET[0], RAIL_SHEET[1], band[2], band[3], net="rail")
     label(top, "rail", "Metal3", (SWITCH_X + 30, band[1], SWITCH_X + 32, band[3]))
 
     # VSS plane, bottom plates joined across the gaps
@@ -405,7 +572,7 @@ def plates(top, cells, rail_y):
     pad = placed["xcdec_1"].pins["top"]
     xm = (pad[0] + pad[2]) / 2
     wire(top, "vddd", "Metal4", [(xm, pad[1] + 0.5), (xm, TRACK["vddd"][0])], 1.0)
-    return xm
+    return xm, placed
 
 
 def bleeder(top, cells, rail_y):
@@ -426,10 +593,11 @@ def bleeder(top, cells, rail_y):
 def drivers(top, cells):
     """Mirror-symmetric split-gate pairs, NMOS left of the axis and PMOS right."""
     outputs = {}
+    sources = []
     x = PAIRS_X
     for nname, pname, (ngate, pgate), out in PAIRS:
-        nmos_ = mos(nname, cells[nname], gate="d", tap_cell=cells["ptap"])
-        pmos_ = mos(pname, cells[pname], gate="d", tap_cell=cells["ntap"])
+        nmos_ = mos(nname, cells[nname], bus=DRIVER_BUS, gate="d", tap_cell=cells["ptap"])
+        pmos_ = mos(pname, cells[pname], bus=DRIVER_BUS, gate="d", tap_cell=cells["ntap"])
         (nx0, _), (nx1, _) = nmos_.cell.bounding_box()
         axis = x + (nx1 - nx0) + AXIS_GAP
         nmos_.place(top, axis - AXIS_GAP, DRAIN_Y - M1_SPACE - nmos_.height, flip="x")
@@ -437,9 +605,11 @@ def drivers(top, cells):
         x = pmos_.bbox()[2] + PAIR_GAP
 
         # sources and wells
-        for device, net in ((nmos_, "vss"), (pmos_, "vddd")):
-            tap = device.pins["tap"]
-            drop(top, net, tap, (tap[0] + tap[2]) / 2, "Metal1")
+        for device, net, ron in ((nmos_, "vss", RON_N), (pmos_, "vddd", RON_P)):
+            instance = f"xpre.{device.name}"
+            ron = ron / PREDRIVER[device.name][1]
+            parts = source_strap(top, device, net, instance, ron)
+            sources.append((device, net, instance, (ron, parts)))
 
         # diode replicas: drain and gate joined, one drop each
         if out is None:
@@ -458,8 +628,12 @@ def drivers(top, cells):
             drop(top, net, g, (g[0] + g[2]) / 2, "Metal1")
 
         # output, drains joined on Metal2 across the axis
-        via(top, nmos_.pins["d"], "Metal1", "Metal2")
-        via(top, pmos_.pins["d"], "Metal1", "Metal2")
+        for device in (nmos_, pmos_):
+            via(top, device.pins["d"], "Metal1", "Metal2")
+            carries = [f"xpre.{device.name}:d"]
+            strap(f"{device.name} drain bus", "Metal1", DRIVER_BUS, carries)
+            cut_group(f"{device.name} drain bus", stack(device.pins["d"], "Metal1", "Metal2"), carries)
+            strap(f"{device.name} drain joint", "Metal2", DRIVER_BUS, carries)
         joint = rect(top, "Metal2", nmos_.pins["d"][0], nmos_.pins["d"][1],
                      pmos_.pins["d"][2], nmos_.pins["d"][3], net=out)
         if out in ("gh", "gl"):
@@ -468,7 +642,7 @@ def drivers(top, cells):
             drop(top, out, (axis - 0.25, joint[1], axis + 0.25, joint[3]), axis, "Metal2")
     if x > SWITCH_X - 3.0:
         sys.exit(f"orma_core: the driver row ends at x {x:.1f}, into the GH and GL routes")
-    return outputs
+    return outputs, sources
 
 
 def gate_routes(top, outputs, mh, ml):
@@ -477,7 +651,8 @@ def gate_routes(top, outputs, mh, ml):
     y_mh = (mh.pins["g"][1] + mh.pins["g"][3]) / 2
     gh = [(axis, joint[3]), (axis, GH_Y), (SWITCH_X - 2.0, GH_Y), (SWITCH_X - 2.0, y_mh),
           (mh.pins["g"][0] + 0.5, y_mh)]
-    wire(top, "gh", "Metal2", gh, 0.5)
+    wire(top, "gh", "Metal2", gh[:2], 0.5)
+    wire(top, "gh", "Metal2", gh[1:], 1.0)
     axis, joint = outputs["gl"]
     y_ml = (ml.pins["g"][1] + ml.pins["g"][3]) / 2
     gl = [(axis, joint[1]), (axis, GL_Y), (SWITCH_X - 2.0, GL_Y), (SWITCH_X - 2.0, y_ml),
@@ -528,10 +703,12 @@ def main():
     mh, ml = switches(top, cells)
     rail_y = (mh.pins["d"][1], mh.pins["d"][3])
     follower(top, cells, rail_y)
-    vddd_x = plates(top, cells, rail_y)
+    vddd_x, placed = plates(top, cells, rail_y)
+    switch_budget(mh, ml, placed["xcr_0"], rail_y)
     bleeder(top, cells, rail_y)
 
-    outputs = drivers(top, cells)
+    outputs, sources = drivers(top, cells)
+    rails(top, sources, placed["xcdec_0"])
     gh, gl = gate_routes(top, outputs, mh, ml)
     bank(top, cells)
     small_caps(top, cells)
@@ -544,6 +721,7 @@ def main():
     vddd = TRACK["vddd"]
     label(top, "vddd", "Metal4", (70.0, vddd[0] - 0.5, 72.0, vddd[0] + 0.5))
     print(f"orma_core: GH route {gh:.1f} um, GL route {gl:.1f} um")
+    report(os.path.dirname(out) or ".")
 
     library = gdstk.Library("orma_core", unit=1e-6, precision=1e-9)
     library.add(top, *top.dependencies(True))
