@@ -11,7 +11,8 @@ CROSSED_CORNERS := ff_hot_lv,ss_cold_hv,sf_hot_lv,sf_cold_hv,fs_hot_lv,fs_cold_h
 JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all signoff test tables blocks ripple-sweep crossed plots layout extract layout-plot clean
+.PHONY: all signoff test tables blocks ripple-sweep crossed plots layout extract layout-plot \
+	antenna em rc clean
 
 all: signoff
 
@@ -84,6 +85,33 @@ $(LAYOUT): layout/orma_core.py layout/devices.py layout/pcells.py $(VENV)/done
 extract: $(LAYOUT) layout/merge.py
 	signoff extract signoff/orma_core.toml orma_core
 	$(PYTHON) layout/merge.py build/extracted/orma_core.spice build/layout/orma_core.merged.spice
+
+# kit antenna deck on the drawn core, one thread, in build/antenna.txt
+antenna: $(LAYOUT) $(VENV)/done
+	$(PYTHON) layout/antenna.py $(LAYOUT) orma_core build/antenna build/antenna.txt
+
+# Electromigration table in build/em.txt: mean currents of the schematic core
+# in the whole circuit at ff_cold, 2.402 GHz, high range, against the straps
+# and cuts that the layout script lists.
+RC_CONFIG := signoff/rc/orma_rc.toml
+
+em: $(LAYOUT) $(VENV)/done
+	rm -rf build/em_sim
+	signoff sim $(RC_CONFIG) em --corner ff_cold --at fc=2.402e9 --schematic -j 1 --out build/em_sim
+	$(PYTHON) layout/em.py build/layout/straps.json build/em_sim/report.json build/em.txt
+
+# Power bench on the core extracted with resistance, against the merged
+# capacitance-only netlist at the same points, in build/rc.txt. signoff sim
+# extracts into its own --out folder, so build/extracted stays as it was.
+RC_JOBS    ?= 2
+RC_CORNERS ?= tt,ss_hot
+RC_FC      ?= 2.402e9,2.480e9
+
+rc: extract $(VENV)/done
+	rm -rf build/rc_power build/c_power
+	signoff sim $(RC_CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/rc_power
+	signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/c_power
+	$(PYTHON) layout/rc.py build/rc_power/report.json build/c_power/report.json build/rc.txt
 
 layout-plot: doc/layout.png
 
