@@ -187,6 +187,28 @@ VDDD_RAIL = (-14.5, -8.5) # TopMetal1
 VSS_TAB   = 8.0           # Metal5 from the VSS rail into the bottom plate
 VDDD_TAB  = (12.0, 24.0)  # TopMetal1 from the VDDD rail into the top plate
 
+# Signal routes, driving drop first, then the drops of the devices behind it
+# and their gates. A gate loads its route with GATE_FF per um of width,
+# rounded up from the kit model's gate capacitance of an on device at ss_cold
+# (0.68 fF/um). Every route is held to a tenth of the fastest edge at ss_cold
+# (GL's fall, 20 ps), GH to a tenth of its own fall (39 ps).
+SIGNALS = [
+    ("sx",  "xmn",  [("xchn", "xnh"), ("xchp", "xph"), ("xcln", "xnl1"), ("xclp", "xpl1")]),
+    ("glb", "xnl1", [("xc2n", "xnl2"), ("xc2p", "xpl2")]),
+    ("ghn", "xchn", [("xnh", "xnh")]),
+    ("ghp", "xchp", [("xph", "xph")]),
+    ("lbn", "xcln", [("xnl1", "xnl1")]),
+    ("lbp", "xclp", [("xpl1", "xpl1")]),
+    ("gln", "xc2n", [("xnl2", "xnl2")]),
+    ("glp", "xc2p", [("xpl2", "xpl2")]),
+    ("gn",  "xcn",  [("xmn", "xmn")]),
+    ("gp",  "xcp",  [("xmp", "xmp")]),
+]
+GATE_FF     = 1.0
+EDGE_PS     = 20.0
+GH_EDGE_PS  = 39.0
+ISLAND_OHM  = 2.2     # the single TopVia1 cut of a small MIM's top plate
+
 # On-resistance at ss_cold in ohm um, full gate drive (sg13_lv, 0.13 um,
 # 1.08 V and 0 C, 50 mV across the channel). MH and ML take the switch
 # bench's 23 ohm each.
@@ -231,43 +253,63 @@ def requests():
 # ==============================================================================
 
 DROPS = []
+TAPS = []
 TURN_Y = 36.6   # drops from the upper MIM rows turn from Metal3 to Metal5 here
+NARROW = (0.3, 0.5)   # drop width and via pad of the bias nets over the bank
+WIDE   = (0.5, 1.0)   # drops of the carrier's nets, four cuts a level where the pin allows
 
 
-def drop(top, net, pin, x, layer, turn=False):
+def series(counts):
+    return sum(CUT_OHM[cut] / count for cut, count in counts.items())
+
+
+def drop(top, net, pin, x, layer, turn=False, size=NARROW, owner=None):
     """Via stack on a pin at x, then a vertical line to the net's track.
 
     Drops from the driver row below the channel run on Metal3, those from
     the resistors and MIMs above it on Metal5, so the two sides never meet.
-    turn=True runs Metal3 under the lower MIM row first, down to TURN_Y."""
+    turn=True runs Metal3 under the lower MIM row first, down to TURN_Y.
+    owner names the device for the signal budget, which gets the drop's
+    resistance from the pin to the track."""
+    line_width, pad_width = size
     x0, y0, x1, y1 = pin
-    if layer in ("Metal2", "Metal3") and x1 - x0 < 2.5:
+    if x1 - x0 < 2.5 and (layer != "Metal1" or size == WIDE):
         pad = pin
         x = (x0 + x1) / 2
     else:
-        x = min(max(x, x0 + 0.25), x1 - 0.25)
-        pad = (x - 0.25, y0, x + 0.25, y1)
+        x = min(max(x, x0 + pad_width / 2), x1 - pad_width / 2)
+        pad = (x - pad_width / 2, y0, x + pad_width / 2, y1)
     y_pin = (y0 + y1) / 2
     y_track = TRACK[net][0]
     below = y_pin < y_track
     line = "Metal3" if below else "Metal5"
     via(top, pad, layer, line)
+    ohm = series(stack(pad, layer, line))
     for metal in ("Metal3", "Metal4", "Metal5"):
         DROPS.append((net, metal, *pad))
     if turn:
-        wire(top, net, "Metal3", [(x, y_pin), (x, TURN_Y)], 0.3)
-        DROPS.append((net, "Metal3", x - 0.15, TURN_Y, x + 0.15, y_pin))
-        bend = via(top, (x - 0.25, TURN_Y - 0.25, x + 0.25, TURN_Y + 0.25), "Metal3", "Metal5")
+        ohm += SHEET["Metal3"] * abs(TURN_Y - y_pin) / line_width
+        wire(top, net, "Metal3", [(x, y_pin), (x, TURN_Y)], line_width)
+        DROPS.append((net, "Metal3", x - line_width / 2, TURN_Y, x + line_width / 2, y_pin))
+        half = pad_width / 2
+        bend = via(top, (x - half, TURN_Y - half, x + half, TURN_Y + half), "Metal3", "Metal5")
+        ohm += series(stack(bend, "Metal3", "Metal5"))
         for metal in ("Metal3", "Metal4", "Metal5"):
             DROPS.append((net, metal, *bend))
         y_pin = TURN_Y
-    wire(top, net, line, [(x, y_pin), (x, y_track)], 0.3)
+    wire(top, net, line, [(x, y_pin), (x, y_track)], line_width)
     low, high = sorted((y_pin, y_track))
-    DROPS.append((net, line, x - 0.15, low, x + 0.15, high))
-    landing = (x - 0.25, y_track - 0.25, x + 0.25, y_track + 0.25)
-    via(top, landing, *(("Metal3", "Metal4") if below else ("Metal4", "Metal5")))
+    DROPS.append((net, line, x - line_width / 2, low, x + line_width / 2, high))
+    # 0.8 um tall at most, 0.4 um clear of the next track's landing
+    rise = min(pad_width, 0.8) / 2
+    landing = (x - pad_width / 2, y_track - rise, x + pad_width / 2, y_track + rise)
+    levels = ("Metal3", "Metal4") if below else ("Metal4", "Metal5")
+    via(top, landing, *levels)
+    ohm += SHEET[line] * abs(y_track - y_pin) / line_width + series(stack(landing, *levels))
     DROPS.append((net, "Metal4", *landing))
     DROPS.append((net, line, *landing))
+    if owner is not None:
+        TAPS.append((net, owner, x, ohm))
     return x
 
 
@@ -625,7 +667,7 @@ def drivers(top, cells):
         # split gates
         for device, net in ((nmos_, ngate), (pmos_, pgate)):
             g = device.pins["g"]
-            drop(top, net, g, (g[0] + g[2]) / 2, "Metal1")
+            drop(top, net, g, (g[0] + g[2]) / 2, "Metal1", size=WIDE, owner=device.name)
 
         # output, drains joined on Metal2 across the axis
         for device in (nmos_, pmos_):
@@ -639,7 +681,8 @@ def drivers(top, cells):
         if out in ("gh", "gl"):
             outputs[out] = (axis, joint)
         else:
-            drop(top, out, (axis - 0.25, joint[1], axis + 0.25, joint[3]), axis, "Metal2")
+            drop(top, out, (axis - 0.5, joint[1], axis + 0.5, joint[3]), axis, "Metal2", size=WIDE,
+                 owner=nname)
     if x > SWITCH_X - 3.0:
         sys.exit(f"orma_core: the driver row ends at x {x:.1f}, into the GH and GL routes")
     return outputs, sources
@@ -658,7 +701,32 @@ def gate_routes(top, outputs, mh, ml):
     gl = [(axis, joint[1]), (axis, GL_Y), (SWITCH_X - 2.0, GL_Y), (SWITCH_X - 2.0, y_ml),
           (ml.pins["g"][0] + 0.5, y_ml)]
     wire(top, "gl", "Metal2", gl, 0.5)
+
+    # each switch's gate strap is fed from one end, a third of it in series
+    for net, points, widths, switch, width, edge in (
+            ("GH", gh, [0.5] + [1.0] * 3, mh, CORE["xmh"][1], GH_EDGE_PS),
+            ("GL", gl, [0.5] * 4, ml, CORE["xml"][1], EDGE_PS)):
+        g = switch.pins["g"]
+        ohm = sum(SHEET["Metal2"] * length(pair) / w for pair, w in zip(zip(points, points[1:]), widths))
+        ohm += series(stack(g, "Metal1", "Metal2")) + SHEET["Metal2"] * (g[2] - g[0]) / (g[3] - g[1]) / 3
+        PATHS.append((f"{net} route", ohm, edge / 10 / (width * GATE_FF * 1e-3)))
     return length(gh), length(gl)
+
+
+def signal_budget():
+    """Each coupled net from its driving drop to every gate behind it."""
+    taps = {(net, owner): (x, ohm) for net, owner, x, ohm in TAPS}
+    top_plates = {name: net_top for plates_ in CAP_ROWS for name, _, (net_top, _), _ in plates_}
+    for net, source, sinks in SIGNALS:
+        load = sum(PREDRIVER[gate][1] for _, gate in sinks) * GATE_FF * 1e-3
+        x_s, ohm_s = taps[(net, source)]
+        worst = 0.0
+        for owner, _ in sinks + [(source, None)]:
+            x_t, ohm_t = taps[(net, owner)]
+            plate = ISLAND_OHM if top_plates.get(owner) == net else 0.0
+            track = SHEET["Metal4"] * abs(x_t - x_s) / TRACK[net][1]
+            worst = max(worst, ohm_s + track + ohm_t + plate)
+        PATHS.append((f"{net} route", worst, EDGE_PS / 10 / load))
 
 
 def length(points):
@@ -687,7 +755,8 @@ def small_caps(top, cells):
             x = device.pins["mim"][2]
             for net, pin in ((net_top, "top"), (net_bottom, "bottom")):
                 pad = device.pins[pin]
-                drop(top, net, pad, (pad[0] + pad[2]) / 2, "Metal3", turn=row > 0)
+                drop(top, net, pad, (pad[0] + pad[2]) / 2, "Metal3", turn=row > 0,
+                     size=WIDE if row < 2 else NARROW, owner=name)
         y += max(PREDRIVER[name][1] for name, *_ in plates_) + ROW_GAP
 
 
@@ -713,6 +782,7 @@ def main():
     bank(top, cells)
     small_caps(top, cells)
     check_drops()
+    signal_budget()
     tracks(top, {"vss": GRID_X + 2.0, "vddd": vddd_x + 0.5})
     via(top, (GRID_X, TRACK["vss"][0] - 0.5, GRID_X + 2.0, TRACK["vss"][0] + 0.5), "Metal4", "Metal5")
     rfin = TRACK["rfin"]
