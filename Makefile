@@ -98,7 +98,7 @@ RC_CONFIG := signoff/rc/orma_rc.toml
 em: $(LAYOUT) $(VENV)/done
 	rm -rf build/em_sim
 	signoff sim $(RC_CONFIG) em --corner ff_cold --at fc=2.402e9 --schematic -j 1 --out build/em_sim
-	$(PYTHON) layout/em.py build/layout/straps.json build/em_sim/report.json build/em.txt
+	$(PYTHON) layout/em.py build/layout/straps.json build/em_sim build/em.txt
 
 # Power bench on the core extracted with resistance, against the merged
 # capacitance-only netlist at the same points, in build/rc.txt. signoff sim

@@ -3,7 +3,9 @@
 # em.py : electromigration table of the core's straps and cuts
 # ------------------------------------------------------------------------------
 
+import glob
 import json
+import os
 import re
 import sys
 
@@ -21,7 +23,7 @@ def currents(figures):
         match = FIGURE.match(name)
         if not match:
             continue
-        if not isinstance(value, (int, float)) or value != value:
+        if not isinstance(value, (int, float)) or value != value or abs(value) == float("inf"):
             raise Missing(f"figure {name} is not a number: {value!r}")
         found[f"{match.group(1)}.{match.group(2)}"] = abs(float(value))
     if not found:
@@ -51,21 +53,23 @@ def table(straps, device_ma):
     return rows
 
 
-def figures_of(report):
-    """Figures of a signoff report.json, flattened to name: value."""
-    found = {}
+PRINTED = re.compile(r"^(em_\w+) = (\S+)$")
 
-    def walk(node):
-        if isinstance(node, dict):
-            for key, value in node.items():
-                if isinstance(value, (int, float)) and not isinstance(value, bool) and key.startswith(("em_", "em.")):
-                    found[key] = value
-                else:
-                    walk(value)
-        elif isinstance(node, list):
-            for item in node:
-                walk(item)
-    walk(report)
+
+def figures_of(folder):
+    """Figures printed by the single em run under a signoff sim --out folder."""
+    logs = glob.glob(os.path.join(folder, "spec", "em", "*", "run.log"))
+    if len(logs) != 1:
+        raise Missing(f"{len(logs)} em runs under {folder}, one expected")
+    found = {}
+    with open(logs[0]) as handle:
+        for line in handle:
+            match = PRINTED.match(line.strip())
+            if match:
+                try:
+                    found[match.group(1)] = float(match.group(2))
+                except ValueError:
+                    raise Missing(f"'{line.strip()}' is not a number") from None
     return found
 
 
@@ -78,13 +82,11 @@ def render(rows):
 
 
 def main():
-    straps_path, report_path, out = sys.argv[1:4]
+    straps_path, folder, out = sys.argv[1:4]
     try:
         with open(straps_path) as handle:
             straps = json.load(handle)["straps"]
-        with open(report_path) as handle:
-            report = json.load(handle)
-        rows = table(straps, currents(figures_of(report)))
+        rows = table(straps, currents(figures_of(folder)))
     except (OSError, ValueError, KeyError, Missing) as error:
         print(f"em: FAIL, {error}")
         with open(out, "w") as handle:

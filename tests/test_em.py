@@ -85,18 +85,19 @@ class TestTable(unittest.TestCase):
         with self.assertRaises(em.Missing):
             em.currents({"em_xpre_xmn_ma": float("nan")})
 
-    def run_main(self, straps, report):
+    def run_main(self, straps, log):
         with tempfile.TemporaryDirectory() as folder:
-            paths = []
-            for name, content in (("straps.json", straps), ("report.json", report)):
-                path = os.path.join(folder, name)
-                if content is not None:
-                    with open(path, "w") as handle:
-                        handle.write(content if isinstance(content, str) else json.dumps(content))
-                paths.append(path)
+            path = os.path.join(folder, "straps.json")
+            with open(path, "w") as handle:
+                handle.write(straps if isinstance(straps, str) else json.dumps(straps))
+            run = os.path.join(folder, "sim", "spec", "em", "ff_cold_fc_2402000000.0")
+            os.makedirs(run)
+            if log is not None:
+                with open(os.path.join(run, "run.log"), "w") as handle:
+                    handle.write(log)
             out = os.path.join(folder, "em.txt")
-            result = subprocess.run([sys.executable, str(ROOT / "layout" / "em.py"), *paths, out],
-                                    capture_output=True, text=True)
+            result = subprocess.run([sys.executable, str(ROOT / "layout" / "em.py"), path,
+                                     os.path.join(folder, "sim"), out], capture_output=True, text=True)
             if not os.path.exists(out):
                 return result.returncode, ""
             with open(out) as handle:
@@ -104,10 +105,10 @@ class TestTable(unittest.TestCase):
 
     def test_main_passes_and_fails(self):
         straps = {"straps": [strap("bus", "Via1", 3, ["xpre.xmn:s"])]}
-        code, text = self.run_main(straps, {"figures": {"em.em_xpre_xmn_ma": 0.95}})
+        code, text = self.run_main(straps, "xmn = 9.5e-04 from=1e-08\nem_xpre_xmn_ma = 0.95\n")
         self.assertEqual(code, 0, text)
         self.assertIn("PASS", text)
-        code, text = self.run_main(straps, {"figures": {"em.em_xpre_xmn_ma": 0.97}})
+        code, text = self.run_main(straps, "em_xpre_xmn_ma = 0.97\n")
         self.assertEqual(code, 1)
         self.assertIn("FAIL", text)
 
@@ -118,7 +119,14 @@ class TestTable(unittest.TestCase):
         self.assertIn("FAIL", text)
 
     def test_main_garbled_strap_list_fails(self):
-        code, text = self.run_main("{not json", {"figures": {"em.em_xpre_xmn_ma": 0.1}})
+        code, text = self.run_main("{not json", "em_xpre_xmn_ma = 0.1\n")
+        self.assertEqual(code, 1)
+
+    def test_main_garbled_log_fails(self):
+        straps = {"straps": [strap("bus", "Via1", 3, ["xpre.xmn:s"])]}
+        code, text = self.run_main(straps, "em_xpre_xmn_ma = 0.1x\n")
+        self.assertEqual(code, 1)
+        code, text = self.run_main(straps, "no figures\n")
         self.assertEqual(code, 1)
 
 
