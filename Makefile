@@ -110,8 +110,8 @@ RC_FC      ?= 2.402e9,2.480e9
 rc: extract $(VENV)/done
 	rm -rf build/rc_power build/c_power
 	signoff sim $(RC_CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/rc_power
-	signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/c_power
-	$(PYTHON) layout/rc.py build/rc_power/report.json build/c_power/report.json build/rc.txt
+	signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) --samples 0 -j $(RC_JOBS) --out build/c_power
+	$(PYTHON) layout/rc.py build/rc_power build/c_power build/rc.txt
 
 layout-plot: doc/layout.png
 
