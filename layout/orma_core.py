@@ -566,7 +566,7 @@ def follower(top, cells, rail_y):
 # Rail capacitor, decoupling and bleeder
 # ==============================================================================
 
-def plates(top, cells, rail_y):
+def plates(top, cells, rail_y, rail_straps):
     """Large plates on the grid; CR's top plates drop to RAIL, the decoupling's to VDDD."""
     side = CORE["xcr"][1]
     placed = {}
@@ -591,12 +591,15 @@ def plates(top, cells, rail_y):
         else:
             wire(top, "rail", "Metal4", [(xm, pad[1]), (xm, rail_y[1] - RAIL_BAND / 2)], CR_DROP)
 
-    # RAIL band on Metal3 and Metal4 from MH to the last CR drop, with a
-    # Metal4 sheet under it
-    band = (SWITCH_X, rail_y[1] - RAIL_BAND, GRID_X + 3 * SLOT + 1.2 + side / 4 + CR_ISLAND / 2, rail_y[1])
-    via(top, band, "Metal3", "Metal4")
-    rect(top, "Metal4", RAIL_SHEET[0], RAIL_SHEET[1], band[2], band[3], net="rail")
-    label(top, "rail", "Metal3", (SWITCH_X + 30, band[1], SWITCH_X + 32, band[3]))
+    # RAIL on a Metal4 sheet from MH to the last CR drop, with each RAIL strap
+    # of MH and MF dropped onto it on its own. Magic's resistance extraction
+    # builds a tree: beside a 1 um band of Via3 along the whole rail the sheet
+    # was left as a dead end, and MH read 7.5 ohm from CR.
+    for box in rail_straps:
+        via(top, box, "Metal3", "Metal4")
+    end = GRID_X + 3 * SLOT + 1.2 + side / 4 + CR_ISLAND / 2
+    rect(top, "Metal4", RAIL_SHEET[0], RAIL_SHEET[1], end, rail_y[1], net="rail")
+    label(top, "rail", "Metal4", (SWITCH_X + 10, RAIL_SHEET[1] + 1.0, SWITCH_X + 12, RAIL_SHEET[1] + 3.0))
 
     # VSS plane, bottom plates joined across the gaps
     for (a, b) in (("xcdec_0", "xcr_0"), ("xcr_0", "xcr_1"), ("xcr_1", "xcr_2"),
@@ -624,6 +627,7 @@ def bleeder(top, cells, rail_y):
     a, b = rbl.pins["a"], rbl.pins["b"]
     via(top, a, "Metal2", "Metal3")
     rect(top, "Metal3", a[0], rail_y[1] - 0.5, a[2], a[3], net="rail")
+    via(top, (a[0], rail_y[1] - RAIL_BAND, a[2], rail_y[1]), "Metal3", "Metal4")
     via(top, b, "Metal2", "Metal5")
     return rbl
 
@@ -771,8 +775,10 @@ def main():
 
     mh, ml = switches(top, cells)
     rail_y = (mh.pins["d"][1], mh.pins["d"][3])
-    follower(top, cells, rail_y)
-    vddd_x, placed = plates(top, cells, rail_y)
+    chunks = follower(top, cells, rail_y)
+    rail_straps = [(device.pins[pin][0], rail_y[1] - RAIL_BAND, device.pins[pin][2], rail_y[1])
+                   for device, pin in [(mh, "d")] + [(d, "s") for kind, d in chunks if kind == "mf"]]
+    vddd_x, placed = plates(top, cells, rail_y, rail_straps)
     switch_budget(mh, ml, placed["xcr_0"], rail_y)
     bleeder(top, cells, rail_y)
 
