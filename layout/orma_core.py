@@ -480,7 +480,7 @@ def switch_budget(mh, ml, cr, rail_y):
     """Straps and paths of MH to CR and ML to VSS; CR's nearest plate only."""
     x0, _, x1, y1 = mh.pins["d"]
     band = (x0, y1 - RAIL_BAND, x1, y1)
-    mh_cuts = stack(band, "Metal1", "Metal3")
+    mh_cuts = stack(band, "Metal1", "Metal4")
     sw_cuts = stack(mh.pins["s"], "Metal1", "Metal4")
     ml_cuts = stack(ml.pins["s"], "Metal1", "Metal5")
     tab = cr.pins["top"]
@@ -493,8 +493,7 @@ def switch_budget(mh, ml, cr, rail_y):
     cut_group("MH sw strap", sw_cuts, ["xsw.xmh:s", "xsw.xml:d"])
     strap("ML vss bus", "Metal1", ml.pins["s"][3] - ml.pins["s"][1], ["xsw.xml:s"])
     cut_group("ML vss strap", ml_cuts, ["xsw.xml:s"])
-    strap("rail band", "Metal3", RAIL_BAND, ["xsw.xmh:d"])
-    strap("rail band and sheet", "Metal4", rail_y[1] - RAIL_SHEET[1], ["xsw.xmh:d"])
+    strap("rail sheet", "Metal4", rail_y[1] - RAIL_SHEET[1], ["xsw.xmh:d"])
 
     run = ((tab[0] + tab[2]) / 2 - (x0 + x1) / 2) / (rail_y[1] - RAIL_SHEET[1])
     rise = (rail_y[1] - tab[3]) / (tab[2] - tab[0])
