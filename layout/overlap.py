@@ -21,18 +21,22 @@ class Failed(Exception):
 
 
 def header(run_sp):
-    """Corner lines of a signoff run, down to the cells' include, less its carrier."""
+    """Corner lines of a signoff power run down to the cells' include, less its
+    carrier, and the run's top cell orma, whose leaves are in cells.spice."""
     folder = os.path.dirname(os.path.abspath(run_sp))
-    lines = []
     with open(run_sp) as handle:
-        for line in handle:
-            if line.startswith(".param fc="):
-                continue
-            if line.strip() == ".include cells.spice":
-                lines.append(f".include {os.path.join(folder, 'cells.spice')}")
-                return "\n".join(lines)
-            lines.append(line.rstrip("\n"))
-    raise Failed(f"{run_sp} includes no cells.spice")
+        lines = [line.rstrip("\n") for line in handle]
+    try:
+        include = lines.index(".include cells.spice")
+    except ValueError:
+        raise Failed(f"{run_sp} includes no cells.spice") from None
+    corner = [line for line in lines[:include] if not line.startswith(".param fc=")]
+    corner.append(f".include {os.path.join(folder, 'cells.spice')}")
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "orma"]]
+    ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", "orma"]]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise Failed(f"{run_sp} holds no single orma subcircuit")
+    return "\n".join(corner + lines[starts[0]:ends[0] + 1])
 
 
 def switches(cells_spice):

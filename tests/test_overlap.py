@@ -62,12 +62,23 @@ class TestDeck(unittest.TestCase):
     def test_header_stops_at_the_cells(self):
         with tempfile.TemporaryDirectory() as folder:
             run = write(folder, "run.sp", ".lib models mos_tt\n.param vdd=1.2\n.param fc=2.48e9\n"
-                                          ".include cells.spice\n.param vdd=9\n")
+                                          ".include cells.spice\n.param vdd=9\n"
+                                          ".subckt orma_switch a b\n.ends orma_switch\n"
+                                          ".subckt orma vdd vss\nxcore vdd vss orma_core\n.ends orma\n")
             text = overlap.header(run)
-        self.assertIn(".param vdd=1.2", text)
+            lines = text.splitlines()
+        self.assertIn(".param vdd=1.2", lines)
         self.assertNotIn("fc=", text)
         self.assertNotIn("vdd=9", text)
-        self.assertTrue(text.endswith("cells.spice"))
+        self.assertNotIn("orma_switch", text)
+        self.assertTrue(lines[2].endswith("cells.spice"))
+        self.assertEqual(lines[3:], [".subckt orma vdd vss", "xcore vdd vss orma_core", ".ends orma"])
+
+    def test_header_without_top_cell_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = write(folder, "run.sp", ".lib models mos_tt\n.include cells.spice\n")
+            with self.assertRaises(overlap.Failed):
+                overlap.header(run)
 
     def test_header_without_cells_fails(self):
         with tempfile.TemporaryDirectory() as folder:
