@@ -282,6 +282,53 @@ where a note names the extracted core.
    saved); GH swings from 0.005 to 1.007 V, and the spur reads -42.8 dBc
    there.
 
+5.8 Resistance of the drivers' supply paths
+   Extracted with resistance as well as capacitance, the first drawn core read
+   -16.1 dBm instead of -10.9 dBm in the high range at ss_hot, 2.480 GHz and
+   0.2 V carrier, with H2 at -24.8 dBc and GH swinging only 0.25 to 0.78 V.
+   Every pre-driver connection passed one 0.5 um pad with one cut a via level
+   and a 0.3 um Metal3 drop, which put each driver's source 36 to 43 ohm from
+   VDDD or VSS and 48 to 52 ohm from CDEC. Each source bus is now strapped to
+   Metal3 over its whole length and dropped, as wide as the bus, to one of two
+   rails under the driver row: VSS on Metal4 and Metal5 into CDEC's bottom
+   plate, VDDD on TopMetal1 into its top plate. The layout script adds each
+   path up at 0.9 to 1.7 ohm against a tenth of the driver's on-resistance at
+   ss_cold (5.7 ohm for xmn). Magic's resistance netlist of the final layout
+   puts xmn's source 2.4 ohm and xmp's 1.5 ohm from CDEC, of which about
+   0.6 ohm is the PCell's own source strips.
+
+5.9 Antenna diode stopped the resistance extraction
+   With xcn's Metal5 plate on gn, the kit's antenna deck failed Ant.b on xmn's
+   four gate fingers (cumulative ratio 217 against 200). A kit antenna diode
+   (dantenna) on gn passed the deck and LVS, but Magic's resistance extraction
+   then stopped with a segmentation fault (exit -11) before it wrote a
+   netlist. The diode was dropped, and xcn has gn on its TopMetal1 plate and
+   rfin on its Metal5 plate instead, so no gate meets a Metal5 plate below the
+   top metal. The deck passes (make antenna).
+
+5.10 Rail path read as a single band
+   The first rewiring added a 9.2 um Metal4 sheet under the 1 um RAIL band,
+   with Via3 along the band's whole length. Magic's resistance extraction
+   builds a tree and kept the band as the only path, which read 7.5 ohm from
+   MH's drain to CR against the 2.3 ohm budget. On that netlist the high
+   range read -11.45 and -11.53 dBm at ss_hot, 2.402 and 2.480 GHz and 0.4 V
+   carrier (first make rc). MH's and each MF group's RAIL straps now drop
+   onto the sheet on their own, with no Metal3 between them, and the
+   extraction reads 1.5 ohm. Each CR plate also has a row of 11 TopVia1 cuts
+   in place of one.
+
+5.11 Mean current of the driver buses
+   The electromigration table's first run read 0.87 mA in xnh and 0.84 mA in
+   xph (make em, ff_cold, 2.402 GHz, 0.4 V carrier, high range, schematic
+   core), over the 0.8 mA that a 1 um Metal1 bus may carry with 20 % margin.
+   The drivers' source and drain buses are 1.5 um wide (1.2 mA).
+
+5.12 Metal2 space at GH's widened leg
+   Widened to 1 um, the GH route came 0.17 um from the source straps of xnh
+   and xph at the driver pair's axis (M2.b, 0.21 um), and again 0.2 um from
+   xnh's corner once the buses grew to 1.5 um. The route's vertical leg stays
+   0.5 um wide and its horizontal leg runs 0.8 um below the driver row.
+
 
 6. Model
 ========
