@@ -404,10 +404,7 @@ def source_strap(top, device, net, instance, ron):
     strap(f"{device.name} source drop", "Metal3", width, carries)
     land_cuts = stack(landing, "Metal3", "Metal4" if net == "vss" else "TopMetal1")
     cut_group(f"{device.name} rail landing", land_cuts, carries)
-    parts = [(cut, count) for cut, count in {**bus_cuts}.items()]
-    parts += [("Metal3", (y1 - rail[1]) / width)]
-    parts += [(cut, count) for cut, count in land_cuts.items()]
-    return parts
+    return list(bus_cuts.items()) + [("Metal3", (y1 - rail[1]) / width)] + list(land_cuts.items())
 
 
 def rails(top, sources, cdec):
@@ -425,15 +422,15 @@ def rails(top, sources, cdec):
     rect(top, "TopMetal1", left, VDDD_RAIL[0], tab1, VDDD_RAIL[1], net="vddd")
     rect(top, "TopMetal1", tab0, VDDD_RAIL[0], tab1, top_plate[1] + 2.0, net="vddd")
 
-    nmos_ = [f"{instance}:s" for _, net, instance, _ in sources if net == "vss"]
-    pmos_ = [f"{instance}:s" for _, net, instance, _ in sources if net == "vddd"]
+    sinks = [f"{instance}:s" for _, net, instance, _ in sources if net == "vss"]
+    feeds = [f"{instance}:s" for _, net, instance, _ in sources if net == "vddd"]
     vss_height = VSS_RAIL[1] - VSS_RAIL[0]
     vddd_height = VDDD_RAIL[1] - VDDD_RAIL[0]
-    strap("vss rail", "Metal4", vss_height, nmos_)
-    strap("vss rail", "Metal5", vss_height, nmos_)
-    strap("vss tab", "Metal5", VSS_TAB, nmos_)
-    strap("vddd rail", "TopMetal1", vddd_height, pmos_)
-    strap("vddd tab", "TopMetal1", tab1 - tab0, pmos_)
+    strap("vss rail", "Metal4", vss_height, sinks)
+    strap("vss rail", "Metal5", vss_height, sinks)
+    strap("vss tab", "Metal5", VSS_TAB, sinks)
+    strap("vddd rail", "TopMetal1", vddd_height, feeds)
+    strap("vddd tab", "TopMetal1", tab1 - tab0, feeds)
 
     # each source's path to CDEC
     for device, net, instance, (ron, parts) in sources:
