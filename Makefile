@@ -102,15 +102,17 @@ em: $(LAYOUT) $(VENV)/done
 
 # Power bench on the core extracted with resistance, against the merged
 # capacitance-only netlist at the same points, in build/rc.txt. signoff sim
-# extracts into its own --out folder, so build/extracted stays as it was.
+# extracts into its own --out folder, so build/extracted stays as it was. A
+# missed row of signoff/orma.toml ends its sim with an error, so neither sim
+# stops the target; rc.py fails on any run that is missing.
 RC_JOBS    ?= 2
 RC_CORNERS ?= tt,ss_hot
 RC_FC      ?= 2.402e9,2.480e9
 
 rc: extract $(VENV)/done
 	rm -rf build/rc_power build/c_power
-	signoff sim $(RC_CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/rc_power
-	signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) --samples 0 -j $(RC_JOBS) --out build/c_power
+	-signoff sim $(RC_CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/rc_power
+	-signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) --samples 0 -j $(RC_JOBS) --out build/c_power
 	$(PYTHON) layout/rc.py build/rc_power build/c_power build/rc.txt
 
 layout-plot: doc/layout.png

@@ -50,9 +50,10 @@ def cases(text):
 
 
 def points(folder):
-    """Cases of every corner and carrier frequency under a signoff sim --out folder."""
+    """Cases of every corner and carrier frequency under a signoff sim --out folder,
+    from the figures that the bench's post script printed."""
     found = {}
-    for log in sorted(glob.glob(os.path.join(folder, "spec", "power", "*", "run.log"))):
+    for log in sorted(glob.glob(os.path.join(folder, "spec", "power", "*", "post.log"))):
         name = os.path.basename(os.path.dirname(log))
         if "_sample_" in name:
             continue

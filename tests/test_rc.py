@@ -28,7 +28,7 @@ def folder_with(root, name, points):
     for point, text in points.items():
         run = os.path.join(root, name, "spec", "power", point)
         os.makedirs(run)
-        with open(os.path.join(run, "run.log"), "w") as handle:
+        with open(os.path.join(run, "post.log"), "w") as handle:
             handle.write(text)
     return os.path.join(root, name)
 
