@@ -5,6 +5,7 @@
 
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -43,7 +44,7 @@ def switches(cells_spice):
     """Probe and sign of MH's and ML's drain current in the extracted orma_core.
 
     A device is found by its gate net and the two nets of its channel, in
-    either order; the sign makes RAIL to SW and SW to VSS positive."""
+    either order."""
     inside, found = False, {}
     with open(cells_spice) as handle:
         for line in handle:
@@ -64,8 +65,10 @@ def switches(cells_spice):
                     continue
                 if name in found:
                     raise Failed(f"two devices for {name} in {cells_spice}: {found[name][0]} and {words[0]}")
+                # PSP reads ids positive in the direction the channel
+                # conducts, whichever way Magic wrote drain and source
                 probe = f"@n.xorma.xcore.{words[0].lower()}.n{words[5]}[ids]"
-                found[name] = (probe, 1 if drain == start else -1)
+                found[name] = (probe, 1)
     missing = [name for name in SWITCHES if name not in found]
     if missing:
         raise Failed(f"no {' or '.join(missing)} in the orma_core of {cells_spice}")
@@ -102,6 +105,12 @@ def main():
         template = handle.read()
     text = deck(template, header(run_sp), switches(os.path.join(folder, "cells.spice")))
     os.makedirs(out, exist_ok=True)
+
+    # the run's ngspice start file loads the kit's compiled models
+    init = os.path.join(folder, "..", "..", "..", "spice", ".spiceinit")
+    if not os.path.isfile(init):
+        raise Failed(f"no .spiceinit of the signoff run at {os.path.normpath(init)}")
+    shutil.copyfile(init, os.path.join(out, ".spiceinit"))
     path = os.path.join(out, "overlap.sp")
     with open(path, "w") as handle:
         handle.write(text)

@@ -4,7 +4,7 @@ ORMA channel overlap of MH and ML on the drawn core
 * ------------------------------------------------------------------------------
 * layout/overlap.py fills the marked lines: the corner's header from a signoff
 * run, which includes the extracted core, and MH's and ML's drain currents,
-* named as Magic wrote the devices and signed to flow RAIL to SW and SW to VSS.
+* named as Magic wrote the devices.
 
 @HEADER@
 .param fc=2.441e9
