@@ -329,6 +329,49 @@ where a note names the extracted core.
    xnh's corner once the buses grew to 1.5 um. The route's vertical leg stays
    0.5 um wide and its horizontal leg runs 0.8 um below the driver row.
 
+5.13 Output power and H2 with resistance still off their budgets
+   After the rewiring (notes 5.8 and 5.10), the power bench on Magic's
+   resistance netlist still misses the budget of 0.3 dB in output power and
+   2 dB in H2 against the merged capacitance-only netlist (make rc, tt and
+   ss_hot, 2.402 and 2.480 GHz, both ranges and carrier levels). The table
+   below gives the worst cases of build/rc.txt.
+
+   ========================  ==========  ==========  ==========  ==========
+   Case                      Pout C      Pout RC     H2 C        H2 RC
+   ========================  ==========  ==========  ==========  ==========
+   ss_hot 2.480 GHz, high,   -11.06 dBm  -14.26 dBm  -30.9 dBc   -25.8 dBc
+   0.2 V
+   ss_hot 2.480 GHz, high,   -10.56 dBm  -11.44 dBm  -35.7 dBc   -29.3 dBc
+   0.4 V
+   tt 2.480 GHz, high,       -9.69 dBm   -10.74 dBm  -34.7 dBc   -26.1 dBc
+   0.2 V
+   tt 2.402 GHz, high,       -9.60 dBm   -9.88 dBm   -39.3 dBc   -32.7 dBc
+   0.4 V
+   ========================  ==========  ==========  ==========  ==========
+
+   The three attempts were the drivers' supply rails into CDEC (the first make
+   rc, -16.1 dBm before it at ss_hot, 2.480 GHz and 0.2 V), wide drops on via
+   arrays for every carrier net with wider CR tabs, and the RAIL sheet as the
+   only path from MH to CR (1.5 ohm). The loss is largest with the 0.2 V
+   carrier, where the input stage already leaves SX a partial swing (note
+   5.7), and H2 grows in both ranges, which points at the gates' duty rather
+   than the supply. The layout script's estimates of every signal route are
+   within their budgets, so the next step is to save SX, GH and GL in the
+   resistance run and find which route's extracted resistance shifts the
+   duty.
+
+5.14 Figures of the rewired core
+   The merged capacitance-only netlist of the rewired core reads 2.92 mW of
+   supply power in the high range at tt and 2.480 GHz (0.4 V carrier), -9.60
+   to -9.69 dBm in the high range at tt and -10.55 to -11.06 dBm at ss_hot
+   (make rc's capacitance-only runs, build/c_power, mismatch off). The
+   channel overlap of MH and ML reads 8.2 fC a period at tt and 17.2 fC at
+   ff_cold (layout/overlap.py on the power bench's deck at each corner, high
+   range, 0.4 V carrier, 2.441 GHz, 20 periods after a loaded start), against
+   8.4 fC and 16.4 fC before. The worst electromigration ratio is 0.80, on
+   MH's 2 um SW bus at 1.28 mA (make em). The kit's antenna deck passes (make
+   antenna).
+
 
 6. Model
 ========
