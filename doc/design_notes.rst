@@ -353,6 +353,96 @@ where a note names the extracted core.
    saved); GH swings from 0.005 to 1.007 V, and the spur reads -42.8 dBc
    there.
 
+5.8 Resistance of the drivers' supply paths
+   Extracted with resistance as well as capacitance, the first drawn core read
+   -16.1 dBm instead of -10.9 dBm in the high range at ss_hot, 2.480 GHz and
+   0.2 V carrier, with H2 at -24.8 dBc and GH swinging only 0.25 to 0.78 V.
+   Every pre-driver connection passed one 0.5 um pad with one cut a via level
+   and a 0.3 um Metal3 drop, which put each driver's source 36 to 43 ohm from
+   VDDD or VSS and 48 to 52 ohm from CDEC. Each source bus is now strapped to
+   Metal3 over its whole length and dropped, as wide as the bus, to one of two
+   rails under the driver row: VSS on Metal4 and Metal5 into CDEC's bottom
+   plate, VDDD on TopMetal1 into its top plate. The layout script adds each
+   path up at 0.9 to 1.7 ohm against a tenth of the driver's on-resistance at
+   ss_cold (5.7 ohm for xmn). Magic's resistance netlist of the final layout
+   puts xmn's source 2.4 ohm and xmp's 1.5 ohm from CDEC, of which about
+   0.6 ohm is the PCell's own source strips.
+
+5.9 Antenna diode stopped the resistance extraction
+   With xcn's Metal5 plate on gn, the kit's antenna deck failed Ant.b on xmn's
+   four gate fingers (cumulative ratio 217 against 200). A kit antenna diode
+   (dantenna) on gn passed the deck and LVS, but Magic's resistance extraction
+   then stopped with a segmentation fault (exit -11) before it wrote a
+   netlist. The diode was dropped, and xcn has gn on its TopMetal1 plate and
+   rfin on its Metal5 plate instead, so no gate meets a Metal5 plate below the
+   top metal. The deck passes (make antenna).
+
+5.10 Rail path read as a single band
+   The first rewiring added a 9.2 um Metal4 sheet under the 1 um RAIL band,
+   with Via3 along the band's whole length. Magic's resistance extraction
+   builds a tree and kept the band as the only path, which read 7.5 ohm from
+   MH's drain to CR against the 2.3 ohm budget. On that netlist the high
+   range read -11.45 and -11.53 dBm at ss_hot, 2.402 and 2.480 GHz and 0.4 V
+   carrier (first make rc). MH's and each MF group's RAIL straps now drop
+   onto the sheet on their own, with no Metal3 between them, and the
+   extraction reads 1.5 ohm. Each CR plate also has a row of 11 TopVia1 cuts
+   in place of one.
+
+5.11 Mean current of the driver buses
+   The electromigration table's first run read 0.87 mA in xnh and 0.84 mA in
+   xph (make em, ff_cold, 2.402 GHz, 0.4 V carrier, high range, schematic
+   core), over the 0.8 mA that a 1 um Metal1 bus may carry with 20 % margin.
+   The drivers' source and drain buses are 1.5 um wide (1.2 mA).
+
+5.12 Metal2 space at GH's widened leg
+   Widened to 1 um, the GH route came 0.17 um from the source straps of xnh
+   and xph at the driver pair's axis (M2.b, 0.21 um), and again 0.2 um from
+   xnh's corner once the buses grew to 1.5 um. The route's vertical leg stays
+   0.5 um wide and its horizontal leg runs 0.8 um below the driver row.
+
+5.13 Output power and H2 with resistance still off their budgets
+   After the rewiring (notes 5.8 and 5.10), the power bench on Magic's
+   resistance netlist still misses the budget of 0.3 dB in output power and
+   2 dB in H2 against the merged capacitance-only netlist (make rc, tt and
+   ss_hot, 2.402 and 2.480 GHz, both ranges and carrier levels). The table
+   below gives the worst cases of build/rc.txt.
+
+   ========================  ==========  ==========  ==========  ==========
+   Case                      Pout C      Pout RC     H2 C        H2 RC
+   ========================  ==========  ==========  ==========  ==========
+   ss_hot 2.480 GHz, high,   -11.06 dBm  -14.26 dBm  -30.9 dBc   -25.8 dBc
+   0.2 V
+   ss_hot 2.480 GHz, high,   -10.56 dBm  -11.44 dBm  -35.7 dBc   -29.3 dBc
+   0.4 V
+   tt 2.480 GHz, high,       -9.69 dBm   -10.74 dBm  -34.7 dBc   -26.1 dBc
+   0.2 V
+   tt 2.402 GHz, high,       -9.60 dBm   -9.88 dBm   -39.3 dBc   -32.7 dBc
+   0.4 V
+   ========================  ==========  ==========  ==========  ==========
+
+   The three attempts were the drivers' supply rails into CDEC (the first make
+   rc, -16.1 dBm before it at ss_hot, 2.480 GHz and 0.2 V), wide drops on via
+   arrays for every carrier net with wider CR tabs, and the RAIL sheet as the
+   only path from MH to CR (1.5 ohm). The loss is largest with the 0.2 V
+   carrier, where the input stage already leaves SX a partial swing (note
+   5.7), and H2 grows in both ranges, which points at the gates' duty rather
+   than the supply. The layout script's estimates of every signal route are
+   within their budgets, so the next step is to save SX, GH and GL in the
+   resistance run and find which route's extracted resistance shifts the
+   duty.
+
+5.14 Figures of the rewired core
+   The merged capacitance-only netlist of the rewired core reads 2.92 mW of
+   supply power in the high range at tt and 2.480 GHz (0.4 V carrier), -9.60
+   to -9.69 dBm in the high range at tt and -10.55 to -11.06 dBm at ss_hot
+   (make rc's capacitance-only runs, build/c_power, mismatch off). The
+   channel overlap of MH and ML reads 8.2 fC a period at tt and 17.2 fC at
+   ff_cold (layout/overlap.py on the power bench's deck at each corner, high
+   range, 0.4 V carrier, 2.441 GHz, 20 periods after a loaded start), against
+   8.4 fC and 16.4 fC before. The worst electromigration ratio is 0.80, on
+   MH's 2 um SW bus at 1.28 mA (make em). The kit's antenna deck passes (make
+   antenna).
+
 
 6. Model
 ========
