@@ -65,6 +65,10 @@ RAIL_STEP = {1: 0.02, 0: 0.01}      # rail perturbation, V
 DDD_STEP = 0.02                     # VDDD perturbation, V
 CURRENT_GUESS = {1: 0.6e-3, 0: 0.2e-3}
 SPAN = 2                            # the stage's slopes hold within two steps of its base
+# SW's edges are timed on their slope between 40% and 60% of the rail. After
+# its fall SW sits on ML's drop near 20% of the rail, so a 20% crossing came
+# before or after that shoulder as the rail moved (the trap match, ss_hot).
+EDGE_BAND = 0.1
 
 # load line: a DC sweep of a sink on RAIL, far enough for a shorted match
 LOAD_MAX, LOAD_STEP = 6e-3, 25e-6
@@ -288,24 +292,35 @@ def phase_time(times, frequency):
     return (angle / (2 * math.pi * frequency)) % (1 / frequency)
 
 
-def edge_time(time, values, top, rising):
-    """Mean 0-to-top edge time of a wave from its 20% to 80% crossings around each 50% crossing.
+def edge_time(time, values, top, rising, frequency, band=EDGE_BAND):
+    """Mean 0-to-top edge time of a wave from its slope at each 50% crossing.
 
-    Each edge takes the last 20% (or 80%) crossing before its 50% crossing and
-    the first 80% (or 20%) crossing after it, so a wiggle on the low level,
-    which crosses 20% twice in a period, does not mix edges.
+    Each edge is timed between the last crossing of 50% - band (or + band)
+    before its 50% crossing and the first crossing of 50% + band (or - band)
+    after it. A wiggle or a shoulder on a level then never enters the figure,
+    and an edge that crosses 50% more than once is counted once.
     """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if (time.ndim != 1 or time.shape != values.shape or len(time) < 2 or not np.all(np.isfinite(time))
+            or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0)):
+        raise BenchError("SW's record is not a finite wave at rising times")
+    if not (top > 0 and frequency > 0 and 0 < band < 0.5):
+        raise BenchError(f"no edge time for a top of {top} V, {frequency} Hz and a band of {band}")
+    first, last = (0.5 - band, 0.5 + band) if rising else (0.5 + band, 0.5 - band)
     middles = crossings(time, values, 0.5 * top, rising)
-    first = crossings(time, values, (0.2 if rising else 0.8) * top, rising)
-    last = crossings(time, values, (0.8 if rising else 0.2) * top, rising)
-    spans = []
+    starts = crossings(time, values, first * top, rising)
+    ends = crossings(time, values, last * top, rising)
+    edges = set()
     for middle in middles:
-        before, after = first[first <= middle], last[last >= middle]
+        before, after = starts[starts <= middle], ends[ends >= middle]
         if len(before) and len(after):
-            spans.append(after[0] - before[-1])
-    if len(spans) < 3:
+            edges.add((before[-1], after[0]))
+    periods = (time[-1] - time[0]) * frequency
+    if len(edges) < 3:
         raise BenchError("SW makes too few whole edges")
-    return float(np.mean(spans)) / 0.6
+    if len(edges) > periods + 1:
+        raise BenchError(f"SW makes {len(edges)} edges in {periods:.1f} carrier periods")
+    return float(np.mean([end - start for start, end in edges])) / (2 * band)
 
 
 def centres(time, values, level):
@@ -341,8 +356,8 @@ def stage_run(corner, name, v_rail, v_ddd, level, frequency, match, stop=STAGE_S
     fall_at = phase_time(crossings(grid, sw, v_rail / 2, False), frequency)
     if fall_at < rise_at:
         fall_at += period
-    rise_time = edge_time(grid, sw, v_rail, True)
-    fall_time = edge_time(grid, sw, v_rail, False)
+    rise_time = edge_time(grid, sw, v_rail, True, frequency)
+    fall_time = edge_time(grid, sw, v_rail, False, frequency)
 
     # on-resistance: least squares over the middle half of each phase
     where = (grid - rise_at) % period

@@ -320,6 +320,13 @@ class OperatingPoint(unittest.TestCase):
 DELAY = 123.4e-12
 
 
+def trapezoid_wave(rise, fall, periods=20, step=0.25e-12):
+    """A 0-to-1 trapezoid with its rise at the start of each period and its fall at the middle."""
+    time = np.arange(0, periods * PERIOD, step)
+    phase = (time % PERIOD) / PERIOD
+    return time, np.interp(phase, [0, rise / PERIOD, 0.5, 0.5 + fall / PERIOD, 1], [0, 1, 1, 0, 0])
+
+
 def delayed_sine():
     time = np.cumsum(np.random.default_rng(1).uniform(0.5e-12, 1.5e-12, 20000))
     return time, np.sin(OMEGA * (time - DELAY))
@@ -370,16 +377,61 @@ class Bench(unittest.TestCase):
         self.assertAlmostEqual(slope.rise_time, 1e-10, delta=1e-20)
         self.assertEqual(slope.r_low, 0.0)
 
+    def test_edge_time_of_a_clean_trapezoid(self):
+        # Unequal edges in both orders, so that a swapped direction shows.
+        for rise, fall in ((30e-12, 80e-12), (80e-12, 30e-12)):
+            with self.subTest(rise=rise, fall=fall):
+                time, wave = trapezoid_wave(rise, fall)
+                self.assertAlmostEqual(modelbench.edge_time(time, 0.4 * wave, 0.4, True, CARRIER), rise, delta=0.2e-12)
+                self.assertAlmostEqual(modelbench.edge_time(time, 0.4 * wave, 0.4, False, CARRIER), fall, delta=0.2e-12)
+
     def test_edge_time_with_a_wiggle(self):
-        time = np.arange(0, 20 * PERIOD, 0.25e-12)
+        time, wave = trapezoid_wave(30e-12, 80e-12)
         phase = (time % PERIOD) / PERIOD
-        rise, fall = 30e-12 / PERIOD, 80e-12 / PERIOD
-        wave = np.interp(phase, [0, rise, 0.5, 0.5 + fall, 1], [0, 1, 1, 0, 0])
-        wiggle = 0.06 * np.sin(2 * math.pi * 3 * phase) * (phase > 0.5 + fall)
-        for name, values in (("clean", wave), ("wiggle", wave + wiggle + 0.17 * (phase > 0.5 + fall))):
-            with self.subTest(name):
-                self.assertAlmostEqual(modelbench.edge_time(time, values, 1.0, True), 30e-12, delta=1e-12)
-                self.assertAlmostEqual(modelbench.edge_time(time, values, 1.0, False), 80e-12, delta=1e-12)
+        low = phase > 0.5 + 80e-12 / PERIOD
+        wiggle = 0.06 * np.sin(2 * math.pi * 3 * phase) * low + 0.17 * low
+        self.assertAlmostEqual(modelbench.edge_time(time, wave + wiggle, 1.0, True, CARRIER), 30e-12, delta=0.2e-12)
+        self.assertAlmostEqual(modelbench.edge_time(time, wave + wiggle, 1.0, False, CARRIER), 80e-12, delta=0.2e-12)
+
+    def test_edge_time_with_a_shoulder(self):
+        # The fall stops on a shoulder just above or just below 20%, and the
+        # rise on one near 80%, as SW does on the switches' drop.
+        for level in (0.204, 0.196):
+            with self.subTest(level=level):
+                time = np.arange(0, 20 * PERIOD, 0.25e-12)
+                phase = (time % PERIOD) / PERIOD
+                rise, fall, shelf = 30e-12 / PERIOD, 80e-12 / PERIOD, 40e-12 / PERIOD
+                top = 1 - level
+                corners = [0, top * rise, top * rise + shelf, rise + shelf, 0.5, 0.5 + (1 - level) * fall,
+                           0.5 + (1 - level) * fall + shelf, 0.5 + fall + shelf, 1]
+                wave = np.interp(phase, corners, [0, top, top + 0.01, 1, 1, level, level + 0.01, 0, 0])
+                self.assertAlmostEqual(modelbench.edge_time(time, wave, 1.0, True, CARRIER), 30e-12, delta=0.5e-12)
+                self.assertAlmostEqual(modelbench.edge_time(time, wave, 1.0, False, CARRIER), 80e-12, delta=0.5e-12)
+
+    def test_edge_time_counts_a_doubled_crossing_once(self):
+        time, wave = trapezoid_wave(30e-12, 80e-12)
+        phase = (time % PERIOD) / PERIOD
+        middle = 0.5 + 40e-12 / PERIOD
+        bump = 0.03 * np.exp(-(((phase - middle) * PERIOD / 2e-12) ** 2))
+        self.assertAlmostEqual(modelbench.edge_time(time, wave + bump, 1.0, False, CARRIER), 80e-12, delta=1e-12)
+
+    def test_bad_records_fail(self):
+        time, wave = trapezoid_wave(30e-12, 80e-12)
+        noise = np.random.default_rng(3).uniform(0.0, 1.0, len(time))
+        garbled = wave.copy()
+        garbled[1000] = math.nan
+        cases = {"two periods": (time[time < 2 * PERIOD], wave[time < 2 * PERIOD]),
+                 "noise": (time, noise),
+                 "not a number": (time, garbled),
+                 "time running back": (time[::-1], wave),
+                 "lengths differ": (time, wave[:-1]),
+                 "flat": (time, np.full(len(time), 0.5))}
+        for name, (times, values) in cases.items():
+            with self.subTest(name), self.assertRaises(modelbench.BenchError):
+                modelbench.edge_time(times, values, 1.0, True, CARRIER)
+        for top, frequency in ((0.0, CARRIER), (1.0, 0.0)):
+            with self.subTest(top=top, frequency=frequency), self.assertRaises(modelbench.BenchError):
+                modelbench.edge_time(time, wave, top, False, frequency)
 
     def test_centres_of_pulses(self):
         time = np.arange(0, 40 * PERIOD, 0.5e-12)
