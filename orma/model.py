@@ -318,14 +318,17 @@ def step_to_frequency(after, response, frequency):
     return final + 1j * w * np.trapezoid((response - final) * np.exp(-1j * w * after), after)
 
 
-def ripple_sidebands(per_rail, per_ddd, rail_transfer, ddd_transfer, amplitude, pm_per_ddd=None, pm_per_rail=None):
+def ripple_sidebands(per_rail, per_ddd, rail_transfer, ddd_transfer, amplitude, pm_per_ddd=None, pm_per_rail=None,
+                     am_per_ddd=None):
     """(lower, upper, AM, PM): sidebands in dBc for a supply ripple of `amplitude` volts peak, and the phasors.
 
     rail_transfer and ddd_transfer are V(RAIL)/V(VDD) and V(VDDD)/V(VDD) at
     the ripple frequency. AM adds the rail's path and the on-resistance's;
     PM adds the pre-driver's delay against VDDD and the rail's small share.
     pm_per_ddd and pm_per_rail, radians per volt at the ripple frequency,
-    replace the static phase slopes where the pre-driver's bias lags.
+    replace the static phase slopes where the pre-driver's bias lags, and
+    am_per_ddd, relative amplitude per volt, replaces the static AM slope
+    against VDDD for the same reason.
     """
     rail = amplitude * rail_transfer
     ddd = amplitude * ddd_transfer
@@ -333,7 +336,9 @@ def ripple_sidebands(per_rail, per_ddd, rail_transfer, ddd_transfer, amplitude, 
         pm_per_ddd = per_ddd.imag
     if pm_per_rail is None:
         pm_per_rail = per_rail.imag
-    am = per_rail.real * rail + per_ddd.real * ddd
+    if am_per_ddd is None:
+        am_per_ddd = per_ddd.real
+    am = per_rail.real * rail + am_per_ddd * ddd
     pm = pm_per_rail * rail + pm_per_ddd * ddd
     lower, upper = sidebands(am, pm)
     return dbc(lower), dbc(upper), am, pm

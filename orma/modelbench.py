@@ -323,20 +323,6 @@ def edge_time(time, values, top, rising, frequency, band=EDGE_BAND):
     return float(np.mean([end - start for start, end in edges])) / (2 * band)
 
 
-def centres(time, values, level):
-    """(rise time, centre of the pulse that it starts) for every whole pulse of SW above level."""
-    rises = crossings(time, values, level, True)
-    falls = crossings(time, values, level, False)
-    pairs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            pairs.append((rise, (rise + later[0]) / 2))
-    if len(pairs) < 3:
-        raise BenchError("SW makes too few pulses")
-    return np.array(pairs).T
-
-
 def stage_run(corner, name, v_rail, v_ddd, level, frequency, match, stop=STAGE_STOP, step=None):
     """A Switch, the pre-driver's current and other figures from one stage run, over its last periods."""
     found = simulate(corner, name, stage_deck(corner, name, v_rail, v_ddd, level, frequency, stop, step))
@@ -379,8 +365,7 @@ def stage_run(corner, name, v_rail, v_ddd, level, frequency, match, stop=STAGE_S
     switch = model.Switch(r_high, r_low, rise_at, fall_at, rise_time, fall_time, charge)
     seen = {"idle_ddd": scalar(found, "idle_ddd", name)}
     if time[-1] - time[0] > 2 * STAGE_WINDOW:
-        after = time >= STEP_AT - 3e-9
-        seen["centres"] = centres(time[after], data["v(sw)"][after], v_rail / 2)
+        seen["carrier"] = period_phasors(time, data["v(sw)"], frequency, STEP_AT - 3e-9)
         seen["rail_periods"] = period_means(time, -data["i(vrail)"], frequency, STEP_AT - 3e-9)
     return switch, ddd_current, seen
 
@@ -394,6 +379,18 @@ def period_means(time, values, frequency, start):
     edges = start + period * np.arange(count + 1)
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
     return edges[:-1] + period / 2, np.diff(np.interp(edges, time, integral)) / period
+
+
+def period_phasors(time, values, frequency, start, points=1024):
+    """(middle of each carrier period from start on, the fundamental's phasor over it)."""
+    period = 1 / frequency
+    count = int((time[-1] - start) / period)
+    if count < 3:
+        raise BenchError("the record holds fewer than three carrier periods")
+    grid = start + period * (np.arange(count)[:, None] + (np.arange(points) + 0.5) / points)
+    samples = np.interp(grid, time, values)
+    phasors = 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid), axis=1)
+    return start + period * (np.arange(count) + 0.5), phasors
 
 
 def difference(a, b, step):
@@ -422,7 +419,8 @@ def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
 
     With steps (high range only), the base run is long, and the rail and
     VDDD runs step their source after the same settling, so their differences
-    from it give the step responses of the delay and of the rail current.
+    from it give the step responses of the rail current and of the carrier's
+    delay and gain, read on SW's fundamental period by period.
     """
     tag = f"stage{rng}_{level * 1000:.0f}mv"
     v_ddd = corner.vdd - 0.03
@@ -441,7 +439,13 @@ def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
         up_ddd, i_up, by_ddd = stage_run(corner, f"{tag}_vddd", v_rail, v_ddd, level, frequency, match,
                                          stop=STEP_STOP, step="vddd")
         for key, moved, size in (("ddd", by_ddd, DDD_STEP), ("rail", by_rail, RAIL_STEP[rng])):
-            seen[f"delay_by_{key}"] = step_response(seen["centres"], moved["centres"], frequency, size)
+            count = min(len(seen["carrier"][1]), len(moved["carrier"][1]))
+            ratio = moved["carrier"][1][:count] / seen["carrier"][1][:count]
+            times = seen["carrier"][0][:count]
+            after, gain = step_response((times, np.zeros(count)), (times, np.log(np.abs(ratio))), frequency, size)
+            _, turn = step_response((times, np.zeros(count)), (times, np.angle(ratio)), frequency, size)
+            seen[f"delay_by_{key}"] = (after, -turn / (2 * math.pi * frequency))
+            seen[f"gain_by_{key}"] = (after, gain)
             seen[f"current_by_{key}"] = step_response(seen["rail_periods"], moved["rail_periods"], frequency, size)
     else:
         up_rail, _, _ = stage_run(corner, f"{tag}_rail", v_rail + RAIL_STEP[rng], v_ddd, level, frequency, match)
@@ -560,11 +564,12 @@ def run_model(corner, frequencies, ripple):
         result.sweep[level] = []
         for fr, hr, hd, zr in zip(SWEEP_HZ, rail_h, ddd_h, draw):
             response = {key: model.step_to_frequency(*steps[key], fr)
-                        for key in ("delay_by_ddd", "delay_by_rail", "current_by_ddd", "current_by_rail")}
+                        for key in ("delay_by_ddd", "delay_by_rail", "gain_by_ddd", "current_by_ddd",
+                                    "current_by_rail")}
             rail = model.rail_ripple(hr, hd, zr, response["current_by_ddd"], response["current_by_rail"])
             lower, upper, am, pm = model.ripple_sidebands(
                 per_rail, per_ddd, rail, hd, RIPPLE, -2 * math.pi * f * response["delay_by_ddd"],
-                -2 * math.pi * f * response["delay_by_rail"])
+                -2 * math.pi * f * response["delay_by_rail"], am_per_ddd=response["gain_by_ddd"])
             result.sweep[level].append((fr, lower, upper))
             if fr == RIPPLE_HZ:
                 result.spur[level] = (lower, upper)
@@ -756,6 +761,8 @@ def comparison(corner):
                 slope = model.step_to_frequency(*seen_stage[f"delay_by_{key}"], fr)
                 current = model.step_to_frequency(*seen_stage[f"current_by_{key}"], fr)
                 say(f"delay_by_{key}_{tag}_ps_per_v", abs(slope) * 1e12)
+                gain = model.step_to_frequency(*seen_stage[f"gain_by_{key}"], fr)
+                say(f"gain_by_{key}_{tag}_pct_per_v", abs(gain) * 100)
                 say(f"rail_current_by_{key}_{tag}_ma_per_v", abs(current) * 1e3)
     for share in seen["storage"]:
         say("storage_pct", share)

@@ -229,6 +229,14 @@ class Ripple(unittest.TestCase):
         self.assertAlmostEqual(static[1], same[1], delta=1e-9)
         self.assertAlmostEqual(doubled[1] - static[1], 20 * math.log10(2), delta=0.01)
 
+    def test_am_per_ddd_replaces_static_slope(self):
+        static = model.ripple_sidebands(0.8 + 0j, 0.5 + 0j, 0.0, 0.1, 0.02)
+        same = model.ripple_sidebands(0.8 + 0j, 0.5 + 0j, 0.0, 0.1, 0.02, am_per_ddd=0.5)
+        lagging = model.ripple_sidebands(0.8 + 0j, 0.5 + 0j, 0.0, 0.1, 0.02, am_per_ddd=1.0 - 1.0j)
+        self.assertAlmostEqual(static[1], same[1], delta=1e-9)
+        self.assertAlmostEqual(lagging[2], 0.002 * (1.0 - 1.0j), delta=1e-12)
+        self.assertAlmostEqual(lagging[1] - static[1], 20 * math.log10(2 * math.sqrt(2)), delta=0.01)
+
     def test_rail_ripple_adds_the_stage_current(self):
         found = model.rail_ripple(0.05 - 0.01j, 0.2j, -100.0, 2e-4)
         self.assertAlmostEqual(found, 0.05 - 0.01j - 100.0 * 2e-4 * 0.2j, delta=1e-12)
@@ -433,13 +441,21 @@ class Bench(unittest.TestCase):
             with self.subTest(top=top, frequency=frequency), self.assertRaises(modelbench.BenchError):
                 modelbench.edge_time(time, wave, top, False, frequency)
 
-    def test_centres_of_pulses(self):
-        time = np.arange(0, 40 * PERIOD, 0.5e-12)
-        where = (time - 50e-12) % PERIOD
-        values = np.where(where < 0.4 * PERIOD, 1.0, 0.0)
-        rises, middles = modelbench.centres(time, values, 0.5)
-        np.testing.assert_allclose(middles - rises, 0.2 * PERIOD, atol=1e-12)
-        np.testing.assert_allclose(rises % PERIOD, 50e-12, atol=1e-12)
+    def test_period_phasors(self):
+        # The carrier's amplitude rises by 10% and its delay by 2 ps at 15 ns.
+        time = np.cumsum(np.random.default_rng(7).uniform(0.5e-12, 8e-12, 6000))
+        later = time > 15e-9
+        values = np.where(later, 0.44, 0.4) * np.sin(OMEGA * (time - DELAY - np.where(later, 2e-12, 0.0)))
+        middles, phasors = modelbench.period_phasors(time, values, CARRIER, 1e-9)
+        np.testing.assert_allclose(np.diff(middles), PERIOD, rtol=1e-9)
+        before, after = middles < 15e-9 - PERIOD, middles > 15e-9 + PERIOD
+        np.testing.assert_allclose(np.abs(phasors[before]), 0.4, rtol=2e-3)
+        np.testing.assert_allclose(np.abs(phasors[after]), 0.44, rtol=2e-3)
+        turn = np.angle(phasors[after][0] / phasors[before][0])
+        self.assertAlmostEqual(-turn / OMEGA, 2e-12, delta=0.1e-12)
+        self.assertAlmostEqual(phasors[before][0] / 0.4, -1j * np.exp(-1j * OMEGA * DELAY), delta=2e-3)
+        with self.assertRaises(modelbench.BenchError):
+            modelbench.period_phasors(time[time < 2e-9], values[time < 2e-9], CARRIER, 1e-9)
 
     def test_step_response(self):
         rises = modelbench.STEP_AT - 3e-9 + PERIOD * np.arange(200)
