@@ -424,6 +424,45 @@ where a note names the extracted core.
    same point (model bench). The stage runs now last 60 ns (0.02 dB).
 
 
+6.8 SW's fall timed on a shoulder
+   With the trap match the model bench's spur error at ss_hot and 2.402 GHz
+   read 2.56 dB against 2 dB (model bench on the extracted core, on the
+   commit that merged the trap), with the model's AM at 1.11% against 0.60%
+   on transistors at 0.4 V carrier. After its fall SW rests for about 30 ps
+   on ML's drop near 20% of the rail, at 0.204 of the rail in the stage's
+   base run and at 0.196 of it with the rail 20 mV higher. The 20% crossing
+   of note 6.5 therefore jumped from after that shoulder to before it, and
+   the fall time read 128.4 ps and then 85.7 ps (-2130 ps/V), while the
+   crossings of 40% and 60% moved by +11 ps/V. The stage's own fundamental
+   at SW rises by 213% per volt of rail and 81% per volt of VDDD. The
+   equations gave 431% and 135% with edges timed from 20% to 80%, and 208%
+   and 85% with edges timed from 40% to 60%. Each edge is now timed on its
+   slope between its 40% and 60% crossings nearest its 50% crossing, an edge
+   that crosses 50% more than once counts once, and a record with more
+   edges than carrier periods fails. The model's AM then read 0.59% against
+   0.60%, and the output power error fell from 0.57 dB to 0.13 dB, but the
+   spur error rose to 2.77 dB through the 0.2 V carrier (note 6.9).
+
+6.9 Delay from pulse centres with a 0.2 V carrier
+   With the edges of note 6.8 the model bench read spur errors of 2.77 dB at
+   ss_hot and 2.402 GHz, 3.46 dB at ss_hot and 2.480 GHz and 2.27 dB at
+   ss_cold and 2.402 GHz, each at 0.2 V carrier. At ss_hot and 2.402 GHz the
+   model gave 5.96 mrad of PM with its AM and PM 6 degrees apart, where the
+   transistors gave 7.79 mrad and 33 degrees, so the transistors' lower
+   sideband stood 5.3 dB above the upper one and the model's did not. The
+   step runs timed the delay on SW's pulse centres, which moved by 87 ps/V
+   of VDDD at 10 MHz while the phase of SW's fundamental moved by 116 ps/V.
+   The AM path also took its slope against VDDD from the static equations,
+   121% per volt, while the fundamental's gain moves by 163% per volt at
+   10 MHz and lags by 31 degrees, since the pre-driver's bias lags VDDD. The
+   step runs now give the delay and the gain of SW's fundamental period by
+   period, and the model takes both as step responses (the gain against
+   VDDD replaces the static AM slope, as the delay did in note 6.1). The
+   rail's own AM stays with the equations, since the gain against the rail
+   read 212% per volt at 1 MHz and at 10 MHz. The spur error at ss_hot and
+   2.402 GHz then read 0.46 dB, with 7.44 mrad of PM and 42 degrees against
+   7.79 mrad and 33 degrees.
+
 7. Output floor and harmonics
 =============================
 
@@ -523,15 +562,13 @@ run one at a time with signoff sim, unless a note names another source.
    where an impedance at SW alone would not see it.
 
 7.8 Model spur error with the trap
-   With the trap the model bench's spur error at ss_hot and 2.402 GHz reads
+   With the trap the model bench's spur error at ss_hot and 2.402 GHz read
    2.07 dB, and 2.29 dB with the thick-oxide XTRACK too (note 7.4), against
    2 dB, and 0.71 dB with CM alone (model bench at that corner, each on its
-   own commit). The
-   transistors' sidebands did not move (-45.7 dBc at 0.4 V either way), but
-   the model's AM rose from 0.69% to 0.99%. The difference lies in SW's fall
-   time in the rail step run. Timed from the 20% and 80% crossings (note
-   6.5), it moves by -1840 ps per volt of rail with the trap instead of
-   +309 ps per volt, and the model's AM per volt of rail rises from 186% to
-   448% at 0.4 V. With the fall time's slope set back to +309 ps per volt,
-   the same stage gives 188%. The fix belongs in the edge timing of the
-   stage runs and is left open.
+   own commit). The transistors' sidebands did not move (-45.7 dBc at 0.4 V
+   either way), but the model's AM rose from 0.69% to 0.99%. The cause was
+   the timing of SW's fall on a shoulder near 20% of the rail in the stage
+   runs, and the fix is given in note 6.8. Once the AM followed the
+   transistors, the 0.2 V carrier showed that the PM path's delay and the AM
+   path's slope against VDDD missed the lag of the pre-driver's bias, which
+   note 6.9 mends. Both notes give the figures.
