@@ -414,6 +414,18 @@ def step_response(reference, moved, frequency, size):
     return after[keep], shift[keep] / size
 
 
+def carrier_response(reference, moved, frequency, size):
+    """(time after the step, delay per volt, relative gain per volt) of the carrier, from two runs' period phasors."""
+    count = min(len(reference[1]), len(moved[1]))
+    ratio = moved[1][:count] / reference[1][:count]
+    if not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
+        raise BenchError("the carrier vanishes in a step run or its reference")
+    times = reference[0][:count]
+    after, gain = step_response((times, np.zeros(count)), (moved[0][:count], np.log(np.abs(ratio))), frequency, size)
+    _, turn = step_response((times, np.zeros(count)), (moved[0][:count], np.angle(ratio)), frequency, size)
+    return after, -turn / (2 * math.pi * frequency), gain
+
+
 def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
     """The stage's parameters about its operating point: a first run at a guess, then three about the solution.
 
@@ -439,12 +451,8 @@ def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
         up_ddd, i_up, by_ddd = stage_run(corner, f"{tag}_vddd", v_rail, v_ddd, level, frequency, match,
                                          stop=STEP_STOP, step="vddd")
         for key, moved, size in (("ddd", by_ddd, DDD_STEP), ("rail", by_rail, RAIL_STEP[rng])):
-            count = min(len(seen["carrier"][1]), len(moved["carrier"][1]))
-            ratio = moved["carrier"][1][:count] / seen["carrier"][1][:count]
-            times = seen["carrier"][0][:count]
-            after, gain = step_response((times, np.zeros(count)), (times, np.log(np.abs(ratio))), frequency, size)
-            _, turn = step_response((times, np.zeros(count)), (times, np.angle(ratio)), frequency, size)
-            seen[f"delay_by_{key}"] = (after, -turn / (2 * math.pi * frequency))
+            after, delay, gain = carrier_response(seen["carrier"], moved["carrier"], frequency, size)
+            seen[f"delay_by_{key}"] = (after, delay)
             seen[f"gain_by_{key}"] = (after, gain)
             seen[f"current_by_{key}"] = step_response(seen["rail_periods"], moved["rail_periods"], frequency, size)
     else:

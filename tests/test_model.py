@@ -468,6 +468,21 @@ class Bench(unittest.TestCase):
         with self.assertRaises(modelbench.BenchError):
             modelbench.step_response(reference, (rises + PERIOD / 2, rises), CARRIER, modelbench.DDD_STEP)
 
+    def test_carrier_response(self):
+        middles = modelbench.STEP_AT - 3e-9 + PERIOD * (np.arange(200) + 0.5)
+        reference = (middles, np.full(200, 0.2 - 0.1j))
+        later = middles > modelbench.STEP_AT + modelbench.STEP_EDGE
+        moved = reference[1] * np.where(later, 1.01 * np.exp(-1j * OMEGA * 2e-12), 1.0)
+        after, delay, gain = modelbench.carrier_response(reference, (middles, moved), CARRIER, 0.02)
+        self.assertGreaterEqual(after[0], 0.0)
+        self.assertAlmostEqual(delay[-1], 2e-12 / 0.02, delta=1e-15)
+        self.assertAlmostEqual(gain[-1], math.log(1.01) / 0.02, delta=1e-9)
+        np.testing.assert_allclose(delay, 2e-12 / 0.02, rtol=1e-9)
+        for name, shifted in (("another period", (middles + PERIOD / 2, moved)),
+                              ("no carrier", (middles, np.zeros(200, complex)))):
+            with self.subTest(name), self.assertRaises(modelbench.BenchError):
+                modelbench.carrier_response(reference, shifted, CARRIER, 0.02)
+
     def test_period_means(self):
         time = np.cumsum(np.random.default_rng(5).uniform(0.5e-12, 1.5e-12, 40000))
         values = 2e-3 + 1e-3 * np.sin(OMEGA * time) + np.where(time > 15e-9, 1e-4, 0.0)
