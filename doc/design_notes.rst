@@ -453,15 +453,16 @@ where a note names the extracted core.
    step runs timed the delay on SW's pulse centres, which moved by 87 ps/V
    of VDDD at 10 MHz while the phase of SW's fundamental moved by 116 ps/V.
    The AM path also took its slope against VDDD from the static equations,
-   121% per volt, while the fundamental's gain moves by 163% per volt at
-   10 MHz and lags by 31 degrees, since the pre-driver's bias lags VDDD. The
-   step runs now give the delay and the gain of SW's fundamental period by
-   period, and the model takes both as step responses (the gain against
-   VDDD replaces the static AM slope, as the delay did in note 6.1). The
-   rail's own AM stays with the equations, since the gain against the rail
-   read 212% per volt at 1 MHz and at 10 MHz. The spur error at ss_hot and
-   2.402 GHz then read 0.46 dB, with 7.44 mrad of PM and 42 degrees against
-   7.79 mrad and 33 degrees.
+   128% per volt, while the fundamental's gain moves by 121% per volt at
+   1 MHz and by 163% per volt at 10 MHz with a lag of 31 degrees, since the
+   pre-driver's bias lags VDDD. The step runs now give the delay and the
+   gain of SW's fundamental period by period, and the model takes both as
+   step responses (the gain against VDDD replaces the static AM slope, as
+   the delay did in note 6.1). The rail's own AM stays with the equations,
+   since the fundamental's gain against the rail reads the same at 1 MHz
+   and 10 MHz (212% per volt at 0.4 V carrier, 171% at 0.2 V). The spur
+   error at ss_hot and 2.402 GHz then read 0.46 dB, with 7.44 mrad of PM
+   and 42 degrees against 7.79 mrad and 33 degrees.
 
 7. Output floor and harmonics
 =============================
@@ -571,4 +572,24 @@ run one at a time with signoff sim, unless a note names another source.
    runs, and the fix is given in note 6.8. Once the AM followed the
    transistors, the 0.2 V carrier showed that the PM path's delay and the AM
    path's slope against VDDD missed the lag of the pre-driver's bias, which
-   note 6.9 mends. Both notes give the figures.
+   note 6.9 mends.
+
+   With both changes the model bench gives the errors below at every corner
+   and band edge (model bench on the extracted core, one run at each point,
+   each figure the worse of both carrier levels and, for output power, both
+   ranges). The storage charge is that of the transistor runs, which these
+   changes do not touch.
+
+   =========  ========  ===============  ==============  ============
+   Corner     Carrier   Output power     Spur error      Storage
+              (GHz)     error (dB)       (dB)            (%)
+   =========  ========  ===============  ==============  ============
+   tt         2.402     0.13             0.30            0.37
+   tt         2.480     0.14             0.83            0.38
+   ss_hot     2.402     0.13             0.46            0.27
+   ss_hot     2.480     0.15             0.76            0.26
+   ss_cold    2.402     0.14             0.39            0.22
+   ss_cold    2.480     0.18             0.42            0.21
+   ff_cold    2.402     0.14             0.32            0.47
+   ff_cold    2.480     0.11             0.36            0.48
+   =========  ========  ===============  ==============  ============
