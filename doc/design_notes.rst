@@ -430,18 +430,19 @@ where a note names the extracted core.
    commit that merged the trap), with the model's AM at 1.11% against 0.60%
    on transistors at 0.4 V carrier. After its fall SW rests for about 30 ps
    on ML's drop near 20% of the rail, at 0.204 of the rail in the stage's
-   base run and at 0.196 of it with the rail 20 mV higher. The 20% crossing
-   of note 6.5 therefore jumped from after that shoulder to before it, and
-   the fall time read 128.4 ps and then 85.7 ps (-2130 ps/V), while the
-   crossings of 40% and 60% moved by +11 ps/V. The stage's own fundamental
-   at SW rises by 213% per volt of rail and 81% per volt of VDDD. The
-   equations gave 431% and 135% with edges timed from 20% to 80%, and 208%
-   and 85% with edges timed from 40% to 60%. Each edge is now timed on its
-   slope between its 40% and 60% crossings nearest its 50% crossing, an edge
-   that crosses 50% more than once counts once, and a record with more
-   edges than carrier periods fails. The model's AM then read 0.59% against
-   0.60%, and the output power error fell from 0.57 dB to 0.13 dB, but the
-   spur error rose to 2.77 dB through the 0.2 V carrier (note 6.9).
+   base run (high range, 0.4 V carrier) and at 0.196 of it with the rail
+   20 mV higher. The 20% crossing of note 6.5 therefore jumped from after
+   that shoulder to before it, and the fall time read 128.4 ps and then
+   85.7 ps (-2130 ps/V), while the crossings of 40% and 60% moved by
+   +11 ps/V. The stage's own fundamental at SW rises by 213% per volt of
+   rail and 81% per volt of VDDD. The equations gave 431% and 135% with
+   edges timed from 20% to 80%, and 208% and 85% with edges timed from 40%
+   to 60%. Each edge is now timed on its slope between its 40% and 60%
+   crossings nearest its 50% crossing, an edge that crosses 50% more than
+   once counts once, and a record with more edges than carrier periods
+   fails. The model's AM then read 0.59% against 0.60%, and the output
+   power error fell from 0.57 dB to 0.13 dB, but the spur error rose to
+   2.77 dB through the 0.2 V carrier (note 6.9).
 
 6.9 Delay from pulse centres with a 0.2 V carrier
    With the edges of note 6.8 the model bench read spur errors of 2.77 dB at
@@ -593,3 +594,10 @@ run one at a time with signoff sim, unless a note names another source.
    ff_cold    2.402     0.14             0.32            0.47
    ff_cold    2.480     0.11             0.36            0.48
    =========  ========  ===============  ==============  ============
+
+   The prediction bench, with the edges of note 6.8, gives -10.87 to
+   -9.08 dBm in the high range and -19.59 to -18.72 dBm in the low range
+   over the four corners, 40 channels and both carrier levels (model). With
+   the planted fault cm_10x applied to a copy of the project it gives
+   -20.24 to -19.51 dBm in the high range at tt, so prediction_pout_high
+   still fails under the fault.
