@@ -65,6 +65,10 @@ RAIL_STEP = {1: 0.02, 0: 0.01}      # rail perturbation, V
 DDD_STEP = 0.02                     # VDDD perturbation, V
 CURRENT_GUESS = {1: 0.6e-3, 0: 0.2e-3}
 SPAN = 2                            # the stage's slopes hold within two steps of its base
+# SW's edges are timed on their slope between 40% and 60% of the rail. After
+# its fall SW sits on ML's drop near 20% of the rail, so a 20% crossing came
+# before or after that shoulder as the rail moved (the trap match, ss_hot).
+EDGE_BAND = 0.1
 
 # load line: a DC sweep of a sink on RAIL, far enough for a shorted match
 LOAD_MAX, LOAD_STEP = 6e-3, 25e-6
@@ -288,38 +292,35 @@ def phase_time(times, frequency):
     return (angle / (2 * math.pi * frequency)) % (1 / frequency)
 
 
-def edge_time(time, values, top, rising):
-    """Mean 0-to-top edge time of a wave from its 20% to 80% crossings around each 50% crossing.
+def edge_time(time, values, top, rising, frequency, band=EDGE_BAND):
+    """Mean 0-to-top edge time of a wave from its slope at each 50% crossing.
 
-    Each edge takes the last 20% (or 80%) crossing before its 50% crossing and
-    the first 80% (or 20%) crossing after it, so a wiggle on the low level,
-    which crosses 20% twice in a period, does not mix edges.
+    Each edge is timed between the last crossing of 50% - band (or + band)
+    before its 50% crossing and the first crossing of 50% + band (or - band)
+    after it. A wiggle or a shoulder on a level then never enters the figure,
+    and an edge that crosses 50% more than once is counted once.
     """
+    time, values = np.asarray(time, float), np.asarray(values, float)
+    if (time.ndim != 1 or time.shape != values.shape or len(time) < 2 or not np.all(np.isfinite(time))
+            or not np.all(np.isfinite(values)) or np.any(np.diff(time) <= 0)):
+        raise BenchError("SW's record is not a finite wave at rising times")
+    if not (top > 0 and frequency > 0 and 0 < band < 0.5):
+        raise BenchError(f"no edge time for a top of {top} V, {frequency} Hz and a band of {band}")
+    first, last = (0.5 - band, 0.5 + band) if rising else (0.5 + band, 0.5 - band)
     middles = crossings(time, values, 0.5 * top, rising)
-    first = crossings(time, values, (0.2 if rising else 0.8) * top, rising)
-    last = crossings(time, values, (0.8 if rising else 0.2) * top, rising)
-    spans = []
+    starts = crossings(time, values, first * top, rising)
+    ends = crossings(time, values, last * top, rising)
+    edges = set()
     for middle in middles:
-        before, after = first[first <= middle], last[last >= middle]
+        before, after = starts[starts <= middle], ends[ends >= middle]
         if len(before) and len(after):
-            spans.append(after[0] - before[-1])
-    if len(spans) < 3:
+            edges.add((before[-1], after[0]))
+    periods = (time[-1] - time[0]) * frequency
+    if len(edges) < 3:
         raise BenchError("SW makes too few whole edges")
-    return float(np.mean(spans)) / 0.6
-
-
-def centres(time, values, level):
-    """(rise time, centre of the pulse that it starts) for every whole pulse of SW above level."""
-    rises = crossings(time, values, level, True)
-    falls = crossings(time, values, level, False)
-    pairs = []
-    for rise in rises:
-        later = falls[falls > rise]
-        if len(later):
-            pairs.append((rise, (rise + later[0]) / 2))
-    if len(pairs) < 3:
-        raise BenchError("SW makes too few pulses")
-    return np.array(pairs).T
+    if len(edges) > periods + 1:
+        raise BenchError(f"SW makes {len(edges)} edges in {periods:.1f} carrier periods")
+    return float(np.mean([end - start for start, end in edges])) / (2 * band)
 
 
 def stage_run(corner, name, v_rail, v_ddd, level, frequency, match, stop=STAGE_STOP, step=None):
@@ -341,8 +342,8 @@ def stage_run(corner, name, v_rail, v_ddd, level, frequency, match, stop=STAGE_S
     fall_at = phase_time(crossings(grid, sw, v_rail / 2, False), frequency)
     if fall_at < rise_at:
         fall_at += period
-    rise_time = edge_time(grid, sw, v_rail, True)
-    fall_time = edge_time(grid, sw, v_rail, False)
+    rise_time = edge_time(grid, sw, v_rail, True, frequency)
+    fall_time = edge_time(grid, sw, v_rail, False, frequency)
 
     # on-resistance: least squares over the middle half of each phase
     where = (grid - rise_at) % period
@@ -364,8 +365,7 @@ def stage_run(corner, name, v_rail, v_ddd, level, frequency, match, stop=STAGE_S
     switch = model.Switch(r_high, r_low, rise_at, fall_at, rise_time, fall_time, charge)
     seen = {"idle_ddd": scalar(found, "idle_ddd", name)}
     if time[-1] - time[0] > 2 * STAGE_WINDOW:
-        after = time >= STEP_AT - 3e-9
-        seen["centres"] = centres(time[after], data["v(sw)"][after], v_rail / 2)
+        seen["carrier"] = period_phasors(time, data["v(sw)"], frequency, STEP_AT - 3e-9)
         seen["rail_periods"] = period_means(time, -data["i(vrail)"], frequency, STEP_AT - 3e-9)
     return switch, ddd_current, seen
 
@@ -379,6 +379,18 @@ def period_means(time, values, frequency, start):
     edges = start + period * np.arange(count + 1)
     integral = np.concatenate([[0.0], np.cumsum(np.diff(time) * (values[1:] + values[:-1]) / 2)])
     return edges[:-1] + period / 2, np.diff(np.interp(edges, time, integral)) / period
+
+
+def period_phasors(time, values, frequency, start, points=1024):
+    """(middle of each carrier period from start on, the fundamental's phasor over it)."""
+    period = 1 / frequency
+    count = int((time[-1] - start) / period)
+    if count < 3:
+        raise BenchError("the record holds fewer than three carrier periods")
+    grid = start + period * (np.arange(count)[:, None] + (np.arange(points) + 0.5) / points)
+    samples = np.interp(grid, time, values)
+    phasors = 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid), axis=1)
+    return start + period * (np.arange(count) + 0.5), phasors
 
 
 def difference(a, b, step):
@@ -402,12 +414,25 @@ def step_response(reference, moved, frequency, size):
     return after[keep], shift[keep] / size
 
 
+def carrier_response(reference, moved, frequency, size):
+    """(time after the step, delay per volt, relative gain per volt) of the carrier, from two runs' period phasors."""
+    count = min(len(reference[1]), len(moved[1]))
+    ratio = moved[1][:count] / reference[1][:count]
+    if not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
+        raise BenchError("the carrier vanishes in a step run or its reference")
+    times = reference[0][:count]
+    after, gain = step_response((times, np.zeros(count)), (moved[0][:count], np.log(np.abs(ratio))), frequency, size)
+    _, turn = step_response((times, np.zeros(count)), (moved[0][:count], np.angle(ratio)), frequency, size)
+    return after, -turn / (2 * math.pi * frequency), gain
+
+
 def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
     """The stage's parameters about its operating point: a first run at a guess, then three about the solution.
 
     With steps (high range only), the base run is long, and the rail and
     VDDD runs step their source after the same settling, so their differences
-    from it give the step responses of the delay and of the rail current.
+    from it give the step responses of the rail current and of the carrier's
+    delay and gain, read on SW's fundamental period by period.
     """
     tag = f"stage{rng}_{level * 1000:.0f}mv"
     v_ddd = corner.vdd - 0.03
@@ -426,7 +451,9 @@ def stage(corner, rng, level, frequency, match, rail_of, r_filter, steps):
         up_ddd, i_up, by_ddd = stage_run(corner, f"{tag}_vddd", v_rail, v_ddd, level, frequency, match,
                                          stop=STEP_STOP, step="vddd")
         for key, moved, size in (("ddd", by_ddd, DDD_STEP), ("rail", by_rail, RAIL_STEP[rng])):
-            seen[f"delay_by_{key}"] = step_response(seen["centres"], moved["centres"], frequency, size)
+            after, delay, gain = carrier_response(seen["carrier"], moved["carrier"], frequency, size)
+            seen[f"delay_by_{key}"] = (after, delay)
+            seen[f"gain_by_{key}"] = (after, gain)
             seen[f"current_by_{key}"] = step_response(seen["rail_periods"], moved["rail_periods"], frequency, size)
     else:
         up_rail, _, _ = stage_run(corner, f"{tag}_rail", v_rail + RAIL_STEP[rng], v_ddd, level, frequency, match)
@@ -545,11 +572,12 @@ def run_model(corner, frequencies, ripple):
         result.sweep[level] = []
         for fr, hr, hd, zr in zip(SWEEP_HZ, rail_h, ddd_h, draw):
             response = {key: model.step_to_frequency(*steps[key], fr)
-                        for key in ("delay_by_ddd", "delay_by_rail", "current_by_ddd", "current_by_rail")}
+                        for key in ("delay_by_ddd", "delay_by_rail", "gain_by_ddd", "current_by_ddd",
+                                    "current_by_rail")}
             rail = model.rail_ripple(hr, hd, zr, response["current_by_ddd"], response["current_by_rail"])
             lower, upper, am, pm = model.ripple_sidebands(
                 per_rail, per_ddd, rail, hd, RIPPLE, -2 * math.pi * f * response["delay_by_ddd"],
-                -2 * math.pi * f * response["delay_by_rail"])
+                -2 * math.pi * f * response["delay_by_rail"], am_per_ddd=response["gain_by_ddd"])
             result.sweep[level].append((fr, lower, upper))
             if fr == RIPPLE_HZ:
                 result.spur[level] = (lower, upper)
@@ -741,6 +769,8 @@ def comparison(corner):
                 slope = model.step_to_frequency(*seen_stage[f"delay_by_{key}"], fr)
                 current = model.step_to_frequency(*seen_stage[f"current_by_{key}"], fr)
                 say(f"delay_by_{key}_{tag}_ps_per_v", abs(slope) * 1e12)
+                gain = model.step_to_frequency(*seen_stage[f"gain_by_{key}"], fr)
+                say(f"gain_by_{key}_{tag}_pct_per_v", abs(gain) * 100)
                 say(f"rail_current_by_{key}_{tag}_ma_per_v", abs(current) * 1e3)
     for share in seen["storage"]:
         say("storage_pct", share)

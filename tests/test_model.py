@@ -229,6 +229,14 @@ class Ripple(unittest.TestCase):
         self.assertAlmostEqual(static[1], same[1], delta=1e-9)
         self.assertAlmostEqual(doubled[1] - static[1], 20 * math.log10(2), delta=0.01)
 
+    def test_am_per_ddd_replaces_static_slope(self):
+        static = model.ripple_sidebands(0.8 + 0j, 0.5 + 0j, 0.0, 0.1, 0.02)
+        same = model.ripple_sidebands(0.8 + 0j, 0.5 + 0j, 0.0, 0.1, 0.02, am_per_ddd=0.5)
+        lagging = model.ripple_sidebands(0.8 + 0j, 0.5 + 0j, 0.0, 0.1, 0.02, am_per_ddd=1.0 - 1.0j)
+        self.assertAlmostEqual(static[1], same[1], delta=1e-9)
+        self.assertAlmostEqual(lagging[2], 0.002 * (1.0 - 1.0j), delta=1e-12)
+        self.assertAlmostEqual(lagging[1] - static[1], 20 * math.log10(2 * math.sqrt(2)), delta=0.01)
+
     def test_rail_ripple_adds_the_stage_current(self):
         found = model.rail_ripple(0.05 - 0.01j, 0.2j, -100.0, 2e-4)
         self.assertAlmostEqual(found, 0.05 - 0.01j - 100.0 * 2e-4 * 0.2j, delta=1e-12)
@@ -320,6 +328,13 @@ class OperatingPoint(unittest.TestCase):
 DELAY = 123.4e-12
 
 
+def trapezoid_wave(rise, fall, periods=20, step=0.25e-12):
+    """A 0-to-1 trapezoid with its rise at the start of each period and its fall at the middle."""
+    time = np.arange(0, periods * PERIOD, step)
+    phase = (time % PERIOD) / PERIOD
+    return time, np.interp(phase, [0, rise / PERIOD, 0.5, 0.5 + fall / PERIOD, 1], [0, 1, 1, 0, 0])
+
+
 def delayed_sine():
     time = np.cumsum(np.random.default_rng(1).uniform(0.5e-12, 1.5e-12, 20000))
     return time, np.sin(OMEGA * (time - DELAY))
@@ -370,24 +385,77 @@ class Bench(unittest.TestCase):
         self.assertAlmostEqual(slope.rise_time, 1e-10, delta=1e-20)
         self.assertEqual(slope.r_low, 0.0)
 
-    def test_edge_time_with_a_wiggle(self):
-        time = np.arange(0, 20 * PERIOD, 0.25e-12)
-        phase = (time % PERIOD) / PERIOD
-        rise, fall = 30e-12 / PERIOD, 80e-12 / PERIOD
-        wave = np.interp(phase, [0, rise, 0.5, 0.5 + fall, 1], [0, 1, 1, 0, 0])
-        wiggle = 0.06 * np.sin(2 * math.pi * 3 * phase) * (phase > 0.5 + fall)
-        for name, values in (("clean", wave), ("wiggle", wave + wiggle + 0.17 * (phase > 0.5 + fall))):
-            with self.subTest(name):
-                self.assertAlmostEqual(modelbench.edge_time(time, values, 1.0, True), 30e-12, delta=1e-12)
-                self.assertAlmostEqual(modelbench.edge_time(time, values, 1.0, False), 80e-12, delta=1e-12)
+    def test_edge_time_of_a_clean_trapezoid(self):
+        # Unequal edges in both orders, so that a swapped direction shows.
+        for rise, fall in ((30e-12, 80e-12), (80e-12, 30e-12)):
+            with self.subTest(rise=rise, fall=fall):
+                time, wave = trapezoid_wave(rise, fall)
+                self.assertAlmostEqual(modelbench.edge_time(time, 0.4 * wave, 0.4, True, CARRIER), rise, delta=0.2e-12)
+                self.assertAlmostEqual(modelbench.edge_time(time, 0.4 * wave, 0.4, False, CARRIER), fall, delta=0.2e-12)
 
-    def test_centres_of_pulses(self):
-        time = np.arange(0, 40 * PERIOD, 0.5e-12)
-        where = (time - 50e-12) % PERIOD
-        values = np.where(where < 0.4 * PERIOD, 1.0, 0.0)
-        rises, middles = modelbench.centres(time, values, 0.5)
-        np.testing.assert_allclose(middles - rises, 0.2 * PERIOD, atol=1e-12)
-        np.testing.assert_allclose(rises % PERIOD, 50e-12, atol=1e-12)
+    def test_edge_time_with_a_wiggle(self):
+        time, wave = trapezoid_wave(30e-12, 80e-12)
+        phase = (time % PERIOD) / PERIOD
+        low = phase > 0.5 + 80e-12 / PERIOD
+        wiggle = 0.06 * np.sin(2 * math.pi * 3 * phase) * low + 0.17 * low
+        self.assertAlmostEqual(modelbench.edge_time(time, wave + wiggle, 1.0, True, CARRIER), 30e-12, delta=0.2e-12)
+        self.assertAlmostEqual(modelbench.edge_time(time, wave + wiggle, 1.0, False, CARRIER), 80e-12, delta=0.2e-12)
+
+    def test_edge_time_with_a_shoulder(self):
+        # The fall stops on a shoulder just above or just below 20%, and the
+        # rise on one near 80%, as SW does on the switches' drop.
+        for level in (0.204, 0.196):
+            with self.subTest(level=level):
+                time = np.arange(0, 20 * PERIOD, 0.25e-12)
+                phase = (time % PERIOD) / PERIOD
+                rise, fall, shelf = 30e-12 / PERIOD, 80e-12 / PERIOD, 40e-12 / PERIOD
+                top = 1 - level
+                corners = [0, top * rise, top * rise + shelf, rise + shelf, 0.5, 0.5 + (1 - level) * fall,
+                           0.5 + (1 - level) * fall + shelf, 0.5 + fall + shelf, 1]
+                wave = np.interp(phase, corners, [0, top, top + 0.01, 1, 1, level, level + 0.01, 0, 0])
+                self.assertAlmostEqual(modelbench.edge_time(time, wave, 1.0, True, CARRIER), 30e-12, delta=0.5e-12)
+                self.assertAlmostEqual(modelbench.edge_time(time, wave, 1.0, False, CARRIER), 80e-12, delta=0.5e-12)
+
+    def test_edge_time_counts_a_doubled_crossing_once(self):
+        time, wave = trapezoid_wave(30e-12, 80e-12)
+        phase = (time % PERIOD) / PERIOD
+        middle = 0.5 + 40e-12 / PERIOD
+        bump = 0.03 * np.exp(-(((phase - middle) * PERIOD / 2e-12) ** 2))
+        self.assertAlmostEqual(modelbench.edge_time(time, wave + bump, 1.0, False, CARRIER), 80e-12, delta=1e-12)
+
+    def test_bad_records_fail(self):
+        time, wave = trapezoid_wave(30e-12, 80e-12)
+        noise = np.random.default_rng(3).uniform(0.0, 1.0, len(time))
+        garbled = wave.copy()
+        garbled[1000] = math.nan
+        cases = {"two periods": (time[time < 2 * PERIOD], wave[time < 2 * PERIOD]),
+                 "noise": (time, noise),
+                 "not a number": (time, garbled),
+                 "time running back": (time[::-1], wave),
+                 "lengths differ": (time, wave[:-1]),
+                 "flat": (time, np.full(len(time), 0.5))}
+        for name, (times, values) in cases.items():
+            with self.subTest(name), self.assertRaises(modelbench.BenchError):
+                modelbench.edge_time(times, values, 1.0, True, CARRIER)
+        for top, frequency in ((0.0, CARRIER), (1.0, 0.0)):
+            with self.subTest(top=top, frequency=frequency), self.assertRaises(modelbench.BenchError):
+                modelbench.edge_time(time, wave, top, False, frequency)
+
+    def test_period_phasors(self):
+        # The carrier's amplitude rises by 10% and its delay by 2 ps at 15 ns.
+        time = np.cumsum(np.random.default_rng(7).uniform(0.5e-12, 8e-12, 6000))
+        later = time > 15e-9
+        values = np.where(later, 0.44, 0.4) * np.sin(OMEGA * (time - DELAY - np.where(later, 2e-12, 0.0)))
+        middles, phasors = modelbench.period_phasors(time, values, CARRIER, 1e-9)
+        np.testing.assert_allclose(np.diff(middles), PERIOD, rtol=1e-9)
+        before, after = middles < 15e-9 - PERIOD, middles > 15e-9 + PERIOD
+        np.testing.assert_allclose(np.abs(phasors[before]), 0.4, rtol=2e-3)
+        np.testing.assert_allclose(np.abs(phasors[after]), 0.44, rtol=2e-3)
+        turn = np.angle(phasors[after][0] / phasors[before][0])
+        self.assertAlmostEqual(-turn / OMEGA, 2e-12, delta=0.1e-12)
+        self.assertAlmostEqual(phasors[before][0] / 0.4, -1j * np.exp(-1j * OMEGA * DELAY), delta=2e-3)
+        with self.assertRaises(modelbench.BenchError):
+            modelbench.period_phasors(time[time < 2e-9], values[time < 2e-9], CARRIER, 1e-9)
 
     def test_step_response(self):
         rises = modelbench.STEP_AT - 3e-9 + PERIOD * np.arange(200)
@@ -399,6 +467,21 @@ class Bench(unittest.TestCase):
         self.assertAlmostEqual(response[-1], 1e-12 / modelbench.DDD_STEP, delta=1e-15)
         with self.assertRaises(modelbench.BenchError):
             modelbench.step_response(reference, (rises + PERIOD / 2, rises), CARRIER, modelbench.DDD_STEP)
+
+    def test_carrier_response(self):
+        middles = modelbench.STEP_AT - 3e-9 + PERIOD * (np.arange(200) + 0.5)
+        reference = (middles, np.full(200, 0.2 - 0.1j))
+        later = middles > modelbench.STEP_AT + modelbench.STEP_EDGE
+        moved = reference[1] * np.where(later, 1.01 * np.exp(-1j * OMEGA * 2e-12), 1.0)
+        after, delay, gain = modelbench.carrier_response(reference, (middles, moved), CARRIER, 0.02)
+        self.assertGreaterEqual(after[0], 0.0)
+        self.assertAlmostEqual(delay[-1], 2e-12 / 0.02, delta=1e-15)
+        self.assertAlmostEqual(gain[-1], math.log(1.01) / 0.02, delta=1e-9)
+        np.testing.assert_allclose(delay, 2e-12 / 0.02, rtol=1e-9)
+        for name, shifted in (("another period", (middles + PERIOD / 2, moved)),
+                              ("no carrier", (middles, np.zeros(200, complex)))):
+            with self.subTest(name), self.assertRaises(modelbench.BenchError):
+                modelbench.carrier_response(reference, shifted, CARRIER, 0.02)
 
     def test_period_means(self):
         time = np.cumsum(np.random.default_rng(5).uniform(0.5e-12, 1.5e-12, 40000))
