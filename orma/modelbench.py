@@ -589,16 +589,15 @@ def run_model(corner, frequencies, ripple):
 # ==============================================================================
 # Whole circuit on transistors
 # ==============================================================================
-# The power and ripple benches' own decks, with the cells of this corner,
-# their loaded start, and shorter windows: 40 ns of output power after 20 ns,
-# and two ripple periods after 100 ns. The ripple needs that lead because the
-# pre-driver's bias takes 20 to 30 ns to follow VDDD; after 30 ns the
-# sidebands at ss_hot read 1.5 to 2 dB low. The power deck's start runs last 30 ns,
-# because after 10 ns the pre-driver's bias has not settled, and VDDD's start
-# is then a few tenths of a millivolt off, which CD carries as storage charge
-# through a short window (0.97% at ss_hot in the low range).
+# The power and ripple benches' own decks, with the cells of this corner and
+# their loaded start: 40 ns of output power after 60 ns, and two ripple
+# periods after 100 ns. The ripple needs that lead because the pre-driver's
+# bias takes 20 to 30 ns to follow VDDD; after 30 ns the sidebands at ss_hot
+# read 1.5 to 2 dB low. With the trap match a power window from 20 to 60 ns
+# left 0.48% of storage charge at ff_cold, so the window is the power
+# bench's own.
 
-POWER_WINDOW = (20e-9, 60e-9)
+POWER_WINDOW = (60e-9, 100e-9)
 POWER_FORCE = "force=30n"
 RIPPLE_WINDOW = "window=200n lead=100n"
 
