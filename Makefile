@@ -100,16 +100,24 @@ em: $(LAYOUT) $(VENV)/done
 	signoff sim $(RC_CONFIG) em --corner ff_cold --at fc=2.402e9 --schematic -j 1 --out build/em_sim
 	$(PYTHON) layout/em.py build/layout/straps.json build/em_sim build/em.txt
 
-# Power bench on the core extracted with resistance, against the merged
-# capacitance-only netlist at the same points, in build/rc.txt. signoff sim
-# extracts into its own --out folder, so build/extracted stays as it was. A
+# Power bench on the core extracted with resistance, fingers merged, against
+# the merged capacitance-only netlist at the same points, in build/rc.txt.
+# signoff extract on the resistance configuration writes build/extracted, so
+# the capacitance-only extraction is made again after it. A
 # missed row of signoff/orma.toml ends its sim with an error, so neither sim
 # stops the target; rc.py fails on any run that is missing.
 RC_JOBS    ?= 2
 RC_CORNERS ?= tt,ss_hot
 RC_FC      ?= 2.402e9,2.480e9
 
-rc: extract $(VENV)/done
+RC_NETLIST := build/layout/orma_core.rc.merged.spice
+
+$(RC_NETLIST): $(LAYOUT) layout/merge.py
+	signoff extract signoff/rc/orma_core_rc.toml orma_core
+	$(PYTHON) layout/merge.py --rc build/extracted/orma_core.spice $@
+	signoff extract signoff/orma_core.toml orma_core
+
+rc: extract $(RC_NETLIST) $(VENV)/done
 	rm -rf build/rc_power build/c_power
 	-signoff sim $(RC_CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/rc_power
 	-signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) --samples 0 -j $(RC_JOBS) --out build/c_power

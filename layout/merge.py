@@ -8,6 +8,15 @@
 # junction sizes. A finger written with drain and source swapped adds its
 # source sizes to the drain and the other way round. Every other line
 # (capacitors, resistors, MIMs) is kept as it is.
+#
+# With --rc the netlist carries wire resistance, and Magic gives each finger's
+# drain, source and bulk a node of its own (NET__suffix). The fingers of one
+# device are first tied to one node for each of its nets, and the resistors
+# between those nodes, the device's own source and drain strips, are dropped.
+# Left as single fingers, PSP models each of them with its own edges, which
+# put 20 % more capacitance on the drain and the gate of xmp than the same
+# device with ng = 9 and cost 2 to 3 dB of output power at ss_hot with a
+# 0.2 V carrier, wire resistance or none.
 
 import re
 import sys
@@ -127,16 +136,62 @@ def format_mos(device):
     return " ".join(fields)
 
 
+def base(node):
+    return node.split("__")[0]
+
+
+def tie_fingers(text):
+    """Each device's finger nodes of one net tied to one node, and the resistors between them dropped."""
+    lines = logical_lines(text)
+    groups = {}
+    for line in lines:
+        mos = parse_mos(line.strip() or "*")
+        if mos is None:
+            continue
+        _, (drain, gate, source, bulk), model, params = mos
+        others = tuple(sorted((key, text) for key, text in params.items() if key not in SUMMED))
+        groups.setdefault((base(gate), model, others), []).append((drain, gate, source, bulk))
+    tied = {}
+    for fingers in groups.values():
+        by_net = {}
+        for nodes in fingers:
+            for node in nodes:
+                by_net.setdefault(base(node), set()).add(node)
+        for nodes in by_net.values():
+            first = sorted(nodes)[0]
+            for node in nodes:
+                tied.setdefault(node, first)
+
+    out = []
+    for line in lines:
+        tokens = line.split()
+        if not tokens or tokens[0].startswith(("*", ".")):
+            out.append(line)
+            continue
+        if tokens[0][0].upper() == "R" and len(tokens) >= 4:
+            a, b = tied.get(tokens[1], tokens[1]), tied.get(tokens[2], tokens[2])
+            if a == b:
+                continue
+            out.append(" ".join([tokens[0], a, b, *tokens[3:]]))
+            continue
+        out.append(" ".join([tokens[0], *[tied.get(token, token) for token in tokens[1:]]]))
+    return "\n".join(out) + "\n"
+
+
 def main():
-    if len(sys.argv) != 3:
-        sys.exit("usage: merge.py MAGIC_NETLIST MERGED_NETLIST")
-    with open(sys.argv[1]) as handle:
+    arguments = sys.argv[1:]
+    rc = arguments[:1] == ["--rc"]
+    if rc:
+        arguments = arguments[1:]
+    if len(arguments) != 2:
+        sys.exit("usage: merge.py [--rc] MAGIC_NETLIST MERGED_NETLIST")
+    with open(arguments[0]) as handle:
         text = handle.read()
     try:
-        merged = merge(text)
+        merged = merge(tie_fingers(text) if rc else text)
     except Garbled as error:
         sys.exit(f"merge: {error}")
-    with open(sys.argv[2], "w") as handle:
+    with open(arguments[1], "w") as handle:
         handle.write(merged)
     before = sum(1 for line in logical_lines(text) if parse_mos(line.strip() or "*") )
     after = sum(1 for line in merged.splitlines() if parse_mos(line.strip() or "*"))

@@ -608,8 +608,12 @@ def plates(top, cells, rail_y, rail_straps):
     label(top, "vss", "Metal5", (GRID_X + 40, 40, GRID_X + 42, 42))
 
     # decoupling top plates joined on TopMetal1, one drop to the VDDD track
+    # The VDDD pin sits on the join, so the filter feeds CDEC and the drivers'
+    # rail directly; on the Metal4 track it put 8.4 ohm and a 17 mV drop at
+    # ss_hot between RD and the drivers.
     lower, upper = placed["xcdec_0"].pins["top_plate"], placed["xcdec_1"].pins["top_plate"]
     rect(top, "TopMetal1", lower[0] + 20.0, lower[3] - 1.0, lower[0] + 40.0, upper[1] + 1.0, net="vddd")
+    label(top, "vddd", "TopMetal1", (lower[0] + 28.0, lower[3] - 1.0, lower[0] + 32.0, upper[1] + 1.0))
     pad = placed["xcdec_1"].pins["top"]
     xm = (pad[0] + pad[2]) / 2
     wire(top, "vddd", "Metal4", [(xm, pad[1] + 0.5), (xm, TRACK["vddd"][0])], 1.0)
@@ -790,8 +794,6 @@ def main():
     rfin = TRACK["rfin"]
     start = min(x0 for net, _, x0, _, _, _ in DROPS if net == "rfin")
     label(top, "rfin", "Metal4", (start, rfin[0] - 0.25, start + 2.0, rfin[0] + 0.25))
-    vddd = TRACK["vddd"]
-    label(top, "vddd", "Metal4", (70.0, vddd[0] - 0.5, 72.0, vddd[0] + 0.5))
     print(f"orma_core: GH route {gh:.1f} um, GL route {gl:.1f} um")
     report(os.path.dirname(out) or ".")
 

@@ -25,6 +25,47 @@ def number(text):
     return merge.value(text, text)
 
 
+class TestMergeWithResistance(unittest.TestCase):
+
+    def setUp(self):
+        self.text = merge.merge(merge.tie_fingers((CASES / "fingers_rc.spice").read_text()))
+        self.lines = [line.split() for line in self.text.splitlines() if line.split()]
+
+    def named(self, name):
+        found = [tokens for tokens in self.lines if tokens[0] == name]
+        self.assertEqual(len(found), 1, f"{name} appears {len(found)} times")
+        return found[0]
+
+    def test_fingers_on_own_nodes_merge(self):
+        tokens = self.named("X0")
+        params = dict(token.split("=", 1) for token in tokens if "=" in token)
+        self.assertEqual(tokens[1:6], ["a__1", "g", "vss__1", "vss__1", "sg13_lv_nmos"])
+        self.assertAlmostEqual(number(params["w"]), 4e-6)
+        self.assertEqual(params["ng"], "2")
+        self.assertAlmostEqual(number(params["ad"]), 0.9e-12)
+        self.assertFalse([tokens for tokens in self.lines if tokens[0] == "X1"])
+
+    def test_device_strips_dropped_and_wiring_kept(self):
+        names = [tokens[0] for tokens in self.lines]
+        self.assertNotIn("R0", names)
+        self.assertNotIn("R1", names)
+        self.assertEqual(self.named("R2")[1:4], ["a__1", "a__3", "12.5"])
+        self.assertEqual(self.named("R3")[1:4], ["vss__1", "vss__3", "3.0"])
+        self.assertEqual(self.named("R4")[1:4], ["vss__1", "vss", "0.5"])
+        self.assertEqual(self.named("C0")[1:3], ["a__3", "vss__3"])
+
+    def test_other_device_keeps_its_nodes(self):
+        self.assertEqual(self.named("X2")[1:5], ["out", "a__3", "vss__3", "vss__3"])
+
+    def test_command_line_rc(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = Path(folder, "merged.spice")
+            done = subprocess.run([sys.executable, str(ROOT / "layout" / "merge.py"), "--rc",
+                                   str(CASES / "fingers_rc.spice"), str(out)], capture_output=True, text=True)
+            self.assertEqual(done.returncode, 0, done.stderr)
+            self.assertIn("3 MOS lines into 2", done.stdout)
+
+
 class TestMerge(unittest.TestCase):
 
     def setUp(self):
