@@ -429,7 +429,7 @@ where a note names the extracted core.
    than the supply. The layout script's estimates of every signal route are
    within their budgets, so the next step is to save SX, GH and GL in the
    resistance run and find which route's extracted resistance shifts the
-   duty.
+   duty. Note 5.16 gives the cause, which was not the wiring.
 
 5.14 Figures of the rewired core
    The merged capacitance-only netlist of the rewired core reads 2.92 mW of
@@ -443,6 +443,40 @@ where a note names the extracted core.
    MH's 2 um SW bus at 1.28 mA (make em). The kit's antenna deck passes (make
    antenna).
 
+
+5.15 VDDD pin on the bias track
+   The VDDD pin sat on the 1 um Metal4 track that feeds the bias resistors,
+   8.4 ohm from CDEC in the resistance netlist, so the pre-driver's 2 mA
+   dropped 17 mV between RD and the drivers at ss_hot. The pin is now on the
+   TopMetal1 join of CDEC's top plates, and the filter feeds CDEC and the
+   drivers' rail directly. On the per-finger resistance netlist of note 5.16
+   this moved the high range at ss_hot, 2.480 GHz, from -14.26 to -13.84 dBm
+   with a 0.2 V carrier and from -11.44 to -11.37 dBm with 0.4 V.
+
+5.16 One line a finger in the resistance netlist
+   The loss of note 5.13 was traced with the power deck cut to the high
+   range at ss_hot, 2.480 GHz and 0.2 V carrier, run by hand in ngspice with
+   SX, GH and the drivers' source nodes saved. On the resistance netlist GH
+   swung 0.15 to 0.86 V against 0.01 to 0.99 V on the merged
+   capacitance-only netlist, and SX 0.67 V against 0.74 V peak to peak,
+   while the drivers' sources moved by under 5 mV. Shorting the wire
+   resistors of SX, of every gate net, of gn, gp and RFIN, or of VSS and
+   VDDD changed GH's swing by under 20 mV, and shorting every resistor left
+   it at 0.75 V. With the resistors removed and each device's fingers
+   merged as layout/merge.py does, the same netlist gave 0.98 V. The cause
+   is the form of the devices, not the wiring: Magic writes each finger as
+   a one-finger device, and PSP gives nine such fingers of xmp 20 % more
+   drain capacitance (19.7 against 16.1 fF) and 25 % more gate capacitance
+   than one device with ng = 9 and the same summed junction sizes (AC runs
+   of the single device, tt). The signed-off netlist, the schematic and the
+   kit's own LVS all use the multi-finger form, so the resistance netlist
+   is now merged the same way: merge.py --rc ties each device's finger
+   nodes of one net together and drops the device's own source and drain
+   strips, and keeps every other resistor. On that netlist GH swings 0.02 to
+   0.98 V and the output reads 0.28 dB under the capacitance-only figure at
+   that point. The per-finger figures stay recorded in note 5.13; which
+   form is nearer silicon was not measured here, and the gap between them
+   is a modelling question for the kit's PSP cards, not for the wiring.
 
 6. Model
 ========

@@ -18,7 +18,12 @@ the first cut, which re-ran its benches with extra probes at tt, ss_cold and
 ten crossed corners. DR-12 to DR-17 come from a review of the work after the
 first cut (the drawn core and the model), made by reading and hand
 arithmetic. The M rows record findings of the model's work, made when the
-model was set beside transistors.
+model was set beside transistors. R4-1 to R4-9 come from a review of the
+design once every row of the specification was met (netlists, layout
+script, a resistance extraction of the same GDS, the kit's antenna deck,
+and the Bluetooth and radio-rule limits), and DR-18 to DR-22 from the
+review of the plan that followed it. DR-18 to DR-20 and R4-6 concern the
+off state, which is not built yet.
 
 Runs named here are ``signoff sim signoff/orma.toml BENCH`` or
 ``signoff run signoff/orma.toml``. The whole-circuit benches simulate the
@@ -435,9 +440,9 @@ caught.
        a 0.2 V carrier, because VDDD started 0.3 mV off before the
        pre-driver's bias had settled.
      - minor
-     - The power deck's start-run length is a parameter (force, 10 ns by
-       default, which the power bench keeps), and the model bench sets it to
-       30 ns (design note 6.4).
+     - The power deck's start-run length is a parameter (force), 30 ns in
+       the power bench and the model bench alike, which both read the
+       window from 60 to 100 ns (design notes 6.4 and 4.10).
      - project row model_storage at every corner and both band edges.
    * - M-5
      - At ss_hot SW rings near 20 % of the rail while ML is on, so the mean of
@@ -459,3 +464,127 @@ caught.
        parameters stay at that edge beyond it (model.Stage.at); the model then
        predicts -31.3 to -23.9 dBm in the high range under the fault.
      - fault cm_10x; test ``OperatingPoint.test_slopes_hold_within_their_span``.
+   * - R4-1
+     - The sign-off extracts capacitance only. Extracted with wire and via
+       resistance too, the first drawn core read -16.1 dBm instead of
+       -10.9 dBm in the high range at ss_hot, 2.480 GHz and 0.2 V carrier,
+       with GH swinging 0.25 to 0.78 V. Each driver's source sat 36 to 43 ohm
+       from VDDD or VSS and 48 to 52 ohm from CDEC.
+     - serious
+     - The core is rewired by rule: every driver's source bus is strapped
+       over its length and dropped to VSS (Metal4 and Metal5) and VDDD
+       (TopMetal1) rails into CDEC's plates, MH's and MF's straps drop onto a
+       Metal4 RAIL sheet to CR (1.5 ohm), the carrier nets run on via arrays,
+       and the VDDD pin sits on CDEC (design notes 5.8, 5.10 and 5.15). The
+       layout script prints each path's resistance against its budget. Most
+       of the remaining loss came from Magic's one line a finger, not from
+       wiring (design note 5.16), so the resistance netlist is merged by
+       device as the signed-off one is.
+     - make rc (power bench on the resistance extraction at tt and ss_hot,
+       both band edges and both carrier levels, against the
+       capacitance-only netlist), recorded in README section 4.5.
+   * - R4-2
+     - The same single cuts carried 0.69 to 0.74 mA of mean current at
+       ff_cold, 1.7 to 1.85 times the 0.4 mA that the kit's process
+       specification allows a Via1 to Via3 cut, and the 1 um Metal4 VDDD and
+       VSS tracks about 2.1 mA.
+     - serious
+     - Via arrays and straps sized with 20 % margin at ff_cold; the drivers'
+       buses are 1.5 um (design note 5.11).
+     - make em (103 straps and cuts, worst 0.80 of the limit with margin,
+       MH's SW bus); a 'tool:' row in signoff/pending, since signoff checks
+       no electromigration.
+   * - R4-3
+     - The kit's antenna deck failed Ant.b on xmn's four gate fingers (gn on
+       xcn's Metal5 plate, cumulative ratio 217 against 200).
+     - serious
+     - xcn has gn on its TopMetal1 plate and RFIN on its Metal5 plate. An
+       antenna diode passed the deck but stopped Magic's resistance
+       extraction (design note 5.9).
+     - make antenna (no violation); a 'tool:' row in signoff/pending, since
+       signoff checks no antennas.
+   * - R4-4
+     - The low range read down to -20.63 dBm at ss_hot, -20.51 dBm at
+       ss_cold and -20.25 dBm in five of the ten mismatch samples, under the
+       Bluetooth minimum of -20 dBm.
+     - serious
+     - XTRACK, an sg13_lv_nmos with its gate at VREF, closes the divider's
+       foot, so both taps rise where the switches are slow, and the low tap
+       is raised (design notes 7.2 to 7.6).
+     - project rows pout_low_floor (every corner, both band edges, both
+       carrier levels) and pout_low_floor_mc (ten samples at tt).
+   * - R4-5
+     - H2 at the antenna in the high range read -42.7 dBm at ss_hot and in
+       one mismatch sample, 1.5 dB under the restricted-band limit of
+       -41.2 dBm EIRP, and about -40.6 dBm at the crossed corner fs_hot_lv.
+     - serious
+     - CM is replaced by a series trap LT-CM at the second harmonic as the
+       L-section's shunt element (design note 7.1). The model carries the
+       trap (model.Match.lt and rlt).
+     - project rows h2_high_dbm, h3_high_dbm and their mismatch rows, at most
+       -47 dBm; make crossed (README section 4.6).
+   * - R4-6
+     - With no carrier the pre-driver draws 0.8 to 1.9 mA and ORMA has no
+       off state.
+     - serious
+     - Not built yet: the off state (EN, standby, wake-up) is the next piece
+       of work.
+     - none yet; listed in signoff/pending.
+   * - R4-7
+     - The match's inductors are ideal L with series R; a drawn 17 nH spiral
+       with an estimated 60 fF at each end moves the impedance at SW at
+       ss_hot from 121 + j16 to 103 + j71 ohm.
+     - minor
+     - None: the specification defines both inductors (and now LT) as lumped
+       Q = 10 models outside the core. The datasheet states the assumption.
+     - the datasheet's application circuit.
+   * - R4-8
+     - On the extracted core MH and ML overlapped by 8.4 fC a period at tt
+       and 16.4 fC at ff_cold, three to five times the schematic block
+       figures.
+     - minor
+     - Recorded after the rewiring: 8.2 fC at tt and 17.2 fC at ff_cold
+       (design note 5.14).
+     - layout/overlap.py on the power bench's deck, README section 4.5.
+   * - R4-9
+     - The benches run only under signoff, and the datasheet gives neither
+       RFIN's input impedance nor the supply current in each state.
+     - minor
+     - Not built yet: a testbench for plain ngspice comes with the off
+       state.
+     - none yet.
+   * - DR-18
+     - When EN falls with the carrier present, CD keeps the pre-driver
+       switching for microseconds and GH reaches SW through MH's overlap
+       capacitance at about -37 dBm.
+     - serious
+     - Planned with the off state: VDDD discharged and GH and GL held at VSS
+       when EN falls.
+     - not built yet.
+   * - DR-19
+     - MF with gate and source at VSS leaks about 75 nA at tt and a wide
+       header 15 to 30 nA, against a standby budget of 0.1 uA.
+     - serious
+     - Planned with the off state: RAIL released once discharged, and every
+       leaker tabulated before the header is sized.
+     - not built yet.
+   * - DR-20
+     - The wake-up inrush left out the pre-driver and the rail, a fixed gate
+       ramp passes half the current at ss_cold that it passes at ff_cold,
+       and a soft start threatens the locked start-up row.
+     - serious
+     - Planned with the off state: a current-limited header at 10 mA.
+     - not built yet.
+   * - DR-21
+     - Centring the low range leaves about 0.1 dB above -20 dBm, less than
+       the 0.3 dB by which the resistance extraction may differ.
+     - serious
+     - The spread is narrowed by XTRACK as well as centred, and the floor is
+       read on the resistance extraction too.
+     - make rc, low range at tt and ss_hot (README section 4.5).
+   * - DR-22
+     - A 2f trap beside CM raised H3 by 2 to 11 dB and detuned at +10 % MIM.
+     - serious
+     - The trap replaces CM as the L-section's shunt element. Both harmonics
+       are read at both MIM corners (ss and ff corners).
+     - rows h2_high_dbm and h3_high_dbm at every corner; make crossed.

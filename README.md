@@ -1,6 +1,6 @@
 # ORMA class-D driver
 
-ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. It puts -20 dBm or -10 dBm of a 2.402 to 2.480 GHz carrier into a 50 ohm antenna, chosen by the RANGE pin, from a 1.2 V supply that it shares with a digital baseband. The switch node toggles between ground and a low rail, and a lumped match raises the antenna's 50 ohm to about 129 ohm at the switch, so a small output comes from full-swing switches. The rail is an open-loop NMOS source follower whose gate is set from the bench reference and RANGE, so output power does not follow the supply. The core (pre-driver, switches, follower and rail capacitor) is drawn by a short gdstk script, and every row below is judged on its extracted layout. A Python model (`orma/model.py`), whose parameters come from block runs at each corner, predicts output power and harmonics on all 40 BLE channels and the supply-ripple sidebands, and is checked against the transistors in CI. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. It puts -20 dBm or -10 dBm of a 2.402 to 2.480 GHz carrier into a 50 ohm antenna, chosen by the RANGE pin, from a 1.2 V supply that it shares with a digital baseband. The switch node toggles between ground and a low rail, and a lumped match raises the antenna's 50 ohm to 114 to 133 ohm at the switch, so a small output comes from full-swing switches. The match's shunt element is a series trap tuned to the second harmonic, which holds H2 at the antenna far under the radio rules' restricted-band limit. The rail is an open-loop NMOS source follower whose gate is set from the bench reference and RANGE, so output power does not follow the supply. The core (pre-driver, switches, follower and rail capacitor) is drawn by a short gdstk script, and every row below is judged on its extracted layout. A Python model (`orma/model.py`), whose parameters come from block runs at each corner, predicts output power and harmonics on all 40 BLE channels and the supply-ripple sidebands, and is checked against the transistors in CI. The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 ## 1 Block diagram
 
@@ -11,7 +11,8 @@ ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. I
  (50 ohm)                                        +-GL--- ML      |
                                                        SW --L1--CB-- M --L2-- ANT (50 ohm)
                                                                      |
-                                                                     CM
+                                                                     LT
+                                                                     CM  (trap at 2fc)
  VREF --[divider, two taps]--TAP--MR (diode)--G--RF--FG--MF (drain VDD)--RAIL--CR, RBL
            IR source into G, matched IR sink out of TAP, IR = V(TAP)/RS
  RANGE --[two inverters]--tap switches
@@ -26,8 +27,8 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 | orma_switch | circuits/orma_switch.spice | MH and ML, NMOS totem pole |
 | orma_follower | circuits/orma_follower.spice | MF, replica MR, rail capacitor CR, bleeder RBL |
 | orma_core | circuits/orma_core.spice, layout/orma_core.py | the three blocks above, drawn |
-| orma_bias | circuits/orma_bias.spice | divider, tap switches, RANGE buffer, IR source and sink, RF and CF |
-| orma_match | circuits/orma_match.spice | L1 and CB in series, CM to ground, L2 to the antenna (Q = 10 inductors) |
+| orma_bias | circuits/orma_bias.spice | divider with its tracking foot XTRACK, tap switches, RANGE buffer, IR source and sink, RF and CF |
+| orma_match | circuits/orma_match.spice | L1 and CB in series, the trap LT and CM to ground, L2 to the antenna (Q = 10 inductors) |
 | orma | circuits/orma.spice | top level, with the estimated wire loads outside the core in circuits/orma_wires.spice |
 
 ## 2 Results
@@ -106,31 +107,31 @@ Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiate
 
 | Bench | What it does | Simulated time |
 |---|---|---|
-| power | both ranges, each at 0.4 V and at 0.2 V carrier; output power, H2, H3, supply power and current, efficiency, storage charge | 4 x (2 x 10 ns + 200 ns) |
-| ripple | high range with 20 mV peak at 10 MHz on VDD, at 0.4 V and 0.2 V carrier; both sidebands and the worse, rail and VDDD ripple, storage charge | 2 x (2 x 10 ns + 460 ns) |
-| range | RANGE falls at 100 ns and rises at 550 ns with 1 ns edges; time to within 1 dB of the final output power, storage charge before the first edge | 2 x 10 ns + 1000 ns |
+| power | both ranges, each at 0.4 V and at 0.2 V carrier; output power, H2 and H3 in dBc and in dBm at the antenna, supply power and current, efficiency, storage charge | 4 x (2 x 30 ns + 100 ns) |
+| ripple | high range with 20 mV peak at 10 MHz on VDD, at 0.4 V and 0.2 V carrier; both sidebands and the worse, rail and VDDD ripple, storage charge | 2 x (2 x 10 ns + 300 ns) |
+| range | RANGE falls at 100 ns and rises at 360 ns with 1 ns edges; time to within 1 dB of the final output power, storage charge before the first edge | 2 x 10 ns + 620 ns |
 | stability | 50 uA drawn from RAIL from 150 ns to 275 ns, carrier running; overshoot of the rail averaged over whole carrier periods, storage charge before the step | 2 x 10 ns + 400 ns |
 | pause | high range, the carrier stops from 50 ns to 350 ns and resumes; time to within 1 dB of the final output power after it returns, supply current while it is absent | 2 x 10 ns + 600 ns |
-| startup | VDD, VREF and RANGE ramp from zero in 100 ns, no .ic; time to within 1 dB of the final output power | 1500 ns |
+| startup | VDD, VREF and RANGE ramp from zero in 100 ns, no .ic; time to within 1 dB of the final output power | 1100 ns |
 
-Every bench but startup starts from the loaded state at its corner. Two 10 ns runs hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share.
+Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the range, ripple, stability, pause and start-up benches, which read output power, sidebands and cycle means, run at 8 ps (design notes 4.5 to 4.10).
 
-The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of SW's pulse centre and of the rail current, and an AC and noise run of the rail and VDDD. It then runs the whole circuit on transistors from the power and ripple decks (40 ns of output power after a 30 ns start, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
+The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of the delay and gain of SW's fundamental and of the rail current, and an AC and noise run of the rail and VDDD. SW's edges are timed between their 40 % and 60 % crossings (design note 6.8). It then runs the whole circuit on transistors from the power and ripple decks (the power bench's own 40 ns window after 60 ns, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
 
 | Bench | What it does | Simulated time |
 |---|---|---|
 | prediction | block runs, then the model on 40 channels, both ranges and both carrier levels; rail noise as AM, an estimate | 16 x 60 ns of stage runs, DC, AC and noise |
-| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 60 ns and 6 x 140 ns of stage runs, 4 x (2 x 30 ns + 60 ns), 2 x (2 x 10 ns + 300 ns) |
+| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 60 ns and 6 x 140 ns of stage runs at 8 ps, 4 x (2 x 30 ns + 100 ns), 2 x (2 x 10 ns + 300 ns) |
 
 The block benches in `benches/blocks/` are not bound to rows and run on the schematic. `make blocks` runs them at the four corners and writes `build/blocks.txt`. `benches/core.sp` is the core's own bench in `signoff/orma_core.toml`.
 
 ### 4.3 Tests
 
-`make test` runs three files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, and the bench's crossing, edge, pulse-centre, period-mean and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails. No case is a listed miss.
+`make test` runs six files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, the trap's impedance at its resonance and its equivalent capacitance at the carrier, the match checked at f, 2f and 3f, and the bench's crossing, edge (a clean trapezoid in both orders, a wiggle and a shoulder on either side of 20 %), period-mean, per-period phasor and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails; with `--rc`, fingers on nodes of their own merge, the device's own strips are dropped and the wiring to other devices is kept. `tests/test_em.py` checks the electromigration limits and table (a strap that just passes and one that just fails, currents of several devices adding, a missing device, report or figure failing) and the antenna report reader, `tests/test_rc.py` the resistance comparison (just within and just over in either sign, a missing point or case failing), and `tests/test_overlap.py` how the overlap script finds MH and ML in the extracted netlist. No case is a listed miss.
 
 ### 4.4 Block figures
 
-The block benches were run with `make blocks` (`signoff sim signoff/orma.toml predriver input switch rail --corner tt,ss_hot,ss_cold,ff_cold`) on 2026-12-20, on the final sizes. They instantiate the schematic blocks (orma_filter, orma_predriver, orma_switch, orma_match, orma_follower, orma_bias), not the extracted core, and carry no wire loads. The pre-driver bench drives the pre-driver from 0.4 V at 2.441 GHz into orma_switch and orma_match with the rail held at 0.36 V; the input bench does the same at 0.2 V and 2.480 GHz. The budgets are the plan's. The PM estimate is the pre-driver bench's formula from S after the filter, not a transistor figure of the whole circuit (section 4.7 gives those).
+The block benches were run with `make blocks` (`signoff sim signoff/orma.toml predriver input switch rail --corner tt,ss_hot,ss_cold,ff_cold`) on 2026-12-20, before the trap match and XTRACK (design notes 7.1 and 7.4); the pre-driver, switch and follower are unchanged since, but the rows of the match, the rail, IR and the VREF current are not. With the trap, the switch bench gives 113.9 to 132.6 ohm at SW, 34.3 to 43.8 dB of rejection at 2fc and 30.8 to 31.4 dB at 3fc (tt, ss_hot and ff_cold, both band edges); XTRACK's figures are in design note 7.4. They instantiate the schematic blocks (orma_filter, orma_predriver, orma_switch, orma_match, orma_follower, orma_bias), not the extracted core, and carry no wire loads. The pre-driver bench drives the pre-driver from 0.4 V at 2.441 GHz into orma_switch and orma_match with the rail held at 0.36 V; the input bench does the same at 0.2 V and 2.480 GHz. The budgets are the plan's. The PM estimate is the pre-driver bench's formula from S after the filter, not a transistor figure of the whole circuit (section 4.7 gives those).
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Budget |
 |---|---|---|---|---|---|
@@ -165,7 +166,7 @@ The pre-driver power, GL's duty at every corner but ff_cold, the switch-node cap
 
 ### 4.5 Layout
 
-The core is drawn by `layout/orma_core.py` (`make layout`) into `build/layout/orma_core.gds`, which is never committed. The kit's PCells are generated by KLayout one at a time (`layout/pcells.py`), and the script places them on named rows and wires them by hand. The core measures 394 um by 158 um (62,276 um2), and Magic extracts 711 fF of wiring capacitance from it.
+The core is drawn by `layout/orma_core.py` (`make layout`) into `build/layout/orma_core.gds`, which is never committed. The kit's PCells are generated by KLayout one at a time (`layout/pcells.py`), and the script places them on named rows and wires them by hand. The core measures 67,876 um2, and Magic extracts 832 fF of wiring capacitance from it.
 
 ![Layout of orma_core](doc/layout.png)
 
@@ -175,11 +176,41 @@ The matching that the core needs is drawn as follows.
 |---|---|
 | MF and MR | one row of 5 um by 1 um fingers in the order dummy, MF x5, MR, MF x10, MR, MF x5, dummy, all in one orientation |
 | drivers | each NMOS and PMOS pair is a mirror image about the pair's axis, with its split gates on tracks side by side |
-| GH and GL | routes of 58.6 um and 50.1 um from the drivers to MH and ML |
-| RAIL, SW, VSS | wide buses along the switch and follower rows |
-| CR and CDEC | a grid of large MIM plates (five of 73 um for CR, two of 70 um for CDEC) beside the devices |
+| GH and GL | routes from the drivers to MH and ML, GH 1 um wide below the driver row |
+| RAIL, SW, VSS | MH's and MF's RAIL straps dropped onto one Metal4 sheet to CR; wide SW and VSS buses along the switch rows |
+| CR and CDEC | a grid of large MIM plates (five of 73 um for CR, two of 70 um for CDEC) beside the devices; the VDDD pin sits on CDEC's TopMetal1 join |
 
-`signoff/orma_core.toml` judges the core alone at its own corners (tt at 1.20 V and 27 C, ss at 1.08 V and 70 C, ff at 1.32 V and 0 C): zero DRC errors with the kit's KLayout deck, an LVS match, and the row core_swing (SW swings at least 150 mV into 700 ohm) on the extracted core. Its planted fault `missing_via` (tests/faults/missing_via.patch) leaves out the Via1 row of ML's gate, and LVS catches it. Antenna and density rules are not run.
+The wiring is sized by rule, not by trial. Every driver's source bus is strapped over its length and dropped to a VSS rail (Metal4 and Metal5) and a VDDD rail (TopMetal1) that run under the driver row into CDEC's plates, and the carrier nets run on via arrays. When it runs, the layout script prints each strap's current budget beside its cuts and width, and each path's resistance against its rule, as the table below gives it (from `make layout`).
+
+| Path | Resistance (ohm) | Rule (ohm) |
+|---|---|---|
+| MH drain to CR, ML source to VSS | 1.47, 0.60 | a tenth of the on-resistance at ss_cold, 2.30 |
+| drivers' sources to CDEC | 0.93 to 2.27 | a tenth of each driver's on-resistance at ss_cold, 5.73 and up |
+| GH, GL | 8.16, 10.02 | R times the gate load at most a tenth of the edge at ss_cold, 17.73 and 50.00 |
+| SX and the coupled gates | 19.3 to 37.5 | the same rule, 26.8 (SX) and 48.8 (gp) the tightest |
+
+Three make targets check what signoff does not. Each stands in `signoff/pending` as a row whose reason starts with 'tool:', with its last result.
+
+| Target | What it runs | Result on the final layout |
+|---|---|---|
+| `make antenna` | the kit's KLayout antenna deck on orma_core, one thread, into `build/antenna.txt` | no violation (run of 2026-12-21 on the final layout) |
+| `make em` | the power bench's high range at ff_cold and 2.402 GHz on the schematic core, each device's mean drain current, and every strap and cut of the drivers, switches and rail against the kit's process specification (section 2.15) less 20 %, into `build/em.txt` | all 103 straps and cuts within their limit; the worst is MH's 2 um SW bus on Metal1 at 1.31 mA, 0.82 of its 1.6 mA (run of 2026-12-21) |
+| `make rc` | the power bench at tt and ss_hot, both band edges, on the core extracted with wire and via resistance (`signoff/rc/orma_rc.toml`) against the capacitance-only netlist, into `build/rc.txt` | table below |
+
+The last `make rc` on the final layout gave the table below (run of 2026-12-21, extracted core with resistance, fingers merged by `layout/merge.py --rc` as in the signed-off netlist, against the capacitance-only netlist at the same points; schematic filter, bias and match). Each cell gives capacitance only / with resistance.
+
+| Point | High range, 0.2 V (dBm) | High range, 0.4 V (dBm) | Low range, 0.2 V (dBm) | Low range, 0.4 V (dBm) | H2 high, worse level (dBc) | H2 low, worse level (dBc) |
+|---|---|---|---|---|---|---|
+| tt, 2.402 GHz | -9.70 / -9.84 | -9.63 / -9.74 | -18.89 / -18.98 | -19.00 / -19.07 | -61.7 / -61.0 | -74.4 / -70.2 |
+| tt, 2.480 GHz | -9.73 / -9.87 | -9.64 / -9.75 | -18.93 / -19.03 | -19.04 / -19.11 | -59.4 / -58.7 | -72.8 / -69.0 |
+| ss_hot, 2.402 GHz | -11.02 / -11.23 | -10.60 / -10.74 | -19.28 / -19.43 | -19.21 / -19.30 | -52.6 / -51.9 | -64.6 / -62.5 |
+| ss_hot, 2.480 GHz | -11.16 / -11.40 | -10.63 / -10.77 | -19.38 / -19.54 | -19.27 / -19.36 | -48.2 / -47.6 | -62.1 / -59.4 |
+
+Resistance costs at most 0.23 dB of output power (ss_hot, 2.480 GHz, 0.2 V carrier), inside the 0.3 dB budget, and the low range stays above the -20 dBm floor at -19.54 dBm. H2 in the high range moves by at most 0.7 dB. H2 in the low range moves by 2.1 to 9.5 dB, over the 2 dB budget, at levels of -59 dBc and below, 34 dB under the specification's -25 dBc; this miss stands in `signoff/pending`. On Magic's own netlist, with one line for every finger, the same points read up to 3.2 dB lower, which design note 5.16 traces to the finger form rather than to the wiring.
+
+The channel overlap of MH and ML on the extracted core reads 8.2 fC a period at tt and 17.2 fC at ff_cold (`layout/overlap.py` on the power bench's deck, high range, 0.4 V carrier, 2.441 GHz), against 8.4 and 16.4 fC before the rewiring and 1.7 and 5.6 fC on the schematic blocks (section 4.4).
+
+`signoff/orma_core.toml` judges the core alone at its own corners (tt at 1.20 V and 27 C, ss at 1.08 V and 70 C, ff at 1.32 V and 0 C): zero DRC errors with the kit's KLayout deck, an LVS match, and the row core_swing (SW swings at least 150 mV into 700 ohm) on the extracted core. Its planted fault `missing_via` (tests/faults/missing_via.patch) leaves out the Via1 row of ML's gate, and LVS catches it. Density rules are not run.
 
 `make extract` runs `signoff extract` and `layout/merge.py`, which merges the 113 MOS lines of Magic's flat netlist into 15, one for each device (summed widths, fingers, areas and perimeters), and keeps every capacitor. The orma_core cell of `signoff/orma.toml` names that netlist as its `extracted` netlist, so every row of that configuration runs on the drawn core. Each run's `cells.spice` opens with `* orma_core, extracted by the project`, and the deck holds no schematic copy of orma_core. Inside the core the estimated wire loads are dropped; the routes to SW's pad and from CF to FG keep theirs.
 
@@ -225,7 +256,7 @@ Against the plan's block budgets, the rail ripple is 2.0 to 2.2 mV at ss_bcs_hot
 
 ### 4.7 Ripple frequency
 
-`make ripple-sweep` runs the ripple bench at 1, 3, 10 and 30 MHz at the four locked corners, from the loaded start and over at least two ripple periods (`fripple` and `window` are deck parameters), and writes `build/ripple_sweep.txt`, failed runs included. `SWEEP_FC` sets the band edges; by default it is 2.480 GHz alone, where the spur row read its worst figure in the CI run. The table comes from the run of 2026-12-20 (`make ripple-sweep`), on the extracted core, with 20 mV peak of ripple on VDD in the high range; each figure is the worse sideband, at 0.4 V and at 0.2 V carrier. A 1 MHz run took 14 to 17 minutes of one core, and the others 2 to 6 minutes.
+`make ripple-sweep` runs the ripple bench at 1, 3, 10 and 30 MHz at the four locked corners, from the loaded start and over at least two ripple periods (`fripple` and `window` are deck parameters), and writes `build/ripple_sweep.txt`, failed runs included. `SWEEP_FC` sets the band edges; by default it is 2.480 GHz alone, where the spur row read its worst figure in the CI run. The table comes from the run of 2026-12-20 (`make ripple-sweep`), on the extracted core, with 20 mV peak of ripple on VDD in the high range; each figure is the worse sideband, at 0.4 V and at 0.2 V carrier. A 1 MHz run took 14 to 17 minutes of one core, and the others 2 to 6 minutes. The sweep was not rerun after the trap match, XTRACK and the rewiring, so the table below is of the earlier circuit.
 
 Each cell gives the worse sideband in dBc at 0.4 V / 0.2 V carrier.
 
