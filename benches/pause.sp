@@ -56,7 +56,7 @@ if $&newton
   alterparam rforce = 0.1
   reset
   save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
   meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -73,7 +73,7 @@ if $&newton
   alterparam rail_start = 0.31
   reset
   save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
   meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -91,7 +91,7 @@ end
 
 * measuring run
 save v(ant) i(vdd) v(xorma.rail)
-tran 1p 600n 40n $&tmax
+tran $&tmax 600n 40n $&tmax
 wrdata pause1.txt v(ant) i(vdd) v(xorma.rail)
 echo "pause1.txt $&carrier 1 $&level" > runs.txt
 .endc

@@ -66,7 +66,7 @@ foreach case 1 2 3 4
     alterparam rforce = 0.1
     reset
     save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p $&force_stop 0 4p
+    tran 4p $&force_stop 0 4p
     let from = $&force_stop - 10/$&carrier
     meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
     meas tran force_rail1 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
@@ -84,7 +84,7 @@ foreach case 1 2 3 4
     alterparam rail_start = $&lower
     reset
     save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p $&force_stop 0 4p
+    tran 4p $&force_stop 0 4p
     let from = $&force_stop - 10/$&carrier
     meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
     meas tran force_rail2 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
@@ -102,7 +102,7 @@ foreach case 1 2 3 4
 * measuring run
   reset
   save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-  tran 1p 100n 55n 4p
+  tran 4p 90n 45n 4p
   wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
   echo "power{$case}.txt $&carrier $ranges[$case] $levels[$case]" >> runs.txt
 end

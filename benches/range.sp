@@ -50,7 +50,7 @@ if $&newton
   alterparam rforce = 0.1
   reset
   save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
   meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -67,7 +67,7 @@ if $&newton
   alterparam rail_start = 0.31
   reset
   save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
   meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -87,7 +87,7 @@ end
 * Each state is held 260 ns, so a settling time up to 210 ns can be read
 * against the state's last 50 ns, and a longer one fails.
 save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
-tran 1p 620n 75n $&tmax
+tran $&tmax 620n 75n $&tmax
 wrdata range1.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
 echo "range1.txt $&carrier 1 0.4" > runs.txt
 .endc

@@ -70,7 +70,7 @@ foreach case 1 2
     alterparam rippled = 0
     reset
     save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p 10n 0 4p
+    tran 4p 10n 0 4p
     let from = 10n - 10/$&carrier
     meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
     meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -89,7 +89,7 @@ foreach case 1 2
     alterparam rail_start = 0.31
     reset
     save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-    tran 1p 10n 0 4p
+    tran 4p 10n 0 4p
     let from = 10n - 10/$&carrier
     meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
     meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -114,7 +114,7 @@ foreach case 1 2
 * (ORMA design notes, 4.5).
   reset
   save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-  tran 1p $&stop $&first $&tmax
+  tran $&tmax $&stop $&first $&tmax
   wrdata ripple{$case}.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
   echo "ripple{$case}.txt $&carrier 1 $levels[$case] fripple=$&offset window=$&span" >> runs.txt
 end

@@ -53,7 +53,7 @@ if $&newton
   alterparam rforce = 0.1
   reset
   save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
   meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -70,7 +70,7 @@ if $&newton
   alterparam rail_start = 0.31
   reset
   save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
-  tran 1p 10n 0 4p
+  tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
   meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
   meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
@@ -88,7 +88,7 @@ end
 
 * measuring run
 save i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-tran 1p 400n 80n $&tmax
+tran $&tmax 400n 80n $&tmax
 wrdata stability1.txt i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
 echo "stability1.txt $&carrier 1 0.4" > runs.txt
 .endc

@@ -30,7 +30,7 @@ set wr_vecnames
 * A settling time up to 1000 ns, the limit, can be read against the last
 * 100 ns; a later one reads as a failure.
 save v(ant) v(xorma.rail) v(xorma.vddd)
-tran 1p 1100n 0 $&tmax
+tran $&tmax 1100n 0 $&tmax
 wrdata startup1.txt v(ant) v(xorma.rail) v(xorma.vddd)
 echo "startup1.txt $&carrier 1 0.4" > runs.txt
 .endc

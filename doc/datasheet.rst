@@ -13,11 +13,14 @@ ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2.
 It delivers -10 dBm or -20 dBm of a 2.402 to 2.480 GHz carrier into a 50 ohm
 antenna, chosen by the RANGE pin, from a 1.08 to 1.32 V supply that it shares
 with a digital baseband. Two NMOS switches toggle the switch node SW between
-ground and a low rail, and a lumped match raises the antenna's 50 ohm to about
-129 ohm at SW, so a small output comes from full-swing switches. The rail is
-an open-loop NMOS source follower whose gate is set from the bench reference
-VREF and RANGE, so the output power does not follow the supply. A split-gate
-pre-driver on a filtered supply VDDD keeps supply ripple off the carrier.
+ground and a low rail, and a lumped match raises the antenna's 50 ohm to 114
+to 133 ohm at SW, so a small output comes from full-swing switches. The
+match's shunt element is a series trap tuned near the second harmonic, which
+holds H2 at the antenna far under the restricted-band limit of the US radio
+rules. The rail is an open-loop NMOS source follower whose gate is set from
+the reference VREF and RANGE, so the output power does not follow the supply.
+A split-gate pre-driver on a filtered supply VDDD keeps supply ripple off the
+carrier.
 
 The block diagram shows the signal path and the rail path.
 
@@ -29,15 +32,23 @@ The block diagram shows the signal path and the rail path.
    (50 ohm)                                        +-GL--- ML      |
                                                          SW --L1--CB-- M --L2-- ANT (50 ohm)
                                                                        |
-                                                                       CM
-   VREF --[divider, two taps]--TAP--MR (diode)--G--RF--FG--MF (drain VDD)--RAIL--CR, RBL
+                                                                       LT
+                                                                       CM  (trap at 2fc)
+   VREF --[divider, XTRACK, two taps]--TAP--MR (diode)--G--RF--FG--MF (drain VDD)--RAIL--CR, RBL
              IR source into G, matched IR sink out of TAP, IR = V(TAP)/RS
    RANGE --[two inverters]--tap switches
 
-The drawn core (orma_core) holds the pre-driver with its local decoupling, the
-switches, the follower with its replica, and the rail capacitor CR. The VDDD
-filter, the bias block and the match stay schematic, and the two inductors of
-the match are lumped models with a Q of 10, outside the drawn core.
+The drawn core (orma_core) holds the pre-driver with its local decoupling
+CDEC, the switches, the follower with its replica, and the rail capacitor CR.
+The VDDD filter, the bias block and the match stay schematic, and the three
+inductors of the match are lumped models with a Q of 10, outside the drawn
+core. The reference divider is closed at its foot by XTRACK, an sg13_lv_nmos
+in triode with its gate at VREF. Its resistance rises with slow devices and
+with heat, so both taps rise where the switches give the least power, and
+the low range stays above the Bluetooth minimum of -20 dBm at every corner.
+
+ORMA has no off state yet. Without a carrier the pre-driver keeps drawing
+current (section 3.3), and no enable pin exists (section 8).
 
 2. Pins
 =======
@@ -53,14 +64,14 @@ The top cell ``orma`` has six pins.
      - Level
    * - RFIN
      - input
-     - carrier sine, 2.402 to 2.480 GHz, 0.4 V peak open-circuit behind 50 ohm;
-       works from 0.2 V peak
+     - carrier sine, 2.402 to 2.480 GHz, 0.4 V peak open-circuit behind
+       50 ohm, and works from 0.2 V peak
    * - RANGE
      - input
      - static CMOS level, high selects -10 dBm and low selects -20 dBm
    * - VREF
      - input
-     - 0.600 V through 1 kohm; the IP draws at most 20 uA
+     - 0.600 V through 1 kohm, at most 20 uA drawn
    * - ANT
      - output
      - 50 ohm antenna, no DC path to the switch
@@ -74,24 +85,32 @@ The top cell ``orma`` has six pins.
 3. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of 2026-12-20 recorded in
-README section 4.8 (``signoff run signoff/orma.toml``), on the extracted core
-with the schematic orma_filter, orma_bias and orma_match and the estimated
-wire loads outside the core. The four corners are tt (1.20 V, 27 C), ss_hot
-(1.08 V, 70 C, worst-case resistors and capacitors), ss_cold (1.08 V, 0 C,
-worst case) and ff_cold (1.32 V, 0 C, best case). Each figure covers both
-carrier levels (0.4 V and 0.2 V peak) and, where the row says so, both band
-edges.
+Every figure in this section comes from the CI run of 2026-12-21 recorded in
+README section 4.8 (``signoff run signoff/orma.toml``). Each bench simulates
+the extracted layout of the core with the schematic orma_filter, orma_bias
+and orma_match and the estimated wire loads outside the core. The sign-off
+table labels every row 'met on the schematic' even so, because the drawn core
+enters the decks as the cell's extracted netlist, which README section 2
+explains. The four corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C,
+worst-case resistors and capacitors), ss_cold (1.08 V, 0 C, worst case) and
+ff_cold (1.32 V, 0 C, best case). Each figure covers both carrier levels
+(0.4 V and 0.2 V peak) and, where the row says so, both band edges.
 
 3.1 Over the four corners
 -------------------------
 
 The table gives the minimum and maximum over the four corners and the typical
-figure at tt, with the specification's limit.
+figure at tt, with the limit. Limits marked as project rows are the
+project's own. The low range's floor is the Bluetooth minimum output power
+of -20 dBm (45-nm SOI CMOS Bluetooth Electrochemical Sensor for Continuous
+Glucose Monitoring, section 1.3.1, Table 1.1). The second harmonic of the
+band falls in a restricted band of the US radio rules, whose limit is
+-41.2 dBm EIRP, and H2 and H3 at ANT are held about 6 dB under it for a
+0 dBi antenna.
 
 .. list-table::
    :header-rows: 1
-   :widths: 34 20 10 14 10 8 14
+   :widths: 30 22 10 14 10 6 16
 
    * - Parameter
      - Conditions
@@ -102,125 +121,172 @@ figure at tt, with the specification's limit.
      - Limit
    * - Output power, high range
      - RANGE high, both band edges
-     - -10.89
-     - -9.64 to -9.58
-     - -9.14
+     - -11.16
+     - -9.73 to -9.63
+     - -9.18
+     - dBm
+     - -12 to -8
+   * - Output power, high range, mid-band
+     - RANGE high, 2.441 GHz
+     - -11.09
+     - -9.72 to -9.63
+     - -9.18
      - dBm
      - -12 to -8
    * - Output power, low range
      - RANGE low, both band edges
-     - -20.63
-     - -19.97 to -19.81
-     - -19.33
+     - -19.68
+     - -19.04 to -18.89
+     - -18.63
      - dBm
-     - -22 to -18
+     - -22 to -18, and at least -20 (project row)
    * - Second harmonic, high range
      - at ANT
-     - -40.9
-     - -40.2 to -35.4
-     - -31.8
+     - -66.5
+     - -66.5 to -59.4
+     - -48.2
      - dBc
      - at most -25
    * - Third harmonic, high range
      - at ANT
-     - -50.1
-     - -44.4 to -42.4
-     - -40.2
+     - -49.5
+     - -43.8 to -42.4
+     - -41.9
      - dBc
      - at most -25
+   * - Second harmonic power, high range
+     - at ANT
+     - -76.1
+     - -76.1 to -69.1
+     - -59.4
+     - dBm
+     - at most -47 (project row)
+   * - Third harmonic power, high range
+     - at ANT
+     - -60.7
+     - -53.5 to -52.0
+     - -51.1
+     - dBm
+     - at most -47 (project row)
    * - Second harmonic, low range
      - at ANT
-     - -59.8
-     - -59.8 to -49.7
-     - -38.3
+     - -84.3
+     - -84.3 to -72.8
+     - -57.2
      - dBc
      - at most -25
    * - Third harmonic, low range
      - at ANT
-     - -44.1
-     - -41.6 to -40.2
-     - -38.8
+     - -42.2
+     - -41.0 to -40.5
+     - -40.5
      - dBc
      - at most -25
    * - Supply power, high range
      - tt only, both band edges
      -
-     - 2.81 to 2.87
+     - 2.87 to 2.95
      -
      - mW
      - at most 3.0
    * - Efficiency, high range
-     - tt only
+     - tt only, 2.441 GHz
      -
-     - 3.84 to 3.88
+     - 3.70 to 3.73
      -
      - %
      - goal 10
    * - Ripple spur, worse sideband
      - 20 mV peak at 10 MHz on VDD, high range
-     - -48.8
-     - -48.3 to -47.2
-     - -42.8
+     - -48.6
+     - -48.6 to -47.0
+     - -41.5
      - dBc
      - at most -40
    * - Settling after RANGE rises
      - to within 1 dB of final power
-     - 51.3
-     - 64.0 to 64.1
-     - 79.7
+     - 48.9
+     - 60.1
+     - 72.2
      - ns
      - at most 200
    * - Settling after RANGE falls
      - to within 1 dB of final power
-     - 63.3
-     - 80.6 to 80.7
-     - 104.9
+     - 62.0
+     - 78.7
+     - 100.7
      - ns
      - at most 200
    * - Rail overshoot
      - 50 uA load step on RAIL, carrier running
-     - 10.9
-     - 14.2
-     - 17.2
+     - 11.1
+     - 14.4
+     - 17.3
      - %
      - at most 20
    * - Start-up
      - VDD, VREF and RANGE ramp in 100 ns
-     - 179
+     - 178
      - 219
-     - 276
+     - 275
      - ns
      - at most 1000
    * - Settling after a 300 ns carrier pause
      - high range
-     - 7.6
-     - 10.0
-     - 13.3
+     - 7.5
+     - 9.8
+     - 12.8
      - ns
      - at most 200 (project row)
-   * - Output power, low range, mismatch
-     - 10 samples at tt, fixed seeds
-     - -20.25
-     -
-     - -19.55
+
+Ten mismatch samples at tt and 2.441 GHz, with fixed seeds, give the figures
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 14 8 24
+
+   * - Parameter
+     - Min
+     - Max
+     - Unit
+     - Limit
+   * - Output power, low range
+     - -19.58
+     - -18.61
      - dBm
-     - -22 to -18
-   * - Second harmonic, high range, mismatch
-     - 10 samples at tt, fixed seeds
-     - -41.1
-     -
-     - -32.9
+     - -22 to -18, and at least -20 (project row)
+   * - Second harmonic, high range
+     - -68.3
+     - -59.7
      - dBc
      - at most -25
+   * - Second harmonic power at ANT, high range
+     - -78.0
+     - -69.7
+     - dBm
+     - at most -47 (project row)
+   * - Third harmonic power at ANT, high range
+     - -54.2
+     - -51.9
+     - dBm
+     - at most -47 (project row)
 
-The stretch goals are missed. The efficiency is 3.84 % against 10 % at tt,
-and the worst ripple spur is -42.8 dBc against -50 dBc.
+Every row is met. The least margins are the supply power, 2.95 mW at tt and
+2.480 GHz against 3.0 mW, the ripple spur, -41.5 dBc at ss_hot and 2.480 GHz
+with a 0.2 V carrier against -40 dBc, and the low range against the -20 dBm
+floor, -19.68 dBm at ss_cold and 2.480 GHz with a 0.2 V carrier. H3 at ANT
+reads -51.1 dBm at worst (ff_cold, 2.480 GHz), 4 dB under its -47 dBm, and
+H2 at ANT -59.4 dBm (ss_hot, 2.480 GHz). Over mismatch the low range reads
+-19.58 dBm at worst (sample 2) and -18.61 dBm at best (sample 6). The
+stretch goals are missed. The efficiency is 3.70 to 3.73 % against 10 % at
+tt, and the worst ripple spur is -41.5 dBc against -50 dBc.
 
 3.2 By corner
 -------------
 
 The table gives each corner's range over both band edges and both carrier
-levels.
+levels, and the worst figure where one is given.
 
 .. list-table::
    :header-rows: 1
@@ -232,49 +298,111 @@ levels.
      - ss_cold
      - ff_cold
    * - Output power, high range (dBm)
-     - -9.64 to -9.58
-     - -10.89 to -10.52
-     - -10.58 to -10.34
-     - -9.17 to -9.14
+     - -9.73 to -9.63
+     - -11.16 to -10.60
+     - -10.80 to -10.46
+     - -9.20 to -9.18
    * - Output power, low range (dBm)
-     - -19.97 to -19.81
-     - -20.63 to -20.56
-     - -20.51 to -20.45
-     - -19.59 to -19.33
+     - -19.04 to -18.89
+     - -19.38 to -19.21
+     - -19.68 to -19.54
+     - -18.90 to -18.63
    * - Worst H2, high / low (dBc)
-     - -35.4 / -49.7
-     - -31.8 / -44.6
-     - -35.4 / -38.3
-     - -35.3 / -39.4
+     - -59.4 / -72.8
+     - -48.2 / -62.1
+     - -51.9 / -57.2
+     - -54.6 / -59.8
    * - Worst H3, high / low (dBc)
-     - -42.4 / -40.2
-     - -45.3 / -42.2
-     - -44.7 / -42.2
-     - -40.2 / -38.8
+     - -42.4 / -40.5
+     - -43.9 / -41.2
+     - -43.3 / -41.1
+     - -41.9 / -40.6
+   * - Worst H2 / H3 at ANT, high range (dBm)
+     - -69.1 / -52.0
+     - -59.4 / -54.6
+     - -62.7 / -53.8
+     - -63.8 / -51.1
    * - Ripple spur (dBc)
-     - -48.3 to -47.2
-     - -45.9 to -42.8
-     - -45.8 to -43.9
-     - -48.8 to -47.7
-   * - Settling after RANGE rises / falls (ns)
-     - 64.1 / 80.7
-     - 79.7 / 104.9
-     - 66.8 / 88.5
-     - 51.3 / 63.3
+     - -48.6 to -47.0
+     - -45.5 to -41.5
+     - -45.3 to -43.0
+     - -48.5 to -47.8
+   * - Settling after RANGE rises / falls, worst (ns)
+     - 60.1 / 78.7
+     - 72.2 / 100.7
+     - 62.2 / 86.6
+     - 49.0 / 62.1
    * - Rail overshoot (%)
-     - 14.2
-     - 10.9
-     - 12.4
-     - 17.2
+     - 14.4
+     - 11.1
+     - 12.7
+     - 17.3
    * - Start-up (ns)
      - 219
-     - 276
-     - 258
-     - 179
+     - 275
+     - 257
+     - 178
+   * - Settling after a carrier pause (ns)
+     - 9.8
+     - 12.8
+     - 9.3
+     - 7.5
 
 The same run holds the storage charge of CD, CR and CF over each bench's
-window under 0.5 % of the supply's charge (worst 0.40 % in the power bench at
-ss_hot, 2.480 GHz), so no figure above is read on a settling transient.
+window under 0.5 % of the supply's charge, so no figure above is read on a
+settling transient. The worst is 0.36 % in the power bench at ss_hot and
+2.480 GHz, and the ripple, range and stability benches read at most 0.06 %,
+0.17 % and 0.12 %.
+
+3.3 Supply current
+------------------
+
+The power bench gives the mean supply current with the carrier running, and
+the pause bench gives it while the carrier is absent in the high range. The
+table gives each corner's range over both band edges and both carrier levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - State
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - High range, carrier running (mA)
+     - 2.39 to 2.46
+     - 1.92 to 2.10
+     - 1.93 to 2.10
+     - 2.80 to 2.92
+   * - Low range, carrier running (mA)
+     - 2.01 to 2.07
+     - 1.60 to 1.77
+     - 1.60 to 1.75
+     - 2.38 to 2.52
+   * - High range, carrier absent (mA)
+     - 1.48
+     - 1.02
+     - 0.94
+     - 2.05
+
+Most of the current without a carrier is the pre-driver's bias, since every
+split-gate stage is biased at its switching point. There is no standby state
+(section 8).
+
+3.4 Spectrum and range change
+-----------------------------
+
+The plots come from the same CI run at tt, on the extracted core. The first
+is the output spectrum in the high range at 2.441 GHz with a 0.4 V carrier
+(power bench), and the second the output power as RANGE falls and rises at
+2.402 GHz (range bench).
+
+.. image:: spectrum.png
+   :alt: Output spectrum at ANT, high range, tt
+
+.. image:: range.png
+   :alt: Output power as RANGE falls and rises, tt
 
 4. Model
 ========
@@ -286,34 +414,43 @@ The Python model (``orma/model.py``) maps the rail voltage, RANGE, the
 switches' on-resistance, the inductors' Q and the channel to output power and
 harmonics, and maps supply ripple to AM and PM sidebands. SW is a trapezoid
 between ground and the rail with the duty, the non-overlap and the edge times
-of the switching stage. Each harmonic drives the on-resistance (MH's for the
-duty and ML's for the rest) in series with the impedance that orma_match
+of the switching stage. Each edge is timed on its slope between its 40 % and
+60 % crossings, because after its fall SW rests on a shoulder near 20 % of
+the rail (design note 6.8). Each harmonic drives the on-resistance (MH's for
+the duty and ML's for the rest) in series with the impedance that orma_match
 presents at that harmonic, and the match's transfer gives the antenna's
-harmonics. The rail current is the current that flows while MH is on plus the
-charge of SW's capacitance, and the rail is solved against the follower's
-load line, so a change of the match changes the rail. The AM path adds the
-rail's ripple and the on-resistance's response to VDDD. The PM path is the
-pre-driver's delay against VDDD and the rail. Both are carried as complex
-phasors, so the two sidebands differ.
+harmonics. The match holds the trap LT-CM with its series loss. The rail
+current is the current that flows while MH is on plus the charge of SW's
+capacitance, and the rail is solved against the follower's load line, so a
+change of the match changes the rail. The AM path adds the rail's ripple and
+the gain of SW's fundamental against VDDD. The PM path is the delay of SW's
+fundamental against VDDD and the rail. Both are carried as complex phasors,
+so the two sidebands differ.
 
 Every parameter comes from block runs that the model's benches make at the
 same corner on the same cells as the transistor benches: the follower's load
 line, the filter's resistance, the match's element values and Q, and the
-switching stage at a forced rail and VDDD. The stage runs are made at
-2.441 GHz, and the equations carry the channel. The delay's and the rail
-current's responses to VDDD and to the rail come from 140 ns stage runs with
-a 20 mV step, because the pre-driver's bias follows VDDD with a time constant
-of 20 to 30 ns. The rail's transfer from VDD and its impedance come from an
-AC run.
+switching stage at a forced rail and VDDD. The match's equations are checked
+against its simulated impedance at SW and its transfer to the antenna at f,
+2f and 3f, each to 1 %. The stage runs are made at 2.441 GHz, and the
+equations carry the channel. The delay and gain of SW's fundamental and the
+rail current, each against VDDD and against the rail, come from 140 ns stage
+runs with a 20 mV step, read period by period and taken as step responses,
+because the pre-driver's bias follows VDDD with a time constant of 20 to
+30 ns (design note 6.9). The rail's transfer from VDD and its impedance come
+from an AC run.
 
 4.2 Model against transistors
 -----------------------------
 
 The bench ``model`` runs the whole circuit on transistors at each corner and
 band edge beside the model: output power in both ranges and the ripple spur
-in the high range, each at both carrier levels. The errors below are the
-largest over both ranges and both levels (output power) and over both levels
-(worse sideband). Figures are from the same CI run.
+in the high range, each at both carrier levels. The transistor runs are the
+power and ripple benches' decks on the extracted core, read over the power
+bench's own 40 ns window after 60 ns and over two ripple periods after 100 ns
+of lead. The table gives the largest error over both ranges and both levels
+(output power) and over both levels (worse sideband), from the CI run of
+2026-12-21 recorded in README section 4.8.
 
 .. list-table::
    :header-rows: 1
@@ -328,67 +465,66 @@ largest over both ranges and both levels (output power) and over both levels
    * - tt
      - 2.402
      - 0.15
-     - -47.9 / -47.2
-     - -47.8 / -47.8
-     - 0.78
+     - -47.2 / -47.0
+     - -48.2 / -48.2
+     - 0.22
    * - tt
      - 2.480
-     - 0.16
-     - -47.7 / -47.2
-     - -47.6 / -48.2
-     - 0.63
-   * - ss_hot
-     - 2.402
-     - 0.59
-     - -46.1 / -45.7
-     - -44.4 / -43.7
+     - 0.15
+     - -47.0 / -47.1
+     - -47.9 / -48.6
      - 0.71
    * - ss_hot
+     - 2.402
+     - 0.13
+     - -45.9 / -45.5
+     - -42.4 / -42.4
+     - 0.39
+   * - ss_hot
      - 2.480
-     - 0.51
-     - -45.9 / -45.9
-     - -44.3 / -43.0
-     - 1.30
+     - 0.14
+     - -45.6 / -45.5
+     - -42.2 / -41.5
+     - 0.74
    * - ss_cold
      - 2.402
-     - 0.21
-     - -46.0 / -45.5
-     - -45.5 / -44.5
-     - 0.97
+     - 0.15
+     - -45.7 / -45.2
+     - -43.8 / -43.7
+     - 0.50
    * - ss_cold
      - 2.480
-     - 0.16
-     - -45.8 / -45.7
-     - -45.3 / -44.0
-     - 1.27
+     - 0.19
+     - -45.5 / -45.3
+     - -43.6 / -43.0
+     - 0.57
    * - ff_cold
      - 2.402
-     - 0.21
-     - -49.1 / -48.7
-     - -47.6 / -47.6
-     - 0.42
+     - 0.13
+     - -48.7 / -48.5
+     - -47.7 / -47.8
+     - 0.20
    * - ff_cold
      - 2.480
-     - 0.18
-     - -49.0 / -48.6
-     - -47.4 / -47.8
-     - 0.45
+     - 0.11
+     - -48.5 / -48.5
+     - -47.4 / -48.2
+     - 0.73
 
-Both rows hold at every corner and band edge: the output-power error is at
-most 0.59 dB against 1 dB, and the spur error at most 1.30 dB against 2 dB. The model reads the output
-power of the high range 0.3 to 0.6 dB low at ss_hot. The transistor runs are
-the power and ripple benches' decks with shorter windows (40 ns of output
-power after 20 ns, two ripple periods after 100 ns of lead); their storage
-charge is at most 0.46 % (ff_cold, 2.480 GHz).
+Both rows hold at every corner and band edge. The output-power error is at
+most 0.19 dB (ss_cold, 2.480 GHz) against 1 dB, and the spur error at most
+0.74 dB (ss_hot, 2.480 GHz) against 2 dB. The storage charge of the
+transistor runs is at most 0.36 % (ss_hot, 2.480 GHz).
 
 4.3 Forty channels
 ------------------
 
-The bench ``prediction`` gives output power, H2 and H3 on all 40 BLE channels
-(2.402 to 2.480 GHz in 2 MHz steps) at each corner and both carrier levels,
-and the project rows prediction_pout_high and prediction_pout_low hold every
-one to the specification's windows. The table gives the range over the
-channels and both levels.
+The bench ``prediction`` gives the model's output power, H2 and H3 on all 40
+BLE channels (2.402 to 2.480 GHz in 2 MHz steps) at each corner and both
+carrier levels, and the project rows prediction_pout_high and
+prediction_pout_low hold every one to the specification's windows. These are
+figures of the model, from the CI run of 2026-12-21. The table gives the
+range over the channels and both levels.
 
 .. list-table::
    :header-rows: 1
@@ -400,249 +536,419 @@ channels and both levels.
      - Low range (dBm)
      - Worst H2 / H3, low (dBc)
    * - tt
-     - -9.71 to -9.60
-     - -32.7 / -41.8
-     - -20.14 to -19.91
-     - -41.7 / -39.8
+     - -9.59 to -9.48
+     - -58.7 / -40.8
+     - -19.11 to -18.93
+     - -67.5 / -40.1
    * - ss_hot
-     - -11.44 to -10.88
-     - -29.5 / -45.8
-     - -20.67 to -20.59
-     - -39.0 / -41.5
+     - -11.08 to -10.48
+     - -48.4 / -41.4
+     - -19.29 to -19.15
+     - -57.5 / -40.1
    * - ss_cold
-     - -10.77 to -10.36
-     - -31.9 / -43.8
-     - -20.59 to -20.47
-     - -35.4 / -41.6
+     - -10.63 to -10.32
+     - -52.0 / -41.3
+     - -19.65 to -19.52
+     - -53.5 / -40.2
    * - ff_cold
-     - -9.23 to -9.16
-     - -32.1 / -39.6
-     - -19.78 to -19.46
-     - -42.3 / -38.4
+     - -9.12 to -9.09
+     - -51.2 / -40.9
+     - -19.01 to -18.74
+     - -61.3 / -40.5
+
+The plot sets the model's lines beside the power bench's transistor points at
+2.402, 2.441 and 2.480 GHz (0.4 V carrier, extracted core, same CI run).
 
 .. image:: channels.png
    :alt: Output power against channel, model lines and transistor points
 
-The model's worst H2 in the high range lies 2.3 to 3.5 dB above the
-transistors' worst at the band edges (section 3.2), so it errs on the safe
-side for the harmonic rows.
+Over the four corners, the 40 channels and both carrier levels the model
+gives -11.08 to -9.09 dBm in the high range and -19.65 to -18.74 dBm in the
+low range. Its worst H2 in the high range, -48.4 dBc at ss_hot, lies 0.2 dB
+under the transistors' worst at the band edges (-48.2 dBc, section 3.2).
 
 4.4 Ripple and noise
 --------------------
 
 The model gives the sidebands against ripple frequency from 1 to 50 MHz, with
-20 mV peak on VDD in the high range at 2.480 GHz (model bench, CI run). Below
-about 3 MHz the VDDD filter passes most of the ripple, and the slow corners
-miss -40 dBc.
+20 mV peak on VDD in the high range at 2.480 GHz (model bench, CI run of
+2026-12-21). The transistor points are the ripple bench's at 10 MHz on the
+extracted core.
 
 .. image:: ripple.png
    :alt: Worse sideband against ripple frequency
 
-The table sets the model's worse sideband beside the transistor sweep of
-README section 4.7 (``make ripple-sweep``, extracted core, 2.480 GHz), each at
-0.4 V / 0.2 V carrier. The two agree within 2.5 dB, the largest gap being at
-ss_hot with a 0.2 V carrier at 30 MHz. The model bench's own transistor runs
-at 10 MHz (section 4.2) agree with the sweep within 0.2 dB.
+The table gives the model's worse sideband at four ripple frequencies beside
+the ripple bench's at 10 MHz, each at 0.4 V / 0.2 V carrier (2.480 GHz).
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 22 22 22 22
+   :widths: 12 18 18 18 18 16
 
    * - Corner
-     - 1 MHz, model / sweep (dBc)
-     - 3 MHz, model / sweep (dBc)
-     - 10 MHz, model / sweep (dBc)
-     - 30 MHz, model / sweep (dBc)
+     - 1 MHz, model (dBc)
+     - 3 MHz, model (dBc)
+     - 10 MHz, model (dBc)
+     - 10 MHz, transistors (dBc)
+     - 30 MHz, model (dBc)
    * - tt
-     - -42.4 / -40.2, -41.6 / -39.7
-     - -44.3 / -42.8, -43.3 / -42.1
-     - -47.7 / -47.6, -47.3 / -48.3
-     - -53.7 / -52.3, -53.5 / -52.7
+     - -41.5 / -39.7
+     - -43.2 / -42.2
+     - -47.0 / -47.9
+     - -47.1 / -48.6
+     - -53.4 / -52.3
    * - ss_hot
-     - -36.4 / -34.1, -37.7 / -35.3
-     - -38.9 / -37.6, -40.4 / -38.5
-     - -45.9 / -44.3, -45.9 / -42.8
-     - -53.3 / -49.8, -53.0 / -47.3
+     - -37.5 / -35.2
+     - -40.0 / -38.1
+     - -45.6 / -42.2
+     - -45.5 / -41.5
+     - -53.5 / -46.4
    * - ss_cold
-     - -37.3 / -35.4, -37.3 / -35.3
-     - -39.7 / -38.7, -40.1 / -38.5
-     - -45.8 / -45.3, -45.8 / -43.9
-     - -53.4 / -50.4, -52.5 / -48.7
+     - -37.2 / -35.2
+     - -39.8 / -38.3
+     - -45.5 / -43.6
+     - -45.3 / -43.0
+     - -53.5 / -48.2
    * - ff_cold
-     - -45.7 / -42.8, -44.7 / -42.6
-     - -46.8 / -44.3, -45.9 / -43.9
-     - -49.0 / -47.4, -48.6 / -47.9
-     - -53.8 / -52.1, -53.8 / -53.7
+     - -44.8 / -42.5
+     - -46.0 / -43.9
+     - -48.5 / -47.4
+     - -48.5 / -48.2
+     - -53.5 / -52.7
 
-Each cell gives the model's pair first and the sweep's second.
+At 10 MHz the model and the ripple bench agree within 0.74 dB (section 4.2).
+Below about 3 MHz the VDDD filter passes most of the ripple. At 1 MHz the
+model puts the worse sideband at -35.2 dBc at ss_hot and ss_cold with a
+0.2 V carrier and at -39.7 dBc at tt, and at 3 MHz at -38.1 to -38.3 dBc at
+the slow corners with a 0.2 V carrier and -39.8 to -40.0 dBc with 0.4 V,
+against -40 dBc. These are figures of the model only, because the ripple
+bench was not run below 10 MHz on the final circuit. On the earlier circuit,
+before the trap, XTRACK and the rewiring, the transistor sweep of README
+section 4.7 gave -35.3 dBc at 1 MHz and -38.5 dBc at 3 MHz at ss_hot with a
+0.2 V carrier (section 8).
 
 The rail's noise from ``.noise`` (follower, replica, divider and gate filter),
-integrated from 1 kHz to 1 MHz and turned into AM sidebands, gives -76.9 to
--74.3 dBc in a BLE channel (prediction bench, CI run, both sides together). This is
-an estimate: ngspice has no periodic noise analysis, so it is not a figure of
-the switching circuit.
+integrated from 1 kHz to 1 MHz and turned into AM sidebands, gives
+-76.0 to -74.1 dBc in a BLE channel over the four corners (prediction bench,
+same CI run, both sides together). This is an estimate: ngspice has no
+periodic noise analysis, so it is not a figure of the switching circuit.
 
-4.5 Planted fault
------------------
+4.5 Planted faults
+------------------
 
-CM at ten times its value (tests/faults/cm_10x.patch, ten plates in
-parallel) leaves the switch about 27 + j18 ohm instead of 129 ohm at
-2.441 GHz. The model reads the match from its simulation, so its predicted
-output power falls to -31.3 to -23.9 dBm in the high range and -39.7 to
--31.9 dBm in the low range over the four corners, and the row
-prediction_pout_high catches the fault in the CI run.
+The CI run of 2026-12-21 plants two faults, each in a copy of the project.
+The first places CM as ten plates in parallel, 5.6 pF instead of 0.56 pF.
+The trap then resonates at 1.47 to 1.62 GHz, below the carrier, and the match
+presents 30.3 + j41.9 ohm at SW at tt and 2.441 GHz instead of 125.1 + j1.5
+ohm. The model reads the match from its simulation, so its predicted output
+power falls to -22.54 to -18.09 dBm in the high range and -31.46 to
+-29.09 dBm in the low range over the four corners, and the row
+prediction_pout_high catches the fault. The second sizes the IR sink of
+orma_bias at four times its width. On transistors (extracted core) the high
+range at 2.441 GHz then reads -22.77 to -21.94 dBm over the four corners,
+and the row function catches it.
 
 5. Crossed corners
 ==================
 
 The power bench at both band edges and the ripple bench at 2.480 GHz were run
 at ten crossed corners, inside the specification's ranges but outside the
-locked corners (``make crossed``, run of 2026-12-20 on this circuit, extracted
-core, README section 4.6). Each range covers both band edges and both carrier
-levels.
+locked corners (``make crossed``, run of 2026-12-21 on the final circuit,
+extracted core with the schematic filter, bias and match, README section
+4.6). The corners are ff at 1.08 V and 70 C with best-case resistors and
+capacitors (ff_hot_lv), ss at 1.32 V and 0 C with worst-case ones
+(ss_cold_hv), sf and fs each at 1.08 V and 70 C and at 1.32 V and 0 C, ss
+with best-case resistors and capacitors at 1.08 V and 70 C or 0 C
+(ss_bcs_hot, ss_bcs_cold), and ff with worst-case ones at 1.32 V and 0 C or
+70 C (ff_wcs_cold, ff_wcs_hot). Each range covers both band edges and both
+carrier levels. H2 and H3 in dBc are the worse of the two ranges, and H2 and
+H3 at ANT are the high range's.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 16 16 16 12 12 12
+   :widths: 14 15 15 13 13 10 10 10
 
    * - Corner
      - High range (dBm)
      - Low range (dBm)
      - Worst H2 / H3 (dBc)
+     - H2 / H3 at ANT, high (dBm)
      - Supply (mW)
      - Spur (dBc)
      - Storage (%)
    * - ff_hot_lv
-     - -10.01 to -9.88
-     - -19.92 to -19.77
-     - -32.4 / -39.6
-     - 2.47
-     - -46.1
-     - 0.07
+     - -10.02 to -9.89
+     - -18.75 to -18.61
+     - -51.6 / -41.7
+     - -61.6 / -53.5
+     - 2.52
+     - -45.9
+     - 0.22
    * - ss_cold_hv
-     - -9.43 to -9.38
-     - -20.14 to -19.94
-     - -38.0 / -41.1
-     - 3.35
-     - -48.0
-     - 0.23
+     - -9.52 to -9.44
+     - -19.20 to -19.00
+     - -54.3 / -39.9
+     - -63.8 / -51.0
+     - 3.46
+     - -47.8
+     - 0.21
    * - sf_hot_lv
-     - -10.34 to -10.21
-     - -20.18 to -20.06
-     - -34.6 / -41.4
-     - 2.30
-     - -45.7
-     - 0.07
+     - -10.43 to -10.23
+     - -18.80 to -18.70
+     - -58.8 / -41.9
+     - -69.2 / -54.0
+     - 2.37
+     - -44.6
+     - 0.20
    * - sf_cold_hv
-     - -9.26 to -9.26
-     - -19.82 to -19.59
-     - -39.3 / -40.2
-     - 3.50
-     - -48.3
-     - 0.08
+     - -9.32 to -9.29
+     - -18.86 to -18.64
+     - -63.9 / -40.4
+     - -73.2 / -50.9
+     - 3.58
+     - -48.2
+     - 0.21
    * - fs_hot_lv
-     - -10.41 to -10.14
-     - -20.28 to -20.21
-     - -30.2 / -40.5
-     - 2.32
-     - -45.7
-     - 0.41
+     - -10.59 to -10.20
+     - -19.23 to -19.18
+     - -53.8 / -40.8
+     - -64.4 / -54.1
+     - 2.38
+     - -44.9
+     - 0.42
    * - fs_cold_hv
-     - -9.29 to -9.25
-     - -19.88 to -19.66
-     - -34.8 / -39.7
-     - 3.49
-     - -48.0
-     - 0.13
+     - -9.41 to -9.33
+     - -19.27 to -19.04
+     - -58.9 / -39.8
+     - -68.3 / -51.1
+     - 3.59
+     - -47.9
+     - 0.14
    * - ss_bcs_hot
-     - -10.68 to -10.45
-     - -19.95 to -19.93
-     - -32.0 / -40.5
-     - 2.22
-     - -44.0
-     - 0.18
+     - -10.75 to -10.41
+     - -18.13 to -18.06
+     - -50.8 / -42.8
+     - -61.5 / -56.0
+     - 2.27
+     - -42.8
+     - 0.17
    * - ss_bcs_cold
-     - -10.47 to -10.33
-     - -19.99 to -19.95
-     - -31.1 / -40.3
-     - 2.21
-     - -43.9
-     - 0.16
+     - -10.54 to -10.34
+     - -18.60 to -18.56
+     - -50.9 / -42.5
+     - -65.5 / -55.1
+     - 2.26
+     - -43.6
+     - 0.19
    * - ff_wcs_cold
-     - -9.28 to -9.24
-     - -20.26 to -19.91
-     - -35.5 / -40.9
-     - 3.66
-     - -49.0
-     - 0.09
+     - -9.44 to -9.39
+     - -19.96 to -19.61
+     - -52.7 / -39.5
+     - -62.1 / -50.6
+     - 3.75
+     - -48.9
+     - 0.20
    * - ff_wcs_hot
-     - -9.53 to -9.49
-     - -20.54 to -20.07
-     - -34.2 / -41.2
-     - 3.73
-     - -49.0
-     - 0.08
+     - -9.66 to -9.60
+     - -19.81 to -19.36
+     - -51.2 / -40.0
+     - -60.9 / -51.2
+     - 3.83
+     - -48.7
+     - 0.18
 
-Every crossed corner meets the output-power, harmonic, spur and storage
-limits. The supply power is given for reference, since the specification
-holds it at the typical corner. The range, stability, start-up and pause
-benches and the model were not run at the crossed corners.
+Every crossed corner meets the limits of section 3.1 that its benches
+measure: output power in both ranges, the -20 dBm floor, the harmonics in
+dBc and at ANT, the spur and the storage charge. The least margins are the
+low range against -18 dBm at ss_bcs_hot (-18.06 dBm), the low range against
+the -20 dBm floor at ff_wcs_cold (-19.96 dBm), the spur at ss_bcs_hot
+(-42.8 dBc) and the storage charge at fs_hot_lv (0.42 % of 0.5 %). H2 at ANT
+reads -60.9 dBm at worst (ff_wcs_hot). The supply power is given for
+reference, since the specification holds it at the typical corner, and it
+reaches 3.83 mW at 1.32 V (ff_wcs_hot, 2.480 GHz). The range, stability,
+start-up and pause benches and the model were not run at the crossed
+corners.
 
 6. Application circuit
 ======================
 
-The match sits outside the drawn core: L1 and CB in series from SW to M, CM
-from M to ground, and L2 from M to the antenna. The values below are those of
-circuits/orma_match.spice, read back from the simulated network by the
-prediction bench at tt; the inductors are lumped with a series resistance
-that gives a Q of 10 at 2.441 GHz.
+The match sits outside the drawn core: L1 and CB in series from SW to M, the
+trap LT and CM in series from M to ground, and L2 from M to the antenna. The
+trap is the L-section's shunt element and looks like 0.75 pF at the carrier.
+It is tuned to 4.87 GHz, so that the band's second harmonic is detuned
+about equally at the two MIM corners (design note 7.2). The inductors are
+lumped models with a series resistance that gives a Q of 10 at 2.441 GHz.
+The table gives the drawn values and, for the capacitors, the values that
+the prediction bench reads back from the simulated network (schematic match,
+CI run of 2026-12-21).
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 14 22 64
 
    * - Element
      - Value
      - Note
    * - L1
-     - 17 nH, Q 10.0
-     - series resistance 26.1 ohm; with CB it rejects 2fc by 15 to 19 dB
+     - 17 nH, Q 10
+     - series resistance 26.1 ohm
    * - CB
      - 0.280 pF at tt
-     - MIM, 13.6 um square; 0.252 pF at ff_cold and 0.307 pF at ss corners
+     - MIM, 13.6 um square, 0.252 pF at ff_cold and 0.307 pF at the ss
+       corners
+   * - LT
+     - 1.9 nH, Q 10
+     - series resistance 2.91 ohm
    * - CM
-     - 0.746 pF at tt
-     - MIM, 22.25 um square; 0.672 to 0.821 pF over the capacitor corners
+     - 0.562 pF at tt
+     - MIM, 19.3 um square, 0.506 pF at ff_cold and 0.618 pF at the ss
+       corners
    * - L2
-     - 3.6 nH, Q 10.0
+     - 3.6 nH, Q 10
      - series resistance 5.52 ohm
 
-At 2.441 GHz the match presents 129.0 - j0.1 ohm at SW at tt, 121.6 + j11.0
-ohm at the ss corners and 134.3 - j13.7 ohm at ff_cold (prediction bench).
+The trap resonates at 4.87 GHz at tt, 5.13 GHz at ff_cold and 4.65 GHz at
+the ss corners (prediction bench). At 2.441 GHz the match presents
+125.1 + j1.5 ohm at SW at tt, 114.7 + j11.0 ohm at the ss corners and
+131.8 - j9.6 ohm at ff_cold (same bench). Over corners and band edges the
+switch bench gives 113.9 to 132.6 ohm at SW, 34.3 to 43.8 dB of rejection at
+2fc and 30.8 to 31.4 dB at 3fc (schematic blocks, tt, ss_hot and ff_cold,
+design notes 7.1 and 7.3).
 RFIN is driven from a 50 ohm source, VREF through 1 kohm from a 0.600 V
 reference, and RANGE from a CMOS level through 1 kohm in every bench.
+
+The inductors' parasitic capacitance is not modelled. The design review (row
+R4-7) estimated that a drawn 17 nH spiral with 60 fF at each end moves the
+impedance at SW at ss_hot from 121 + j16 to 103 + j71 ohm on the earlier match
+with a plain shunt capacitor. An application that draws the inductors on chip
+must refit the match with their extracted model.
 
 7. Layout
 =========
 
 The core is drawn by a short script (``layout/orma_core.py``) and measures
-394 um by 158 um (62,276 um2). It passes the kit's KLayout DRC deck with no
-error and matches its schematic in LVS (``signoff run signoff/orma_core.toml``,
-CI run of 2026-12-20); antenna and density rules are not run. README section
-4.5 lists the matching that is drawn.
+394 um by 172 um (67,876 um2). Magic extracts 832 fF of wiring capacitance
+from it. In the CI run of 2026-12-21 (``signoff run
+signoff/orma_core.toml``) it passes the kit's KLayout DRC deck with no error
+and matches its schematic in LVS, and on its extracted layout SW swings 368
+to 409 mV peak to peak into 700 ohm, against at least 150 mV, at the core's
+own corners tt, ss (1.08 V, 70 C) and ff (1.32 V, 0 C). LVS catches the
+planted fault that leaves out the Via1 row of ML's gate. The sign-off runs
+no antenna or density rules. README section 4.5 lists the matching that is
+drawn.
 
 .. image:: layout.png
    :alt: Layout of orma_core
 
+The wiring is sized by rule. Every driver's source bus is strapped over its
+length and dropped to a VSS rail (Metal4 and Metal5) and a VDDD rail
+(TopMetal1) that run under the driver row into CDEC's plates, and the VDDD
+pin sits on CDEC's TopMetal1 join. MH's and MF's RAIL straps drop onto one
+Metal4 sheet to CR, and the carrier nets run on via arrays. The layout
+script prints each path's resistance against its rule, as the table gives
+it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Path
+     - Resistance (ohm)
+     - Rule (ohm)
+   * - MH drain to CR, ML source to VSS
+     - 1.47, 0.60
+     - a tenth of the on-resistance at ss_cold, 2.30
+   * - drivers' sources to CDEC
+     - 0.93 to 2.27
+     - a tenth of each driver's on-resistance at ss_cold, 5.73 and up
+   * - GH, GL
+     - 8.16, 10.02
+     - R times the gate load at most a tenth of the edge at ss_cold, 17.73
+       and 50.00
+   * - SX and the coupled gates
+     - 19.3 to 37.5
+     - the same rule, 26.8 (SX) and 48.8 (gp) the tightest
+
+Three make targets check what the sign-off does not, each on the final
+layout on 2026-12-21. Their results are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Target
+     - What it runs
+     - Result
+   * - ``make antenna``
+     - the kit's KLayout antenna deck on orma_core
+     - no violation
+   * - ``make em``
+     - the power bench's high range at ff_cold and 2.402 GHz on the
+       schematic core, each device's mean drain current against every strap
+       and cut of the drivers, switches and rail, with the kit's limits less
+       20 %
+     - All 103 straps and cuts are within their limit. The worst is MH's
+       2 um SW bus on Metal1 at 1.31 mA, 0.82 of its 1.6 mA.
+   * - ``make rc``
+     - the power bench at tt and ss_hot, both band edges, on the core
+       extracted with wire and via resistance against the capacitance-only
+       netlist (schematic filter, bias and match)
+     - Output power moves by at most 0.23 dB (ss_hot, 2.480 GHz, 0.2 V
+       carrier) against a 0.3 dB budget, and the low range reads -19.54 dBm
+       at worst. H2 moves by at most 0.7 dB in the high range and by 2.1 to
+       9.5 dB in the low range, at -59 dBc and below.
+
+The resistance netlist merges each device's fingers as the signed-off netlist
+does. H2 in the low range misses the 2 dB budget of ``make rc`` at levels
+34 dB under the -25 dBc limit, and stands as an open item. On Magic's netlist
+with one line for every finger the same points read up to 3.2 dB lower, which
+design note 5.16 traces to the finger form of the device models rather than
+to the wiring.
+
+The channel overlap of MH and ML on the extracted core is 8.2 fC a period at
+tt and 17.2 fC at ff_cold (power bench deck, high range, 0.4 V carrier,
+2.441 GHz), against 1.7 and 5.6 fC on the schematic blocks (block benches,
+run before the trap and XTRACK, README section 4.4).
+
 8. Open items
 =============
 
-Two project cases stand open in ``signoff/pending``. The steady-state supply
-power at tt on the schematic is 2.84 mW against the 2.7 mW aimed at before
-drawing (the extracted core reads 2.87 mW against the specification's
-3.0 mW). With 20 mV of ripple at 1 MHz the worse sideband reaches -35.3 dBc
-at ss_hot with a 0.2 V carrier, and -38.5 dBc at 3 MHz, against -40 dBc,
-after three recorded attempts to lower the pre-driver's delay slope (README
-section 4.7). The stretch goals for efficiency and for a -50 dBc spur are
-missed (section 3.1). The range, stability, start-up and pause benches and the
-model were not run at the crossed corners.
+The project's pending list holds the items below, and CI prints it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Item
+     - State
+   * - antenna_core
+     - The sign-off runs no antenna rules. ``make antenna`` runs the kit's
+       deck and found no violation on the final layout (section 7).
+   * - electromigration_core
+     - The sign-off checks no electromigration. ``make em`` found every
+       strap and cut within its limit on the final layout (section 7).
+   * - rc_h2_low
+     - With wire and via resistance the low range's H2 moves by 2.1 to 9.5 dB
+       against capacitance only, over the 2 dB budget, at -59 dBc or lower
+       (section 7).
+   * - psupply_schematic
+     - The supply power at tt and 2.480 GHz on the schematic core is 2.87 mW
+       against the 2.7 mW aimed at before drawing. The extracted core reads
+       2.95 mW against the specification's 3.0 mW (section 3.1).
+   * - ripple_low_frequency
+     - On the earlier circuit (before the trap, XTRACK and the rewiring,
+       README section 4.7), 20 mV of ripple at 1 MHz gave a worse sideband of
+       -35.3 dBc at ss_hot with a 0.2 V carrier, and -38.5 dBc at 3 MHz,
+       against -40 dBc. Three attempts to lower the pre-driver's delay slope
+       are recorded in design note 2.12. The transistor sweep was not rerun
+       on the final circuit.
+
+The off state is not built yet. ORMA has no enable pin, no standby current
+and no wake-up sequence, and the pre-driver draws current whenever VDD is
+present (section 3.3). RFIN's input impedance is not given, and the benches
+run only under the sign-off tool, with no plain ngspice testbench (design
+review rows R4-6 and R4-9). The stretch goals for efficiency and for a
+-50 dBc spur are missed (section 3.1). The block-bench figures of README
+section 4.4 were not rerun after the trap and XTRACK, except the switch
+bench's impedance and rejection (section 6). The range, stability, start-up
+and pause benches and the model were not run at the crossed corners.

@@ -283,14 +283,28 @@ where a note names the extracted core.
    The power bench's measuring run spent 90 ns of its 200 ns on the lead,
    because the 10 ns start runs left VDDD a few tenths of a millivolt off
    (note 4.6). With 30 ns start runs, as in the model bench, and the window
-   from 60 to 100 ns, a case costs 160 ns instead of 220 ns, and the bench
+   from 60 to 100 ns, a case cost 160 ns instead of 220 ns, and the bench
    took 27 % less CPU at tt (two copies of the tt deck run side by side,
    2.480 GHz). At ss_hot and 2.480 GHz the output power moved by 0.01 dB,
    H2 and H3 by 0.1 dB, and power_storage read 0.45 % instead of 0.38 %
-   (extracted core). A window from 50 to 90 ns read 0.46 %. The start-up
-   bench runs for 1100 ns, so that a settling time up to the row's 1000 ns
-   is read against the last 100 ns.
+   (extracted core, before the trap match). In the CI run of 2026-12-21 on
+   the final circuit power_storage read 0.36 % at worst, and the window was
+   moved to 50 to 90 ns for a further 6 % (note 4.11). With the trap match
+   the model bench's own window from 20 to 60 ns read 0.48 % at ff_cold, so
+   the model bench reads the power bench's window too. The start-up bench
+   runs for 1100 ns, so that a settling time up to the row's 1000 ns is
+   read against the last 100 ns.
 
+4.11 CI over 200 core-minutes
+   With the cuts of notes 4.5 to 4.10 the whole CI run of 2026-12-21 took
+   1900 s and 224.6 core-minutes of CPU (user and system, 8 cores), against
+   200. Every transient had been started with a print step of 1 ps, under
+   its largest step of 4 or 8 ps. A print step equal to the largest step
+   gave the same output power to four digits on the power deck at ss_hot
+   and 9 % less CPU, so every bench and the model's stage runs now use it.
+   The planted fault sink_4x is aimed at function_tt, which catches it at
+   tt (-22.3 dBm), so the faults check reruns one power run instead of
+   four, and the power window moved from 60-100 ns to 50-90 ns.
 5. Layout
 =========
 

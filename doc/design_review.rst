@@ -442,7 +442,7 @@ caught.
      - minor
      - The power deck's start-run length is a parameter (force), 30 ns in
        the power bench and the model bench alike, which both read the
-       window from 60 to 100 ns (design notes 6.4 and 4.10).
+       window from 50 to 90 ns (design notes 6.4 and 4.10).
      - project row model_storage at every corner and both band edges.
    * - M-5
      - At ss_hot SW rings near 20 % of the rail while ML is on, so the mean of

@@ -270,7 +270,7 @@ def stage_deck(corner, name, v_rail, v_ddd, level, frequency, stop, step=None):
             + f".include {WIRES}\n" + CONTROL_HEAD
             + f"op\nlet idle_rail = -i(vrail)\nlet idle_ddd = -i(vvddd)\n"
             + f"echo \"idle_rail $&idle_rail\" > {name}.values\necho \"idle_ddd $&idle_ddd\" >> {name}.values\n"
-            + f"tran 1p {stop} {record_from} {STAGE_MAX_STEP}\n"
+            + f"tran {STAGE_MAX_STEP} {stop} {record_from} {STAGE_MAX_STEP}\n"
             + f"wrdata {name}.txt v(sw) i(vsense) i(vrail) i(vvddd) v(ant)\n.endc\n.end\n")
 
 
@@ -590,14 +590,14 @@ def run_model(corner, frequencies, ripple):
 # Whole circuit on transistors
 # ==============================================================================
 # The power and ripple benches' own decks, with the cells of this corner and
-# their loaded start: 40 ns of output power after 60 ns, and two ripple
+# their loaded start: 40 ns of output power after 50 ns, and two ripple
 # periods after 100 ns. The ripple needs that lead because the pre-driver's
 # bias takes 20 to 30 ns to follow VDDD; after 30 ns the sidebands at ss_hot
 # read 1.5 to 2 dB low. With the trap match a power window from 20 to 60 ns
 # left 0.48% of storage charge at ff_cold, so the window is the power
-# bench's own.
+# bench's own, from 50 to 90 ns.
 
-POWER_WINDOW = (60e-9, 100e-9)
+POWER_WINDOW = (50e-9, 90e-9)
 POWER_FORCE = "force=30n"
 RIPPLE_WINDOW = "window=200n lead=100n"
 
@@ -638,7 +638,7 @@ def transistors(corner):
     power_folder = corner.folder / "power"
     ripple_folder = corner.folder / "ripple"
     for folder, deck, changes in (
-            (power_folder, POWER_DECK, [("tran 1p 100n 55n 4p", f"tran 1p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
+            (power_folder, POWER_DECK, [("tran 4p 90n 45n 4p", f"tran 4p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
                                         ("force=30n", POWER_FORCE)]),
             (ripple_folder, RIPPLE_DECK, [("window={max(200n, 2/fripple)} lead=100n", RIPPLE_WINDOW)])):
         folder.mkdir(exist_ok=True)

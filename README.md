@@ -33,40 +33,46 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 
 ## 2 Results
 
-The figures below come from the CI run of 2026-12-20 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`).
+The figures below come from the CI run of 2026-12-21 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`). The project's rows pout_low_floor and h2_high_dbm, h3_high_dbm hold the low range above the Bluetooth minimum output power (-20 dBm, reference thesis, Table 1.1) and the high range's harmonics 6 dB under the US radio rules' restricted-band limit at the second harmonic (500 uV/m at 3 m, -41.2 dBm EIRP).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, output power, high range, 2.441 GHz, tt | -12 to -8 dBm | -9.58 dBm (from -9.64 to -9.58) | tt | met |
-| function, the same at every corner | -12 to -8 dBm | -9.15 dBm (from -10.84 to -9.15) | ff_cold | met |
-| pout_high, output power, high range | -12 to -8 dBm | -10.9 dBm (from -10.89 to -9.14) | ss_hot 2.480 GHz | met |
-| pout_low, output power, low range | -22 to -18 dBm | -19.3 dBm (from -20.63 to -19.33) | ff_cold 2.402 GHz | met |
-| h2_high, second harmonic, high range | at most -25 dBc | -31.8 dBc | ss_hot 2.480 GHz | met |
-| h3_high, third harmonic, high range | at most -25 dBc | -40.2 dBc | ff_cold 2.402 GHz | met |
-| h2_low, second harmonic, low range | at most -25 dBc | -38.3 dBc | ss_cold 2.402 GHz | met |
-| h3_low, third harmonic, low range | at most -25 dBc | -38.8 dBc | ff_cold 2.402 GHz | met |
-| psupply, supply power, high range, tt only | at most 3.0 mW | 2.87 mW | tt 2.480 GHz | met |
-| spur, worse sideband with 20 mV at 10 MHz on VDD | at most -40 dBc | -42.8 dBc | ss_hot 2.480 GHz | met |
-| settle_up, range change, RANGE rising | at most 200 ns | 79.7 ns | ss_hot 2.402 GHz | met |
-| settle_down, range change, RANGE falling | at most 200 ns | 105 ns | ss_hot 2.480 GHz | met |
-| pout_low_mc, 10 mismatch samples at tt | -22 to -18 dBm | -19.6 dBm (from -20.25 to -19.55) | tt sample 8 | met |
-| h2_high_mc, 10 mismatch samples at tt | at most -25 dBc | -32.9 dBc | tt sample 4 | met |
-| stability, rail overshoot after a 50 uA step | at most 20% | 17.2 % | ff_cold | met |
-| startup, within 1 dB of final power after the ramp | at most 1000 ns | 276 ns | ss_hot | met |
-| power_storage (project), storage charge over the power window | at most 0.5% | 0.4 % | ss_hot 2.480 GHz | met |
-| ripple_storage (project), the same over the ripple window | at most 0.5% | 0.0666 % | ss_hot 2.480 GHz | met |
-| range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.202 % | ff_cold 2.480 GHz | met |
-| stability_storage (project), the same before the load step | at most 0.5% | 0.137 % | ff_cold | met |
-| pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 13.3 ns | ss_hot | met |
-| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.59 dB | ss_hot 2.402 GHz | met |
-| model_spur, model against transistors, worse sideband | at most 2 dB | 1.30 dB | ss_hot 2.480 GHz | met |
-| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.44 dBm (from -11.44 to -9.16) | ss_hot | met |
-| prediction_pout_low (project), the same, low range | -22 to -18 dBm | -20.67 dBm (from -20.67 to -19.46) | ss_hot | met |
-| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.46 % | ff_cold 2.480 GHz | met |
+| function_tt, output power, high range, 2.441 GHz, tt | -12 to -8 dBm | -9.63 dBm (from -9.716 to -9.63) | tt | met |
+| function, the same at every corner | -12 to -8 dBm | -11.09 dBm (from -11.09 to -9.179) | ss_hot | met |
+| pout_high, output power, high range | -12 to -8 dBm | -11.16 dBm (from -11.16 to -9.183) | ss_hot 2.480 GHz | met |
+| pout_low, output power, low range | -22 to -18 dBm | -18.63 dBm (from -19.68 to -18.63) | ff_cold 2.402 GHz | met |
+| h2_high, second harmonic, high range | at most -25 dBc | -48.19 dBc | ss_hot 2.480 GHz | met |
+| h3_high, third harmonic, high range | at most -25 dBc | -41.89 dBc | ff_cold 2.480 GHz | met |
+| h2_low, second harmonic, low range | at most -25 dBc | -57.22 dBc | ss_cold 2.480 GHz | met |
+| h3_low, third harmonic, low range | at most -25 dBc | -40.49 dBc | tt 2.480 GHz | met |
+| psupply, supply power, high range, tt only | at most 3.0 mW | 2.947 mW | tt 2.480 GHz | met |
+| spur, worse sideband with 20 mV at 10 MHz on VDD | at most -40 dBc | -41.5 dBc | ss_hot 2.480 GHz | met |
+| settle_up, range change, RANGE rising | at most 200 ns | 72.22 ns | ss_hot 2.402 GHz | met |
+| settle_down, range change, RANGE falling | at most 200 ns | 100.7 ns | ss_hot 2.480 GHz | met |
+| pout_low_mc, 10 mismatch samples at tt | -22 to -18 dBm | -18.61 dBm (from -19.58 to -18.61) | tt sample 6 | met |
+| h2_high_mc, 10 mismatch samples at tt | at most -25 dBc | -59.73 dBc | tt sample 4 | met |
+| stability, rail overshoot after a 50 uA step | at most 20% | 17.34 % | ff_cold | met |
+| startup, within 1 dB of final power after the ramp | at most 1000 ns | 275.5 ns | ss_hot | met |
+| pout_low_floor (project), low range above the Bluetooth minimum | -20 to -18 dBm | -19.68 dBm (from -19.68 to -18.63) | ss_cold 2.480 GHz | met |
+| pout_low_floor_mc (project), the same, 10 mismatch samples at tt | -20 to -18 dBm | -19.58 dBm (from -19.58 to -18.61) | tt sample 2 | met |
+| h2_high_dbm (project), H2 at the antenna, high range | at most -47 dBm | -59.36 dBm | ss_hot 2.480 GHz | met |
+| h3_high_dbm (project), H3 at the antenna, high range | at most -47 dBm | -51.07 dBm | ff_cold 2.480 GHz | met |
+| h2_high_dbm_mc (project), the same, 10 mismatch samples at tt | at most -47 dBm | -69.71 dBm | tt sample 4 | met |
+| h3_high_dbm_mc (project), H3 at the antenna, 10 mismatch samples at tt | at most -47 dBm | -51.91 dBm | tt sample 3 | met |
+| power_storage (project), storage charge over the power window | at most 0.5% | 0.3611 % | ss_hot 2.480 GHz | met |
+| ripple_storage (project), the same over the ripple window | at most 0.5% | 0.06365 % | ss_hot 2.480 GHz | met |
+| range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.1714 % | ff_cold 2.480 GHz | met |
+| stability_storage (project), the same before the load step | at most 0.5% | 0.1158 % | ff_cold | met |
+| pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 12.84 ns | ss_hot | met |
+| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.1878 dB | ss_cold 2.480 GHz | met |
+| model_spur, model against transistors, worse sideband | at most 2 dB | 0.7387 dB | ss_hot 2.480 GHz | met |
+| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.08 dBm (from -11.08 to -9.092) | ss_hot | met |
+| prediction_pout_low (project), the same, low range | -22 to -18 dBm | -18.74 dBm (from -19.65 to -18.74) | ff_cold | met |
+| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.361 % | ss_hot 2.480 GHz | met |
 
-The stretch rows gate nothing and are missed: efficiency reads 3.84% at tt against 10%, and spur_stretch -42.8 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, but power_storage reads 0.40% at ss_hot and model_storage 0.46% at ff_cold against their 0.5%.
+The stretch rows gate nothing and are missed: efficiency reads 3.70% at tt against 10%, and spur_stretch -41.5 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, the largest being power_storage and model_storage at 0.36% (ss_hot, 2.480 GHz). The supply power at tt reads 2.95 mW, 0.05 mW under its limit, since the wider wiring of the rewired core added capacitance (2.87 mW before it).
 
-The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF PASS for `signoff/orma.toml` and for `signoff/orma_core.toml`. `signoff/pending` still lists two of the project's own cases, which no row of the specification judges (section 5).
+The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, the trap's capacitor CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF_ORMA for `signoff/orma.toml` and SIGNOFF_CORE for `signoff/orma_core.toml`. `signoff/pending` lists the two checks that signoff does not make (antenna and electromigration) as 'tool:' rows, and three of the project's own cases, which no row of the specification judges (section 5).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the characteristics by corner, the model's forty-channel prediction, its comparison with the transistors, the ripple and noise figures, the crossed corners, the application circuit and the layout.
 
@@ -107,21 +113,21 @@ Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiate
 
 | Bench | What it does | Simulated time |
 |---|---|---|
-| power | both ranges, each at 0.4 V and at 0.2 V carrier; output power, H2 and H3 in dBc and in dBm at the antenna, supply power and current, efficiency, storage charge | 4 x (2 x 30 ns + 100 ns) |
+| power | both ranges, each at 0.4 V and at 0.2 V carrier; output power, H2 and H3 in dBc and in dBm at the antenna, supply power and current, efficiency, storage charge | 4 x (2 x 30 ns + 90 ns) |
 | ripple | high range with 20 mV peak at 10 MHz on VDD, at 0.4 V and 0.2 V carrier; both sidebands and the worse, rail and VDDD ripple, storage charge | 2 x (2 x 10 ns + 300 ns) |
 | range | RANGE falls at 100 ns and rises at 360 ns with 1 ns edges; time to within 1 dB of the final output power, storage charge before the first edge | 2 x 10 ns + 620 ns |
 | stability | 50 uA drawn from RAIL from 150 ns to 275 ns, carrier running; overshoot of the rail averaged over whole carrier periods, storage charge before the step | 2 x 10 ns + 400 ns |
 | pause | high range, the carrier stops from 50 ns to 350 ns and resumes; time to within 1 dB of the final output power after it returns, supply current while it is absent | 2 x 10 ns + 600 ns |
 | startup | VDD, VREF and RANGE ramp from zero in 100 ns, no .ic; time to within 1 dB of the final output power | 1100 ns |
 
-Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the range, ripple, stability, pause and start-up benches, which read output power, sidebands and cycle means, run at 8 ps (design notes 4.5 to 4.10).
+Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the range, ripple, stability, pause and start-up benches, which read output power, sidebands and cycle means, run at 8 ps, and every transient's print step equals its largest step (design notes 4.5 to 4.11).
 
-The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of the delay and gain of SW's fundamental and of the rail current, and an AC and noise run of the rail and VDDD. SW's edges are timed between their 40 % and 60 % crossings (design note 6.8). It then runs the whole circuit on transistors from the power and ripple decks (the power bench's own 40 ns window after 60 ns, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
+The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of the delay and gain of SW's fundamental and of the rail current, and an AC and noise run of the rail and VDDD. SW's edges are timed between their 40 % and 60 % crossings (design note 6.8). It then runs the whole circuit on transistors from the power and ripple decks (the power bench's own 40 ns window after 50 ns, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
 
 | Bench | What it does | Simulated time |
 |---|---|---|
 | prediction | block runs, then the model on 40 channels, both ranges and both carrier levels; rail noise as AM, an estimate | 16 x 60 ns of stage runs, DC, AC and noise |
-| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 60 ns and 6 x 140 ns of stage runs at 8 ps, 4 x (2 x 30 ns + 100 ns), 2 x (2 x 10 ns + 300 ns) |
+| model | the same block runs and the step runs, the model at the row's carrier, and the whole circuit on transistors beside it | 10 x 60 ns and 6 x 140 ns of stage runs at 8 ps, 4 x (2 x 30 ns + 90 ns), 2 x (2 x 10 ns + 300 ns) |
 
 The block benches in `benches/blocks/` are not bound to rows and run on the schematic. `make blocks` runs them at the four corners and writes `build/blocks.txt`. `benches/core.sp` is the core's own bench in `signoff/orma_core.toml`.
 
@@ -277,4 +283,4 @@ The whole of CI (`.ci/run` on a clean clone with the shared specification and lo
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met; two project cases stay open. Ripple at 1 and 3 MHz misses -40 dBc at the slow corners (section 4.7) and stands in `signoff/pending` as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.84 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands in `signoff/pending` as psupply_schematic; the extracted core's own figure is in section 2. The crossed corners met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The model, measurement and merge tests have no listed misses.
+`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.87 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state (an EN pin, standby and wake-up) is not built yet; design review rows R4-6, R4-9 and DR-18 to DR-20 describe it. The crossed corners met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The tests have no listed misses.
