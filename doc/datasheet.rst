@@ -85,7 +85,7 @@ The top cell ``orma`` has six pins.
 3. Electrical characteristics
 =============================
 
-Every figure in this section comes from the CI run of 2026-12-21 recorded in
+Every figure in this section comes from the second CI run of 2026-12-21 recorded in
 README section 4.8 (``signoff run signoff/orma.toml``). Each bench simulates
 the extracted layout of the core with the schematic orma_filter, orma_bias
 and orma_match and the estimated wire loads outside the core. The sign-off
@@ -121,15 +121,15 @@ band falls in a restricted band of the US radio rules, whose limit is
      - Limit
    * - Output power, high range
      - RANGE high, both band edges
-     - -11.16
-     - -9.73 to -9.63
+     - -11.17
+     - -9.73 to -9.62
      - -9.18
      - dBm
      - -12 to -8
    * - Output power, high range, mid-band
      - RANGE high, 2.441 GHz
      - -11.09
-     - -9.72 to -9.63
+     - -9.71 to -9.63
      - -9.18
      - dBm
      - -12 to -8
@@ -158,7 +158,7 @@ band falls in a restricted band of the US radio rules, whose limit is
      - at ANT
      - -76.1
      - -76.1 to -69.1
-     - -59.4
+     - -59.3
      - dBm
      - at most -47 (project row)
    * - Third harmonic power, high range
@@ -170,9 +170,9 @@ band falls in a restricted band of the US radio rules, whose limit is
      - at most -47 (project row)
    * - Second harmonic, low range
      - at ANT
-     - -84.3
-     - -84.3 to -72.8
-     - -57.2
+     - -84.5
+     - -84.5 to -73.0
+     - -57.4
      - dBc
      - at most -25
    * - Third harmonic, low range
@@ -257,12 +257,12 @@ below.
      - dBm
      - -22 to -18, and at least -20 (project row)
    * - Second harmonic, high range
-     - -68.3
+     - -68.1
      - -59.7
      - dBc
      - at most -25
    * - Second harmonic power at ANT, high range
-     - -78.0
+     - -77.7
      - -69.7
      - dBm
      - at most -47 (project row)
@@ -277,7 +277,7 @@ Every row is met. The least margins are the supply power, 2.95 mW at tt and
 with a 0.2 V carrier against -40 dBc, and the low range against the -20 dBm
 floor, -19.68 dBm at ss_cold and 2.480 GHz with a 0.2 V carrier. H3 at ANT
 reads -51.1 dBm at worst (ff_cold, 2.480 GHz), 4 dB under its -47 dBm, and
-H2 at ANT -59.4 dBm (ss_hot, 2.480 GHz). Over mismatch the low range reads
+H2 at ANT -59.3 dBm (ss_hot, 2.480 GHz). Over mismatch the low range reads
 -19.58 dBm at worst (sample 2) and -18.61 dBm at best (sample 6). The
 stretch goals are missed. The efficiency is 3.70 to 3.73 % against 10 % at
 tt, and the worst ripple spur is -41.5 dBc against -50 dBc.
@@ -298,9 +298,9 @@ levels, and the worst figure where one is given.
      - ss_cold
      - ff_cold
    * - Output power, high range (dBm)
-     - -9.73 to -9.63
-     - -11.16 to -10.60
-     - -10.80 to -10.46
+     - -9.73 to -9.62
+     - -11.17 to -10.60
+     - -10.81 to -10.46
      - -9.20 to -9.18
    * - Output power, low range (dBm)
      - -19.04 to -18.89
@@ -308,9 +308,9 @@ levels, and the worst figure where one is given.
      - -19.68 to -19.54
      - -18.90 to -18.63
    * - Worst H2, high / low (dBc)
-     - -59.4 / -72.8
-     - -48.2 / -62.1
-     - -51.9 / -57.2
+     - -59.4 / -73.0
+     - -48.2 / -62.0
+     - -51.8 / -57.4
      - -54.6 / -59.8
    * - Worst H3, high / low (dBc)
      - -42.4 / -40.5
@@ -319,8 +319,8 @@ levels, and the worst figure where one is given.
      - -41.9 / -40.6
    * - Worst H2 / H3 at ANT, high range (dBm)
      - -69.1 / -52.0
-     - -59.4 / -54.6
-     - -62.7 / -53.8
+     - -59.3 / -54.6
+     - -62.6 / -53.8
      - -63.8 / -51.1
    * - Ripple spur (dBc)
      - -48.6 to -47.0
@@ -378,7 +378,7 @@ table gives each corner's range over both band edges and both carrier levels.
    * - Low range, carrier running (mA)
      - 2.01 to 2.07
      - 1.60 to 1.77
-     - 1.60 to 1.75
+     - 1.59 to 1.75
      - 2.38 to 2.52
    * - High range, carrier absent (mA)
      - 1.48
@@ -447,10 +447,10 @@ The bench ``model`` runs the whole circuit on transistors at each corner and
 band edge beside the model: output power in both ranges and the ripple spur
 in the high range, each at both carrier levels. The transistor runs are the
 power and ripple benches' decks on the extracted core, read over the power
-bench's own 40 ns window after 60 ns and over two ripple periods after 100 ns
+bench's own 40 ns window after 50 ns and over two ripple periods after 100 ns
 of lead. The table gives the largest error over both ranges and both levels
-(output power) and over both levels (worse sideband), from the CI run of
-2026-12-21 recorded in README section 4.8.
+(output power) and over both levels (worse sideband), from the second CI run
+of 2026-12-21 recorded in README section 4.8.
 
 .. list-table::
    :header-rows: 1
@@ -466,54 +466,54 @@ of lead. The table gives the largest error over both ranges and both levels
      - 2.402
      - 0.15
      - -47.2 / -47.0
-     - -48.2 / -48.2
-     - 0.22
+     - -48.2 / -48.1
+     - 0.20
    * - tt
      - 2.480
      - 0.15
      - -47.0 / -47.1
      - -47.9 / -48.6
-     - 0.71
+     - 0.73
    * - ss_hot
      - 2.402
      - 0.13
      - -45.9 / -45.5
      - -42.4 / -42.4
-     - 0.39
+     - 0.38
    * - ss_hot
      - 2.480
      - 0.14
      - -45.6 / -45.5
      - -42.2 / -41.5
-     - 0.74
+     - 0.73
    * - ss_cold
      - 2.402
      - 0.15
      - -45.7 / -45.2
      - -43.8 / -43.7
-     - 0.50
+     - 0.51
    * - ss_cold
      - 2.480
      - 0.19
      - -45.5 / -45.3
      - -43.6 / -43.0
-     - 0.57
+     - 0.58
    * - ff_cold
      - 2.402
      - 0.13
      - -48.7 / -48.5
      - -47.7 / -47.8
-     - 0.20
+     - 0.21
    * - ff_cold
      - 2.480
      - 0.11
      - -48.5 / -48.5
-     - -47.4 / -48.2
-     - 0.73
+     - -47.5 / -48.2
+     - 0.70
 
 Both rows hold at every corner and band edge. The output-power error is at
 most 0.19 dB (ss_cold, 2.480 GHz) against 1 dB, and the spur error at most
-0.74 dB (ss_hot, 2.480 GHz) against 2 dB. The storage charge of the
+0.73 dB (tt, 2.480 GHz) against 2 dB. The storage charge of the
 transistor runs is at most 0.36 % (ss_hot, 2.480 GHz).
 
 4.3 Forty channels
@@ -523,7 +523,7 @@ The bench ``prediction`` gives the model's output power, H2 and H3 on all 40
 BLE channels (2.402 to 2.480 GHz in 2 MHz steps) at each corner and both
 carrier levels, and the project rows prediction_pout_high and
 prediction_pout_low hold every one to the specification's windows. These are
-figures of the model, from the CI run of 2026-12-21. The table gives the
+figures of the model, from the second CI run of 2026-12-21. The table gives the
 range over the channels and both levels.
 
 .. list-table::
@@ -541,7 +541,7 @@ range over the channels and both levels.
      - -19.11 to -18.93
      - -67.5 / -40.1
    * - ss_hot
-     - -11.08 to -10.48
+     - -11.07 to -10.48
      - -48.4 / -41.4
      - -19.29 to -19.15
      - -57.5 / -40.1
@@ -563,7 +563,7 @@ The plot sets the model's lines beside the power bench's transistor points at
    :alt: Output power against channel, model lines and transistor points
 
 Over the four corners, the 40 channels and both carrier levels the model
-gives -11.08 to -9.09 dBm in the high range and -19.65 to -18.74 dBm in the
+gives -11.07 to -9.09 dBm in the high range and -19.65 to -18.74 dBm in the
 low range. Its worst H2 in the high range, -48.4 dBc at ss_hot, lies 0.2 dB
 under the transistors' worst at the band edges (-48.2 dBc, section 3.2).
 
@@ -602,7 +602,7 @@ the ripple bench's at 10 MHz, each at 0.4 V / 0.2 V carrier (2.480 GHz).
      - -40.0 / -38.1
      - -45.6 / -42.2
      - -45.5 / -41.5
-     - -53.5 / -46.4
+     - -53.5 / -46.5
    * - ss_cold
      - -37.2 / -35.2
      - -39.8 / -38.3
@@ -611,12 +611,12 @@ the ripple bench's at 10 MHz, each at 0.4 V / 0.2 V carrier (2.480 GHz).
      - -53.5 / -48.2
    * - ff_cold
      - -44.8 / -42.5
-     - -46.0 / -43.9
-     - -48.5 / -47.4
+     - -45.9 / -43.9
+     - -48.5 / -47.5
      - -48.5 / -48.2
-     - -53.5 / -52.7
+     - -53.6 / -52.7
 
-At 10 MHz the model and the ripple bench agree within 0.74 dB (section 4.2).
+At 10 MHz the model and the ripple bench agree within 0.73 dB (section 4.2).
 Below about 3 MHz the VDDD filter passes most of the ripple. At 1 MHz the
 model puts the worse sideband at -35.2 dBc at ss_hot and ss_cold with a
 0.2 V carrier and at -39.7 dBc at tt, and at 3 MHz at -38.1 to -38.3 dBc at
@@ -636,7 +636,7 @@ periodic noise analysis, so it is not a figure of the switching circuit.
 4.5 Planted faults
 ------------------
 
-The CI run of 2026-12-21 plants two faults, each in a copy of the project.
+The second CI run of 2026-12-21 plants two faults, each in a copy of the project.
 The first places CM as ten plates in parallel, 5.6 pF instead of 0.56 pF.
 The trap then resonates at 1.47 to 1.62 GHz, below the carrier, and the match
 presents 30.3 + j41.9 ohm at SW at tt and 2.441 GHz instead of 125.1 + j1.5
@@ -645,8 +645,10 @@ power falls to -22.54 to -18.09 dBm in the high range and -31.46 to
 -29.09 dBm in the low range over the four corners, and the row
 prediction_pout_high catches the fault. The second sizes the IR sink of
 orma_bias at four times its width. On transistors (extracted core) the high
-range at 2.441 GHz then reads -22.77 to -21.94 dBm over the four corners,
-and the row function catches it.
+range at 2.441 GHz then reads -22.30 to -22.09 dBm at tt over both carrier
+levels, and the row function_tt catches it; in the first run, where the
+fault was aimed at the row function, it read -22.77 to -21.94 dBm over the
+four corners.
 
 5. Crossed corners
 ==================
@@ -780,7 +782,7 @@ about equally at the two MIM corners (design note 7.2). The inductors are
 lumped models with a series resistance that gives a Q of 10 at 2.441 GHz.
 The table gives the drawn values and, for the capacitors, the values that
 the prediction bench reads back from the simulated network (schematic match,
-CI run of 2026-12-21).
+second CI run of 2026-12-21).
 
 .. list-table::
    :header-rows: 1
@@ -828,7 +830,7 @@ must refit the match with their extracted model.
 
 The core is drawn by a short script (``layout/orma_core.py``) and measures
 394 um by 172 um (67,876 um2). Magic extracts 832 fF of wiring capacitance
-from it. In the CI run of 2026-12-21 (``signoff run
+from it. In the second CI run of 2026-12-21 (``signoff run
 signoff/orma_core.toml``) it passes the kit's KLayout DRC deck with no error
 and matches its schematic in LVS, and on its extracted layout SW swings 368
 to 409 mV peak to peak into 700 ohm, against at least 150 mV, at the core's

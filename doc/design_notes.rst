@@ -264,7 +264,7 @@ where a note names the extracted core.
    (extracted core), since the pre-driver's bias follows VDDD over the
    first 100 ns. The bench now reads two periods after 100 ns of lead, as
    the model bench's transistor runs do. The worse sideband at 0.2 V
-   carrier reads -42.83 dBc as before.
+   carrier reads -42.83 dBc as before (before the trap match and XTRACK).
 
 4.9 Held states longer than their rows need
    The range bench held each RANGE state for 450 ns and the start-up bench
@@ -454,7 +454,8 @@ where a note names the extracted core.
    ff_cold (layout/overlap.py on the power bench's deck at each corner, high
    range, 0.4 V carrier, 2.441 GHz, 20 periods after a loaded start), against
    8.4 fC and 16.4 fC before. The worst electromigration ratio is 0.80, on
-   MH's 2 um SW bus at 1.28 mA (make em). The kit's antenna deck passes (make
+   MH's 2 um SW bus at 1.28 mA (make em; 0.82 and 1.31 mA on the final
+   layout with the trap and XTRACK). The kit's antenna deck passes (make
    antenna).
 
 

@@ -22,7 +22,7 @@ model was set beside transistors. R4-1 to R4-9 come from a review of the
 design once every row of the specification was met (netlists, layout
 script, a resistance extraction of the same GDS, the kit's antenna deck,
 and the Bluetooth and radio-rule limits), and DR-18 to DR-22 from the
-review of the plan that followed it. DR-18 to DR-20 and R4-6 concern the
+review of the plan that followed it. DR-18 to DR-20, R4-6 and R4-9 concern the
 off state, which is not built yet.
 
 Runs named here are ``signoff sim signoff/orma.toml BENCH`` or
@@ -34,7 +34,7 @@ benches. The figures quoted in the M rows come from
 ``signoff sim signoff/orma.toml model`` (or ``prediction``) runs on the
 extracted core at 2.480 GHz made while the model was built. The model rows
 (prediction_pout_high, prediction_pout_low, model_storage, model_pout and
-model_spur) and the fault cm_10x ran in full in the CI run of 2026-12-20
+model_spur) and the fault cm_10x ran in full in the CI run of 2026-12-21
 recorded in README section 4.8, where every row was met and every fault
 caught.
 
@@ -59,7 +59,7 @@ caught.
        (model.sidebands and model.ripple_sidebands).
      - ripple bench (lsb_dbc, usb_dbc, spur_dbc) and the spur row. The model
        row model_spur on the bench model at every corner and both band edges
-       (1.30 dB worst in the CI run). Tests
+       (0.73 dB worst in the CI run). Tests
        ``Ripple.test_quadrature_in_both_orders`` in tests/test_model.py and
        ``Sidebands.test_am_and_pm`` in tests/test_measure.py (AM and PM in
        quadrature give sidebands 9.5 dB apart).
@@ -202,7 +202,7 @@ caught.
        0.5% of the supply's. The old start reads 1.7 to 2.8% at tt. The
        model bench's transistor runs are made from the power and ripple decks
        and start the same way, and model_storage holds their charge.
-     - the four storage rows at every corner, and model_storage (0.46 % worst
+     - the four storage rows at every corner, and model_storage (0.36 % worst
        in the CI run). Tests ``Storage`` in tests/test_measure.py.
        ``signoff sim signoff/orma.toml power --corner tt --at steady=0`` shows
        the old start failing.
@@ -353,8 +353,7 @@ caught.
      - model_spur on the bench model at every corner and both band edges,
        which prints the model's AM and PM beside the transistors' at each
        carrier level (model_pm_400mv_mrad and transistor_pm_400mv_mrad, for
-       example). In the CI run the spur error is 1.30 dB at worst (ss_hot,
-       2.480 GHz).
+       example). In the CI run the spur error is 0.73 dB at worst (tt, 2.480 GHz).
    * - DR-16
      - Cutting the pre-driver for power (70% widths, -0.37 mW at tt) slows the
        drivers into the fixed switch gates. The delay slope then rises to
@@ -387,9 +386,9 @@ caught.
        windows (40 ns of output power after 20 ns, and 200 ns of ripple after
        100 ns of lead).
      - CI's run time, recorded in README section 4.8: 2672 s with both model
-       benches (the model bench took 72 minutes of one core, the prediction
-       bench 10), against 1955 s before. That is over the 30 minutes aimed
-       at.
+       benches on 2026-12-20, over the 30 minutes aimed at. After the cuts
+       of design notes 4.5 to 4.11, 1609 s and 179.6 core-minutes of CPU in
+       the second CI run of 2026-12-21.
    * - M-1
      - With the pre-driver's static delay slope against VDDD, the model's PM
        was 3.2 mrad and its worse sideband -50.4 dBc at tt (2.480 GHz, 0.4 V
@@ -406,7 +405,7 @@ caught.
        step response and turned into a frequency response
        (modelbench.step_response and model.step_to_frequency). At tt the
        model then gives 6.0 mrad and -47.7 dBc (design note 6.1).
-     - model_spur at every corner and both band edges (1.30 dB worst in the
+     - model_spur at every corner and both band edges (0.73 dB worst in the
        CI run). Tests ``Ripple.test_one_pole_step_response`` and
        ``Bench.test_step_response`` in tests/test_model.py.
    * - M-2
@@ -420,7 +419,7 @@ caught.
        responses. The rail's impedance comes from an AC run with a current
        drawn from RAIL, and model.rail_ripple closes the rail's loop. The
        model then gives 1.35 and 1.74 mV (design note 6.2).
-     - model_spur at every corner (1.30 dB worst in the CI run). Tests
+     - model_spur at every corner (0.73 dB worst in the CI run). Tests
        ``Ripple.test_rail_ripple_adds_the_stage_current`` and
        ``Bench.test_period_means`` in tests/test_model.py.
    * - M-3
@@ -491,8 +490,8 @@ caught.
      - serious
      - Via arrays and straps sized with 20 % margin at ff_cold; the drivers'
        buses are 1.5 um (design note 5.11).
-     - make em (103 straps and cuts, worst 0.80 of the limit with margin,
-       MH's SW bus); a 'tool:' row in signoff/pending, since signoff checks
+     - make em (103 straps and cuts, worst 0.82 of the limit with margin,
+       MH's SW bus at 1.31 mA, final layout); a 'tool:' row in signoff/pending, since signoff checks
        no electromigration.
    * - R4-3
      - The kit's antenna deck failed Ant.b on xmn's four gate fingers (gn on

@@ -33,21 +33,21 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 
 ## 2 Results
 
-The figures below come from the CI run of 2026-12-21 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`). The project's rows pout_low_floor and h2_high_dbm, h3_high_dbm hold the low range above the Bluetooth minimum output power (-20 dBm, reference thesis, Table 1.1) and the high range's harmonics 6 dB under the US radio rules' restricted-band limit at the second harmonic (500 uV/m at 3 m, -41.2 dBm EIRP).
+The figures below come from the second CI run of 2026-12-21 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`). The project's rows pout_low_floor and h2_high_dbm, h3_high_dbm hold the low range above the Bluetooth minimum output power (-20 dBm, reference thesis, Table 1.1) and the high range's harmonics 6 dB under the US radio rules' restricted-band limit at the second harmonic (500 uV/m at 3 m, -41.2 dBm EIRP).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, output power, high range, 2.441 GHz, tt | -12 to -8 dBm | -9.63 dBm (from -9.716 to -9.63) | tt | met |
-| function, the same at every corner | -12 to -8 dBm | -11.09 dBm (from -11.09 to -9.179) | ss_hot | met |
-| pout_high, output power, high range | -12 to -8 dBm | -11.16 dBm (from -11.16 to -9.183) | ss_hot 2.480 GHz | met |
+| function_tt, output power, high range, 2.441 GHz, tt | -12 to -8 dBm | -9.629 dBm (from -9.715 to -9.629) | tt | met |
+| function, the same at every corner | -12 to -8 dBm | -11.09 dBm (from -11.09 to -9.178) | ss_hot | met |
+| pout_high, output power, high range | -12 to -8 dBm | -11.17 dBm (from -11.17 to -9.182) | ss_hot 2.480 GHz | met |
 | pout_low, output power, low range | -22 to -18 dBm | -18.63 dBm (from -19.68 to -18.63) | ff_cold 2.402 GHz | met |
-| h2_high, second harmonic, high range | at most -25 dBc | -48.19 dBc | ss_hot 2.480 GHz | met |
-| h3_high, third harmonic, high range | at most -25 dBc | -41.89 dBc | ff_cold 2.480 GHz | met |
-| h2_low, second harmonic, low range | at most -25 dBc | -57.22 dBc | ss_cold 2.480 GHz | met |
-| h3_low, third harmonic, low range | at most -25 dBc | -40.49 dBc | tt 2.480 GHz | met |
+| h2_high, second harmonic, high range | at most -25 dBc | -48.15 dBc | ss_hot 2.480 GHz | met |
+| h3_high, third harmonic, high range | at most -25 dBc | -41.88 dBc | ff_cold 2.480 GHz | met |
+| h2_low, second harmonic, low range | at most -25 dBc | -57.35 dBc | ss_cold 2.480 GHz | met |
+| h3_low, third harmonic, low range | at most -25 dBc | -40.5 dBc | tt 2.480 GHz | met |
 | psupply, supply power, high range, tt only | at most 3.0 mW | 2.947 mW | tt 2.480 GHz | met |
-| spur, worse sideband with 20 mV at 10 MHz on VDD | at most -40 dBc | -41.5 dBc | ss_hot 2.480 GHz | met |
-| settle_up, range change, RANGE rising | at most 200 ns | 72.22 ns | ss_hot 2.402 GHz | met |
+| spur, worse sideband with 20 mV at 10 MHz on VDD | at most -40 dBc | -41.51 dBc | ss_hot 2.480 GHz | met |
+| settle_up, range change, RANGE rising | at most 200 ns | 72.23 ns | ss_hot 2.402 GHz | met |
 | settle_down, range change, RANGE falling | at most 200 ns | 100.7 ns | ss_hot 2.480 GHz | met |
 | pout_low_mc, 10 mismatch samples at tt | -22 to -18 dBm | -18.61 dBm (from -19.58 to -18.61) | tt sample 6 | met |
 | h2_high_mc, 10 mismatch samples at tt | at most -25 dBc | -59.73 dBc | tt sample 4 | met |
@@ -55,24 +55,24 @@ The figures below come from the CI run of 2026-12-21 recorded in section 4.8 (`.
 | startup, within 1 dB of final power after the ramp | at most 1000 ns | 275.5 ns | ss_hot | met |
 | pout_low_floor (project), low range above the Bluetooth minimum | -20 to -18 dBm | -19.68 dBm (from -19.68 to -18.63) | ss_cold 2.480 GHz | met |
 | pout_low_floor_mc (project), the same, 10 mismatch samples at tt | -20 to -18 dBm | -19.58 dBm (from -19.58 to -18.61) | tt sample 2 | met |
-| h2_high_dbm (project), H2 at the antenna, high range | at most -47 dBm | -59.36 dBm | ss_hot 2.480 GHz | met |
+| h2_high_dbm (project), H2 at the antenna, high range | at most -47 dBm | -59.32 dBm | ss_hot 2.480 GHz | met |
 | h3_high_dbm (project), H3 at the antenna, high range | at most -47 dBm | -51.07 dBm | ff_cold 2.480 GHz | met |
-| h2_high_dbm_mc (project), the same, 10 mismatch samples at tt | at most -47 dBm | -69.71 dBm | tt sample 4 | met |
-| h3_high_dbm_mc (project), H3 at the antenna, 10 mismatch samples at tt | at most -47 dBm | -51.91 dBm | tt sample 3 | met |
-| power_storage (project), storage charge over the power window | at most 0.5% | 0.3611 % | ss_hot 2.480 GHz | met |
+| h2_high_dbm_mc (project), the same, 10 mismatch samples at tt | at most -47 dBm | -69.7 dBm | tt sample 4 | met |
+| h3_high_dbm_mc (project), H3 at the antenna, 10 mismatch samples at tt | at most -47 dBm | -51.9 dBm | tt sample 3 | met |
+| power_storage (project), storage charge over the power window | at most 0.5% | 0.3645 % | ss_hot 2.480 GHz | met |
 | ripple_storage (project), the same over the ripple window | at most 0.5% | 0.06365 % | ss_hot 2.480 GHz | met |
-| range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.1714 % | ff_cold 2.480 GHz | met |
+| range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.1712 % | ff_cold 2.480 GHz | met |
 | stability_storage (project), the same before the load step | at most 0.5% | 0.1158 % | ff_cold | met |
 | pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 12.84 ns | ss_hot | met |
-| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.1878 dB | ss_cold 2.480 GHz | met |
-| model_spur, model against transistors, worse sideband | at most 2 dB | 0.7387 dB | ss_hot 2.480 GHz | met |
-| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.08 dBm (from -11.08 to -9.092) | ss_hot | met |
+| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.1901 dB | ss_cold 2.480 GHz | met |
+| model_spur, model against transistors, worse sideband | at most 2 dB | 0.7318 dB | tt 2.480 GHz | met |
+| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.07 dBm (from -11.07 to -9.092) | ss_hot | met |
 | prediction_pout_low (project), the same, low range | -22 to -18 dBm | -18.74 dBm (from -19.65 to -18.74) | ff_cold | met |
-| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.361 % | ss_hot 2.480 GHz | met |
+| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.3645 % | ss_hot 2.480 GHz | met |
 
 The stretch rows gate nothing and are missed: efficiency reads 3.70% at tt against 10%, and spur_stretch -41.5 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, the largest being power_storage and model_storage at 0.36% (ss_hot, 2.480 GHz). The supply power at tt reads 2.95 mW, 0.05 mW under its limit, since the wider wiring of the rewired core added capacitance (2.87 mW before it).
 
-The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, the trap's capacitor CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF_ORMA for `signoff/orma.toml` and SIGNOFF_CORE for `signoff/orma_core.toml`. `signoff/pending` lists the two checks that signoff does not make (antenna and electromigration) as 'tool:' rows, and three of the project's own cases, which no row of the specification judges (section 5).
+The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, the trap's capacitor CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF PASS for `signoff/orma.toml` and for `signoff/orma_core.toml`. `signoff/pending` lists the two checks that signoff does not make (antenna and electromigration) as 'tool:' rows, and three of the project's own cases, which no row of the specification judges (section 5).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the characteristics by corner, the model's forty-channel prediction, its comparison with the transistors, the ripple and noise figures, the crossed corners, the application circuit and the layout.
 
@@ -278,7 +278,14 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores, on an otherwise idle machine) took 2672 s on 2026-12-20 and ended with exit 0, on the commit whose model stage runs last 60 ns; the commits after it change only documents. `signoff run` compared the lock and passed it. The spec check of `signoff/orma.toml` took 2261 s, its two planted faults 289 s, and `signoff/orma_core.toml` about 95 s (DRC 10 s, LVS 2 s, its bench 76 s); building the venv, the tables, the tests, the drawing, extraction and merge took the rest. That is 45 minutes, over the 30 minutes aimed at. Its runs took about 276 minutes of one core in all: the power bench 78 (22 runs of up to 4.3 minutes: three carrier frequencies at four corners and ten mismatch samples), the model bench 72 (8 runs of up to 10.1 minutes: two band edges at four corners), range 36, ripple 33, start-up 28, the prediction bench 10 (4 runs of up to 2.9 minutes), pause 8 and stability 7. Two earlier CI runs on the model's first commits (2573 s and 2722 s) ended with exit 0 too, and the transistor figures of all of them equal those of the CI run before the model was added (1955 s).
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores) ran twice on 2026-12-21 and ended with exit 0 and SIGNOFF PASS for both configurations each time. `.ci/run` prints the CPU of every step at its end (user and system time of all its children, from the shell's `times`).
+
+| Run | Commit | Wall time | CPU | spec check of orma.toml | planted faults |
+|---|---|---|---|---|---|
+| first | 78a61a0 | 1900 s | 224.6 core-minutes | 1558 s | 212 s |
+| second | ed890f7 | 1609 s | 179.6 core-minutes | 1344 s | 145 s |
+
+The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The figures of section 2 come from the second run; they differ from the first run's by at most 0.02 dB in output power and 0.3 dB in the harmonics. The commits after it change only documents and plots. The CI of the commit before this work took 2672 s in its recorded run of 2026-12-20, and 53 minutes and 367 core-minutes of user time in a later clean-clone run on 8 cores. On 2 cores the second run's 179.6 core-minutes need at least 90 minutes.
 
 
 ## 5 Open items
