@@ -200,7 +200,7 @@ Three make targets check what signoff does not. Each stands in `signoff/pending`
 | Target | What it runs | Result on the final layout |
 |---|---|---|
 | `make antenna` | the kit's KLayout antenna deck on orma_core, one thread, into `build/antenna.txt` | no violation (run of 2026-12-21 on the final layout) |
-| `make em` | the power bench's high range at ff_cold and 2.402 GHz on the schematic core, each device's mean drain current, and every strap and cut of the drivers, switches and rail against the kit's process specification (section 2.15) less 20 %, into `build/em.txt` | all 103 straps and cuts within their limit; the worst is MH's 2 um SW bus on Metal1 at 1.31 mA, 0.82 of its 1.6 mA (run of 2026-12-21) |
+| `make em` | its own deck (benches/blocks/em.sp, high range from a loaded start) at ff_cold and 2.402 GHz on the schematic core, each device's mean drain current, and every strap and cut of the drivers, switches and rail against the kit's process specification (section 2.15) less 20 %, into `build/em.txt` | all 103 straps and cuts within their limit; the worst is MH's 2 um SW bus on Metal1 at 1.31 mA, 0.82 of its 1.6 mA (run of 2026-12-21) |
 | `make rc` | the power bench at tt and ss_hot, both band edges, on the core extracted with wire and via resistance (`signoff/rc/orma_rc.toml`) against the capacitance-only netlist, into `build/rc.txt` | table below |
 
 The last `make rc` on the final layout gave the table below (run of 2026-12-21, extracted core with resistance, fingers merged by `layout/merge.py --rc` as in the signed-off netlist, against the capacitance-only netlist at the same points; schematic filter, bias and match). Each cell gives capacitance only / with resistance.
