@@ -31,11 +31,11 @@ xorma   vdd 0 rfin vref range ant  orma
 * FG needs no force, since its operating point is already its loaded value
 * (no DC flows in RF, and the replica that sets G does not see the carrier).
 vfvddd  fvddd   0       {vdd-vddd_drop}
-rfvddd  fvddd   xorma.vddd  {rforce}
+rfvddd  fvddd   xorma.xpa.vddd  {rforce}
 vfrail  frail   0       {rail_start}
-rfrail  frail   xorma.rail  {rforce}
+rfrail  frail   xorma.xpa.rail  {rforce}
 
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
+.ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
 
 .control
 set num_threads=1
@@ -65,11 +65,11 @@ foreach case 1 2 3 4
   if $&newton
     alterparam rforce = 0.1
     reset
-    save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+    save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
     tran 4p $&force_stop 0 4p
     let from = $&force_stop - 10/$&carrier
-    meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
-    meas tran force_rail1 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
+    meas tran force_vddd1 avg v(xorma.xpa.vddd) from=$&from to=$&force_stop >> start.log
+    meas tran force_rail1 avg v(xorma.xpa.rail) from=$&from to=$&force_stop >> start.log
     meas tran force_iddd1 avg i(vfvddd) from=$&from to=$&force_stop >> start.log
     meas tran force_irail1 avg i(vfrail) from=$&from to=$&force_stop >> start.log
     meas tran force_supply avg v(vdd) from=$&from to=$&force_stop >> start.log
@@ -83,11 +83,11 @@ foreach case 1 2 3 4
     let lower = $guesses[$case] - 0.01
     alterparam rail_start = $&lower
     reset
-    save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+    save v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
     tran 4p $&force_stop 0 4p
     let from = $&force_stop - 10/$&carrier
-    meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=$&force_stop >> start.log
-    meas tran force_rail2 avg v(xorma.rail) from=$&from to=$&force_stop >> start.log
+    meas tran force_vddd2 avg v(xorma.xpa.vddd) from=$&from to=$&force_stop >> start.log
+    meas tran force_rail2 avg v(xorma.xpa.rail) from=$&from to=$&force_stop >> start.log
     meas tran force_iddd2 avg i(vfvddd) from=$&from to=$&force_stop >> start.log
     meas tran force_irail2 avg i(vfrail) from=$&from to=$&force_stop >> start.log
     let vddd0 = $force_vddd1 - $force_iddd1*(force_vddd2 - $force_vddd1)/(force_iddd2 - $force_iddd1)
@@ -101,9 +101,9 @@ foreach case 1 2 3 4
 
 * measuring run
   reset
-  save v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+  save v(ant) i(vdd) v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
   tran 4p 90n 45n 4p
-  wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+  wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
   echo "power{$case}.txt $&carrier $ranges[$case] $levels[$case]" >> runs.txt
 end
 .endc

@@ -31,11 +31,11 @@ xorma   vdd 0 rfin vref range ant  orma
 * FG needs no force, since its operating point is already its loaded value
 * (no DC flows in RF, and the replica that sets G does not see the carrier).
 vfvddd  fvddd   0       {vdd-vddd_drop}
-rfvddd  fvddd   xorma.vddd  {rforce}
+rfvddd  fvddd   xorma.xpa.vddd  {rforce}
 vfrail  frail   0       {rail_start}
-rfrail  frail   xorma.rail  {rforce}
+rfrail  frail   xorma.xpa.rail  {rforce}
 
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
+.ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
 
 .control
 set num_threads=1
@@ -49,11 +49,11 @@ set wr_vecnames
 if $&newton
   alterparam rforce = 0.1
   reset
-  save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+  save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
   tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
-  meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
-  meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
+  meas tran force_vddd1 avg v(xorma.xpa.vddd) from=$&from to=10n >> start.log
+  meas tran force_rail1 avg v(xorma.xpa.rail) from=$&from to=10n >> start.log
   meas tran force_iddd1 avg i(vfvddd) from=$&from to=10n >> start.log
   meas tran force_irail1 avg i(vfrail) from=$&from to=10n >> start.log
   meas tran force_supply avg v(vdd) from=$&from to=10n >> start.log
@@ -66,11 +66,11 @@ if $&newton
   alterparam vddd_drop = 0.045
   alterparam rail_start = 0.31
   reset
-  save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+  save v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
   tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
-  meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
-  meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
+  meas tran force_vddd2 avg v(xorma.xpa.vddd) from=$&from to=10n >> start.log
+  meas tran force_rail2 avg v(xorma.xpa.rail) from=$&from to=10n >> start.log
   meas tran force_iddd2 avg i(vfvddd) from=$&from to=10n >> start.log
   meas tran force_irail2 avg i(vfrail) from=$&from to=10n >> start.log
   let vddd0 = $force_vddd1 - $force_iddd1*(force_vddd2 - $force_vddd1)/(force_iddd2 - $force_iddd1)
@@ -86,9 +86,9 @@ end
 * measuring run
 * Each state is held 260 ns, so a settling time up to 210 ns can be read
 * against the state's last 50 ns, and a longer one fails.
-save v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
+save v(ant) i(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.g) v(xorma.xpa.fg)
 tran $&tmax 620n 75n $&tmax
-wrdata range1.txt v(ant) i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.g) v(xorma.fg)
+wrdata range1.txt v(ant) i(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.g) v(xorma.xpa.fg)
 echo "range1.txt $&carrier 1 0.4" > runs.txt
 .endc
 .end

@@ -26,7 +26,7 @@ rant    ant     0       50
 xorma   vdd 0 rfin vref range ant  orma
 
 * load step, 0.5 ns edges
-iload   xorma.rail  0   pwl(0 0 150n 0 150.5n 50u 275n 50u 275.5n 0)
+iload   xorma.xpa.rail  0   pwl(0 0 150n 0 150.5n 50u 275n 50u 275.5n 0)
 
 * start forces
 * They hold VDDD and RAIL through 0.1 ohm in the short runs that find the
@@ -34,11 +34,11 @@ iload   xorma.rail  0   pwl(0 0 150n 0 150.5n 50u 275n 50u 275.5n 0)
 * FG needs no force, since its operating point is already its loaded value
 * (no DC flows in RF, and the replica that sets G does not see the carrier).
 vfvddd  fvddd   0       {vdd-vddd_drop}
-rfvddd  fvddd   xorma.vddd  {rforce}
+rfvddd  fvddd   xorma.xpa.vddd  {rforce}
 vfrail  frail   0       {rail_start}
-rfrail  frail   xorma.rail  {rforce}
+rfrail  frail   xorma.xpa.rail  {rforce}
 
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
+.ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
 
 .control
 set num_threads=1
@@ -52,11 +52,11 @@ set wr_vecnames
 if $&newton
   alterparam rforce = 0.1
   reset
-  save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+  save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
   tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
-  meas tran force_vddd1 avg v(xorma.vddd) from=$&from to=10n >> start.log
-  meas tran force_rail1 avg v(xorma.rail) from=$&from to=10n >> start.log
+  meas tran force_vddd1 avg v(xorma.xpa.vddd) from=$&from to=10n >> start.log
+  meas tran force_rail1 avg v(xorma.xpa.rail) from=$&from to=10n >> start.log
   meas tran force_iddd1 avg i(vfvddd) from=$&from to=10n >> start.log
   meas tran force_irail1 avg i(vfrail) from=$&from to=10n >> start.log
   meas tran force_supply avg v(vdd) from=$&from to=10n >> start.log
@@ -69,11 +69,11 @@ if $&newton
   alterparam vddd_drop = 0.045
   alterparam rail_start = 0.31
   reset
-  save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+  save v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
   tran 4p 10n 0 4p
   let from = 10n - 10/$&carrier
-  meas tran force_vddd2 avg v(xorma.vddd) from=$&from to=10n >> start.log
-  meas tran force_rail2 avg v(xorma.rail) from=$&from to=10n >> start.log
+  meas tran force_vddd2 avg v(xorma.xpa.vddd) from=$&from to=10n >> start.log
+  meas tran force_rail2 avg v(xorma.xpa.rail) from=$&from to=10n >> start.log
   meas tran force_iddd2 avg i(vfvddd) from=$&from to=10n >> start.log
   meas tran force_irail2 avg i(vfrail) from=$&from to=10n >> start.log
   let vddd0 = $force_vddd1 - $force_iddd1*(force_vddd2 - $force_vddd1)/(force_iddd2 - $force_iddd1)
@@ -87,9 +87,9 @@ if $&newton
 end
 
 * measuring run
-save i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+save i(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
 tran $&tmax 400n 80n $&tmax
-wrdata stability1.txt i(vdd) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
+wrdata stability1.txt i(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
 echo "stability1.txt $&carrier 1 0.4" > runs.txt
 .endc
 .end

@@ -29,9 +29,9 @@ set wr_singlescale
 set wr_vecnames
 * A settling time up to 1000 ns, the limit, can be read against the last
 * 100 ns; a later one reads as a failure.
-save v(ant) v(xorma.rail) v(xorma.vddd)
+save v(ant) v(xorma.xpa.rail) v(xorma.xpa.vddd)
 tran $&tmax 1100n 0 $&tmax
-wrdata startup1.txt v(ant) v(xorma.rail) v(xorma.vddd)
+wrdata startup1.txt v(ant) v(xorma.xpa.rail) v(xorma.xpa.vddd)
 echo "startup1.txt $&carrier 1 0.4" > runs.txt
 .endc
 .end

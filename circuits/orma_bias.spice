@@ -2,7 +2,7 @@
 * orma_bias.spice : rail reference, tap select and replica current
 * ------------------------------------------------------------------------------
 
-.subckt orma_bias vdd vref range tap g fg vss
+.subckt orma_bias vdd vref range enp enb tap g fg vss
 
 * ==============================================================================
 * Reference divider
@@ -33,7 +33,14 @@
 xrtop   vref  high  vss  rppd  w=1u l={len_top}                 ; lengths from div_total and the taps
 xrmid   high  low   vss  rppd  w=1u l={len_mid}                 ; as xrtop
 xrbot   low   foot  vss  rppd  w=1u l={len_bot}                 ; as xrtop
-xtrack  foot  vref  vss   vss  sg13_lv_nmos  w=4u  l=1u       ; 2.0 kohm at tt; the low overdrive from VREF makes it follow the process
+xtrack  foot  trackg vss  vss  sg13_lv_nmos  w=4u  l=1u       ; 2.0 kohm at tt; the low overdrive from VREF makes it follow the process
+
+* foot switch
+* XTRACK's gate is switched, not its drain, so nothing is added in series with
+* the divider and the gate still sees VREF and no supply ripple.
+xtgn    vref  enp   trackg  vss  sg13_lv_nmos  w=1u  l=0.13u   ; passes VREF to XTRACK's gate
+xtgp    vref  enb   trackg  vdd  sg13_lv_pmos  w=1u  l=0.13u   ; as xtgn
+xtgoff  trackg enb  vss     vss  sg13_lv_nmos  w=1u  l=0.13u   ; opens the divider in standby
 
 * ==============================================================================
 * RANGE buffer and tap switches
@@ -77,8 +84,16 @@ xn1     tap    sink   vss     vss  sg13_lv_nmos  w=8u   l=4u  ng=2  ; twice xn0,
 * With no current G rests near the tap and MS stays off. KICK turns the mirror
 * on until G passes the NMOS threshold, then falls to a few mV.
 xkn     kick   g      vss     vss  sg13_lv_nmos  w=2u     l=0.5u    ; pulls KICK low once G passes the threshold
-xkp     kick   vss    vdd     vdd  sg13_lv_pmos  w=0.15u  l=20u     ; tens of nA pull-up
+xkp     kick   enb    vdd     vdd  sg13_lv_pmos  w=0.15u  l=20u     ; tens of nA pull-up, off in standby
 xkick   pgate  kick   vss     vss  sg13_lv_nmos  w=0.5u   l=1u      ; weak, only starts the mirror
+
+* standby
+* The mirror and the kick are held off and FG is pulled to VSS. On wake-up the
+* kick starts the mirror exactly as at power-up.
+xpoff   pgate  enp    vdd     vdd  sg13_lv_pmos  w=1u     l=0.13u   ; IR source off
+xsoff   sink   enb    vss     vss  sg13_lv_nmos  w=1u     l=0.13u   ; IR sink off
+xkoff   kick   enb    vss     vss  sg13_lv_nmos  w=0.5u   l=0.13u   ; kick off
+xfoff   fg     enb    vss     vss  sg13_lv_nmos  w=1u     l=0.13u   ; 2 ns with CF, MF off before VDDD falls
 
 * ==============================================================================
 * Gate filter

@@ -67,7 +67,7 @@ def switches(cells_spice):
                     raise Failed(f"two devices for {name} in {cells_spice}: {found[name][0]} and {words[0]}")
                 # PSP reads ids positive in the direction the channel
                 # conducts, whichever way Magic wrote drain and source
-                probe = f"@n.xorma.xcore.{words[0].lower()}.n{words[5]}[ids]"
+                probe = f"@n.xorma.xpa.xcore.{words[0].lower()}.n{words[5]}[ids]"
                 found[name] = (probe, 1)
     missing = [name for name in SWITCHES if name not in found]
     if missing:

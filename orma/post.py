@@ -16,12 +16,14 @@ import sys
 from pathlib import Path
 
 
+import numpy as np
+
 from . import measure
 
 ANT = "v(ant)"
-RAIL = "v(xorma.rail)"
-VDDD = "v(xorma.vddd)"
-FG = "v(xorma.fg)"
+RAIL = "v(xorma.xpa.rail)"
+VDDD = "v(xorma.xpa.vddd)"
+FG = "v(xorma.xpa.fg)"
 SUPPLY_CURRENT = "i(vdd)"
 SUPPLY = "v(vdd)"
 LOAD = 50.0
@@ -238,8 +240,72 @@ def sweep(folder):
                   f"{result['storage_pct']:>9.3f}")
 
 
+# ==============================================================================
+# Standby and wake-up
+# ==============================================================================
+# These benches run orma_en, so its nodes sit one level higher than in orma.
+
+EN_VDDD = "v(xorma.vddd)"
+EN_RAIL = "v(xorma.rail)"
+EN_FG = "v(xorma.fg)"
+REFERENCE_CURRENT = "i(vref)"
+EN_STORAGE = {EN_VDDD: STORAGE[VDDD], EN_RAIL: STORAGE[RAIL], EN_FG: STORAGE[FG]}
+STANDBY_WINDOW = 20e-9
+
+
+def held_charge(time, data, start, stop):
+    """Charge that CD, CR and CF take over a window, in C, each as (node, charge)."""
+    found = []
+    for name, capacitance in EN_STORAGE.items():
+        first = measure.mean_over(time, data[name], start, start + 2e-9)
+        last = measure.mean_over(time, data[name], stop - 2e-9, stop)
+        found.append((name, capacitance * (last - first)))
+    return found
+
+
+def standby(folder):
+    for record, carrier, high, level, _ in runs(folder, "standby"):
+        columns = [ANT, SUPPLY_CURRENT, REFERENCE_CURRENT, EN_VDDD, EN_RAIL, EN_FG]
+        time, data = measure.read_record(record, columns)
+        start, stop = measure.whole_periods(time[-1] - STANDBY_WINDOW, time[-1], carrier)
+        supply = measure.mean_over(time, -data[SUPPLY_CURRENT], start, stop)
+        reference = measure.mean_over(time, -data[REFERENCE_CURRENT], start, stop)
+        say("ivdd_na", supply * 1e9)
+        say("ivref_na", reference * 1e9)
+        say("istandby_na", (supply + reference) * 1e9)
+        say("pout_dbm", measure.dbm(measure.harmonics(time, data[ANT], carrier, start, stop, (1,))[1], LOAD))
+        for name, value in held_charge(time, data, start, stop):
+            say(f"held_{name[len('v(xorma.'):-1]}_fc", value * 1e15)
+        say("vddd_mv", measure.mean_over(time, data[EN_VDDD], start, stop) * 1e3)
+        say("rail_mv", measure.mean_over(time, data[EN_RAIL], start, stop) * 1e3)
+
+
+WAKE_FINAL = 100e-9
+OFF_DELAY, OFF_WINDOW = 1e-6, 100e-9
+
+
+def wake(folder):
+    for record, carrier, high, level, settings in runs(folder, "wake", ("rise", "fall")):
+        rise, fall = settings["rise"], settings["fall"]
+        columns = [ANT, SUPPLY_CURRENT, REFERENCE_CURRENT, EN_VDDD, EN_RAIL, EN_FG]
+        time, data = measure.read_record(record, columns)
+        if time[-1] < fall + OFF_DELAY + OFF_WINDOW:
+            raise measure.RecordError(f"{record}: ends {time[-1] * 1e9:.0f} ns, before the shutdown window")
+        settle = measure.settle_time(time, data[ANT], carrier, rise, rise, fall, WAKE_FINAL)
+        say("wake_ns", settle * 1e9)
+        grid, current = measure.cycle_average(time, -data[SUPPLY_CURRENT], carrier, rise, fall)
+        say("inrush_ma", float(np.max(current)) * 1e3)
+        start, stop = measure.whole_periods(fall - WAKE_FINAL, fall, carrier)
+        pout = measure.dbm(measure.harmonics(time, data[ANT], carrier, start, stop, (1,))[1], LOAD)
+        say(f"pout_{'high' if high else 'low'}_dbm", pout)
+        say("vddd_v", measure.mean_over(time, data[EN_VDDD], start, stop))
+        start, stop = measure.whole_periods(fall + OFF_DELAY, fall + OFF_DELAY + OFF_WINDOW, carrier)
+        say("off_dbm", measure.dbm(measure.harmonics(time, data[ANT], carrier, start, stop, (1,))[1], LOAD))
+        say("off_vddd_mv", measure.mean_over(time, data[EN_VDDD], start, stop) * 1e3)
+
+
 BENCHES = {"power": power, "ripple": ripple, "range": range_change, "stability": stability, "startup": startup,
-           "pause": pause, "sweep": sweep}
+           "pause": pause, "standby": standby, "wake": wake, "sweep": sweep}
 
 
 def main(argv):

@@ -237,7 +237,7 @@ class Records(unittest.TestCase):
             vddd = 1.165 - 1e4 * (time - 100e-9)
             write_record(Path(folder, "power1.txt"), time, {
                 "v(ant)": values, "i(vdd)": -2e-3 * steady, "v(vdd)": 1.2 * steady,
-                "v(xorma.vddd)": vddd, "v(xorma.rail)": 0.32 * steady, "v(xorma.fg)": 0.9 * steady})
+                "v(xorma.xpa.vddd)": vddd, "v(xorma.xpa.rail)": 0.32 * steady, "v(xorma.xpa.fg)": 0.9 * steady})
             Path(folder, "runs.txt").write_text(f"power1.txt {case['carrier']} 1 0.4\n")
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):
@@ -281,7 +281,7 @@ class Records(unittest.TestCase):
             current = np.where((time > post.PAUSE_OFF) & (time < post.PAUSE_ON), -0.6e-3, -2.4e-3)
             write_record(Path(folder, "pause1.txt"), time, {
                 "v(ant)": amplitude * np.cos(2 * math.pi * carrier * time), "i(vdd)": current,
-                "v(xorma.rail)": np.full_like(time, 0.5)})
+                "v(xorma.xpa.rail)": np.full_like(time, 0.5)})
             Path(folder, "runs.txt").write_text(f"pause1.txt {carrier} 1 0.4\n")
             printed = io.StringIO()
             with contextlib.redirect_stdout(printed):

@@ -41,10 +41,10 @@ class TestSwitches(unittest.TestCase):
 
     def test_both_orders(self):
         found = self.find(CORE.format(ml="vss", ml_source="sw"))
-        self.assertEqual(found["MH"], ("@n.xorma.xcore.x9.nsg13_lv_nmos[ids]", 1))
-        self.assertEqual(found["ML"], ("@n.xorma.xcore.x18.nsg13_lv_nmos[ids]", 1))
+        self.assertEqual(found["MH"], ("@n.xorma.xpa.xcore.x9.nsg13_lv_nmos[ids]", 1))
+        self.assertEqual(found["ML"], ("@n.xorma.xpa.xcore.x18.nsg13_lv_nmos[ids]", 1))
         found = self.find(CORE.format(ml="sw", ml_source="vss"))
-        self.assertEqual(found["ML"], ("@n.xorma.xcore.x18.nsg13_lv_nmos[ids]", 1))
+        self.assertEqual(found["ML"], ("@n.xorma.xpa.xcore.x18.nsg13_lv_nmos[ids]", 1))
 
     def test_other_cells_are_ignored(self):
         text = CORE.format(ml="vss", ml_source="sw").replace("X9 sw gh rail", "X9 sw gh vdd")

@@ -22,11 +22,11 @@ xorma   vdd 0 rfin vref range ant  orma
 
 * start forces, as in the power bench
 vfvddd  fvddd   0       {vdd-vddd_drop}
-rfvddd  fvddd   xorma.vddd  {rforce}
+rfvddd  fvddd   xorma.xpa.vddd  {rforce}
 vfrail  frail   0       {rail_start}
-rfrail  frail   xorma.rail  {rforce}
+rfrail  frail   xorma.xpa.rail  {rforce}
 
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
+.ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
 
 .control
 set num_threads=1
@@ -38,11 +38,11 @@ set num_threads=1
 * step on the force currents gives the loaded start.
 alterparam rforce = 0.1
 reset
-save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
 tran 1p 10n 0 4p
 let from = 10n - 10/carrier
-meas tran vddd1 avg v(xorma.vddd) from=$&from to=10n
-meas tran rail1 avg v(xorma.rail) from=$&from to=10n
+meas tran vddd1 avg v(xorma.xpa.vddd) from=$&from to=10n
+meas tran rail1 avg v(xorma.xpa.rail) from=$&from to=10n
 meas tran iddd1 avg i(vfvddd) from=$&from to=10n
 meas tran irail1 avg i(vfrail) from=$&from to=10n
 meas tran supply avg v(vdd) from=$&from to=10n
@@ -55,11 +55,11 @@ set supply = "$&supply"
 alterparam vddd_drop = 0.045
 alterparam rail_start = 0.31
 reset
-save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+save v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
 tran 1p 10n 0 4p
 let from = 10n - 10/carrier
-meas tran vddd2 avg v(xorma.vddd) from=$&from to=10n
-meas tran rail2 avg v(xorma.rail) from=$&from to=10n
+meas tran vddd2 avg v(xorma.xpa.vddd) from=$&from to=10n
+meas tran rail2 avg v(xorma.xpa.rail) from=$&from to=10n
 meas tran iddd2 avg i(vfvddd) from=$&from to=10n
 meas tran irail2 avg i(vfrail) from=$&from to=10n
 let vddd0 = $vddd1 - $iddd1*(vddd2 - $vddd1)/(iddd2 - $iddd1)
@@ -76,33 +76,33 @@ alterparam rforce = 1e12
 * Capacitive terminal currents average out over whole periods, so the drain
 * and source of a device carry the same mean.
 reset
-save v(xorma.vddd) v(xorma.rail)
-save @n.xorma.xcore.xpre.xmnr.nsg13_lv_nmos[ids] @n.xorma.xcore.xpre.xmpr.nsg13_lv_pmos[ids]
-save @n.xorma.xcore.xpre.xmn.nsg13_lv_nmos[ids]  @n.xorma.xcore.xpre.xmp.nsg13_lv_pmos[ids]
-save @n.xorma.xcore.xpre.xnl1.nsg13_lv_nmos[ids] @n.xorma.xcore.xpre.xpl1.nsg13_lv_pmos[ids]
-save @n.xorma.xcore.xpre.xnh.nsg13_lv_nmos[ids]  @n.xorma.xcore.xpre.xph.nsg13_lv_pmos[ids]
-save @n.xorma.xcore.xpre.xnl2.nsg13_lv_nmos[ids] @n.xorma.xcore.xpre.xpl2.nsg13_lv_pmos[ids]
-save @n.xorma.xcore.xsw.xmh.nsg13_lv_nmos[ids]   @n.xorma.xcore.xsw.xml.nsg13_lv_nmos[ids]
-save @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]  @n.xorma.xcore.xfol.xmr.nsg13_lv_nmos[ids]
+save v(xorma.xpa.vddd) v(xorma.xpa.rail)
+save @n.xorma.xpa.xcore.xpre.xmnr.nsg13_lv_nmos[ids] @n.xorma.xpa.xcore.xpre.xmpr.nsg13_lv_pmos[ids]
+save @n.xorma.xpa.xcore.xpre.xmn.nsg13_lv_nmos[ids]  @n.xorma.xpa.xcore.xpre.xmp.nsg13_lv_pmos[ids]
+save @n.xorma.xpa.xcore.xpre.xnl1.nsg13_lv_nmos[ids] @n.xorma.xpa.xcore.xpre.xpl1.nsg13_lv_pmos[ids]
+save @n.xorma.xpa.xcore.xpre.xnh.nsg13_lv_nmos[ids]  @n.xorma.xpa.xcore.xpre.xph.nsg13_lv_pmos[ids]
+save @n.xorma.xpa.xcore.xpre.xnl2.nsg13_lv_nmos[ids] @n.xorma.xpa.xcore.xpre.xpl2.nsg13_lv_pmos[ids]
+save @n.xorma.xpa.xcore.xsw.xmh.nsg13_lv_nmos[ids]   @n.xorma.xpa.xcore.xsw.xml.nsg13_lv_nmos[ids]
+save @n.xorma.xpa.xcore.xfol.xmf.nsg13_lv_nmos[ids]  @n.xorma.xpa.xcore.xfol.xmr.nsg13_lv_nmos[ids]
 tran 1p 36n 10n 4p
 let t_a = 10n
 let t_b = t_a + 60/carrier
-meas tran vddd_avg avg v(xorma.vddd) from=$&t_a to=$&t_b
-meas tran rail_avg avg v(xorma.rail) from=$&t_a to=$&t_b
-meas tran xmnr avg @n.xorma.xcore.xpre.xmnr.nsg13_lv_nmos[ids] from=$&t_a to=$&t_b
-meas tran xmpr avg @n.xorma.xcore.xpre.xmpr.nsg13_lv_pmos[ids] from=$&t_a to=$&t_b
-meas tran xmn  avg @n.xorma.xcore.xpre.xmn.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
-meas tran xmp  avg @n.xorma.xcore.xpre.xmp.nsg13_lv_pmos[ids]  from=$&t_a to=$&t_b
-meas tran xnl1 avg @n.xorma.xcore.xpre.xnl1.nsg13_lv_nmos[ids] from=$&t_a to=$&t_b
-meas tran xpl1 avg @n.xorma.xcore.xpre.xpl1.nsg13_lv_pmos[ids] from=$&t_a to=$&t_b
-meas tran xnh  avg @n.xorma.xcore.xpre.xnh.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
-meas tran xph  avg @n.xorma.xcore.xpre.xph.nsg13_lv_pmos[ids]  from=$&t_a to=$&t_b
-meas tran xnl2 avg @n.xorma.xcore.xpre.xnl2.nsg13_lv_nmos[ids] from=$&t_a to=$&t_b
-meas tran xpl2 avg @n.xorma.xcore.xpre.xpl2.nsg13_lv_pmos[ids] from=$&t_a to=$&t_b
-meas tran xmh  avg @n.xorma.xcore.xsw.xmh.nsg13_lv_nmos[ids]   from=$&t_a to=$&t_b
-meas tran xml  avg @n.xorma.xcore.xsw.xml.nsg13_lv_nmos[ids]   from=$&t_a to=$&t_b
-meas tran xmf  avg @n.xorma.xcore.xfol.xmf.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
-meas tran xmr  avg @n.xorma.xcore.xfol.xmr.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
+meas tran vddd_avg avg v(xorma.xpa.vddd) from=$&t_a to=$&t_b
+meas tran rail_avg avg v(xorma.xpa.rail) from=$&t_a to=$&t_b
+meas tran xmnr avg @n.xorma.xpa.xcore.xpre.xmnr.nsg13_lv_nmos[ids] from=$&t_a to=$&t_b
+meas tran xmpr avg @n.xorma.xpa.xcore.xpre.xmpr.nsg13_lv_pmos[ids] from=$&t_a to=$&t_b
+meas tran xmn  avg @n.xorma.xpa.xcore.xpre.xmn.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
+meas tran xmp  avg @n.xorma.xpa.xcore.xpre.xmp.nsg13_lv_pmos[ids]  from=$&t_a to=$&t_b
+meas tran xnl1 avg @n.xorma.xpa.xcore.xpre.xnl1.nsg13_lv_nmos[ids] from=$&t_a to=$&t_b
+meas tran xpl1 avg @n.xorma.xpa.xcore.xpre.xpl1.nsg13_lv_pmos[ids] from=$&t_a to=$&t_b
+meas tran xnh  avg @n.xorma.xpa.xcore.xpre.xnh.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
+meas tran xph  avg @n.xorma.xpa.xcore.xpre.xph.nsg13_lv_pmos[ids]  from=$&t_a to=$&t_b
+meas tran xnl2 avg @n.xorma.xpa.xcore.xpre.xnl2.nsg13_lv_nmos[ids] from=$&t_a to=$&t_b
+meas tran xpl2 avg @n.xorma.xpa.xcore.xpre.xpl2.nsg13_lv_pmos[ids] from=$&t_a to=$&t_b
+meas tran xmh  avg @n.xorma.xpa.xcore.xsw.xmh.nsg13_lv_nmos[ids]   from=$&t_a to=$&t_b
+meas tran xml  avg @n.xorma.xpa.xcore.xsw.xml.nsg13_lv_nmos[ids]   from=$&t_a to=$&t_b
+meas tran xmf  avg @n.xorma.xpa.xcore.xfol.xmf.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
+meas tran xmr  avg @n.xorma.xpa.xcore.xfol.xmr.nsg13_lv_nmos[ids]  from=$&t_a to=$&t_b
 
 * ==============================================================================
 * Figures

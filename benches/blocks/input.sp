@@ -32,7 +32,7 @@ vforce   force  0    {vforce}
 rforce   force  vddd {rforce}
 .ic v(vddd)={vforce}
 
-xfilt    vdd vddd 0             orma_filter
+xfilt    vdd vddd vdd 0 0       orma_filter
 xpre     vddd rfin gh gl 0      orma_predriver
 vrail    rail   0    {vrail}
 xsw      rail gh gl sw 0        orma_switch

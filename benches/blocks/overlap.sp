@@ -25,11 +25,11 @@ xorma   vdd 0 rfin vref range ant  orma
 
 * start forces, as in the power bench
 vfvddd  fvddd   0       {vdd-vddd_drop}
-rfvddd  fvddd   xorma.vddd  {rforce}
+rfvddd  fvddd   xorma.xpa.vddd  {rforce}
 vfrail  frail   0       {rail_start}
-rfrail  frail   xorma.rail  {rforce}
+rfrail  frail   xorma.xpa.rail  {rforce}
 
-.ic v(xorma.vddd)={vdd-vddd_drop} v(xorma.rail)={rail_start}
+.ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
 
 .control
 set num_threads=1
@@ -37,11 +37,11 @@ set num_threads=1
 * loaded start, as in the power bench
 alterparam rforce = 0.1
 reset
-save v(vdd) v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
 tran 1p 10n 0 4p
 let from = 10n - 10/carrier
-meas tran vddd1 avg v(xorma.vddd) from=$&from to=10n
-meas tran rail1 avg v(xorma.rail) from=$&from to=10n
+meas tran vddd1 avg v(xorma.xpa.vddd) from=$&from to=10n
+meas tran rail1 avg v(xorma.xpa.rail) from=$&from to=10n
 meas tran iddd1 avg i(vfvddd) from=$&from to=10n
 meas tran irail1 avg i(vfrail) from=$&from to=10n
 meas tran supply avg v(vdd) from=$&from to=10n
@@ -53,11 +53,11 @@ set supply = "$&supply"
 alterparam vddd_drop = 0.045
 alterparam rail_start = 0.31
 reset
-save v(xorma.vddd) v(xorma.rail) i(vfvddd) i(vfrail)
+save v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
 tran 1p 10n 0 4p
 let from = 10n - 10/carrier
-meas tran vddd2 avg v(xorma.vddd) from=$&from to=10n
-meas tran rail2 avg v(xorma.rail) from=$&from to=10n
+meas tran vddd2 avg v(xorma.xpa.vddd) from=$&from to=10n
+meas tran rail2 avg v(xorma.xpa.rail) from=$&from to=10n
 meas tran iddd2 avg i(vfvddd) from=$&from to=10n
 meas tran irail2 avg i(vfrail) from=$&from to=10n
 let vddd0 = $vddd1 - $iddd1*(vddd2 - $vddd1)/(iddd2 - $iddd1)

@@ -37,7 +37,7 @@ rforce   force  vddd {rforce}
 .csparam carrier_level={amplitude}
 .csparam fripple={fripple}
 
-xfilt    vdd vddd 0             orma_filter
+xfilt    vdd vddd vdd 0 0       orma_filter
 xpre     vddd rfin gh gl 0      orma_predriver
 
 * One 10 um square finger of CD, 10 mV across its channel, gives the channel's

@@ -24,7 +24,7 @@ rrange   rangesrc range  1k
 * ==============================================================================
 * Rail path
 * ==============================================================================
-xbias  vdd vrefpin range tap g fg 0  orma_bias
+xbias  vdd vrefpin range vdd 0 tap g fg 0  orma_bias
 xfol   vdd fg g tap rail 0           orma_follower
 
 * switching stage equivalent
