@@ -12,7 +12,7 @@ JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all signoff test tables blocks ripple-sweep crossed plots layout extract layout-plot \
-	antenna em rc clean
+	antenna em rc leakage clean
 
 all: signoff
 
@@ -122,6 +122,12 @@ rc: extract $(RC_NETLIST) $(VENV)/done
 	-signoff sim $(RC_CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) -j $(RC_JOBS) --out build/rc_power
 	-signoff sim $(CONFIG) power --corner $(RC_CORNERS) --at fc=$(RC_FC) --samples 0 -j $(RC_JOBS) --out build/c_power
 	$(PYTHON) layout/rc.py build/rc_power build/c_power build/rc.txt
+
+# standby current of every device of the schematic orma_en, in build/leakage.txt
+LEAKAGE_CORNER ?= tt
+
+leakage: $(VENV)/done
+	$(PYTHON) -m orma.leakage $(LEAKAGE_CORNER) build/leakage.txt
 
 layout-plot: doc/layout.png
 

@@ -37,6 +37,11 @@ rfrail  frail   xorma.xpa.rail  {rforce}
 
 .ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
 
+* The figures are settling times against limits several times longer, so the
+* bench runs at a relative tolerance of 1e-3, which halves its CPU time
+* against the project's 1e-4 (design note 8.6).
+.option reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale

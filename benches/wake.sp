@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
-.param step=8e-12 rise=20e-9 fall=1800e-9 stop=2900e-9
+.param step=20e-12 rise=5e-9 fall=2350e-9 stop=3400e-9
 .csparam carrier={fc}
 .csparam tmax={step}
 .csparam tstop={stop}
@@ -32,6 +32,11 @@ xorma   vdd 0 rfin vref range ant en  orma_en
 
 * discharged storage, as in standby
 .ic v(xorma.vddd)=0 v(xorma.rail)=0 v(xorma.fg)=0
+
+* Every figure here is a time, a current averaged over a carrier period or a
+* level 60 dB down, so the bench runs at a relative tolerance of 1e-3, which
+* halves its CPU time against the project's 1e-4 (design note 8.6).
+.option reltol=1e-3
 
 .control
 set num_threads=1

@@ -23,7 +23,8 @@ class Failed(Exception):
 
 def header(run_sp):
     """Corner lines of a signoff power run down to the cells' include, less its
-    carrier, and the run's top cell orma, whose leaves are in cells.spice."""
+    carrier, and the run's top cells orma_en and orma, whose leaves are in
+    cells.spice."""
     folder = os.path.dirname(os.path.abspath(run_sp))
     with open(run_sp) as handle:
         lines = [line.rstrip("\n") for line in handle]
@@ -33,10 +34,10 @@ def header(run_sp):
         raise Failed(f"{run_sp} includes no cells.spice") from None
     corner = [line for line in lines[:include] if not line.startswith(".param fc=")]
     corner.append(f".include {os.path.join(folder, 'cells.spice')}")
-    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "orma"]]
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", "orma_en"]]
     ends = [index for index, line in enumerate(lines) if line.split()[:2] == [".ends", "orma"]]
     if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
-        raise Failed(f"{run_sp} holds no single orma subcircuit")
+        raise Failed(f"{run_sp} holds no single orma_en and orma subcircuit")
     return "\n".join(corner + lines[starts[0]:ends[0] + 1])
 
 

@@ -161,9 +161,10 @@ def around(corner, rng):
     """Supply, reference, RANGE and the blocks around the core, as the benches give them."""
     return (f"vdd vdd 0 dc {{vdd}} ac 1\nvref vref0 0 {{vref}}\nrref vref0 vref 1k\n"
             f"vrange range0 0 {rng * corner.vdd}\nrrange range0 range 1k\nvvss vss 0 0\n"
-            "xfilt vdd vddd vss orma_filter\n"
-            "xcore vdd vddd rfin tap g fg rail sw vss orma_core\n"
-            "xbias vdd vref range tap g fg vss orma_bias\n"
+            "xen vdd vdd enp enb vdf rail sw vss orma_enable\n"
+            "xfilt vdd vddd enp enb vss orma_filter\n"
+            "xcore vdf vddd rfin tap g fg rail sw vss orma_core\n"
+            "xbias vdd vref range enp enb tap g fg vss orma_bias\n"
             "rrf rfin vss 50\n"
             f".include {WIRES}\n")
 
@@ -185,9 +186,9 @@ def load_lines(corner):
 
 
 def filter_resistance(corner):
-    """RD of orma_filter, from its drop at two DC loads."""
+    """RD and the header of orma_filter, enabled, from their drop at two DC loads."""
     text = (corner.preamble("ORMA model: VDDD filter resistance")
-            + "vdd vdd 0 {vdd}\nvvss vss 0 0\nxfilt vdd vddd vss orma_filter\niload vddd vss 1m\n"
+            + "vdd vdd 0 {vdd}\nvvss vss 0 0\nxfilt vdd vddd vdd vss vss orma_filter\niload vddd vss 1m\n"
             + CONTROL_HEAD
             + "op\necho \"v1 $&v(vddd)\" > filter.values\nalter iload dc = 2m\nop\n"
             + "echo \"v2 $&v(vddd)\" >> filter.values\n.endc\n.end\n")

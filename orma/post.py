@@ -253,35 +253,35 @@ EN_STORAGE = {EN_VDDD: STORAGE[VDDD], EN_RAIL: STORAGE[RAIL], EN_FG: STORAGE[FG]
 STANDBY_WINDOW = 20e-9
 
 
-def held_charge(time, data, start, stop):
-    """Charge that CD, CR and CF take over a window, in C, each as (node, charge)."""
-    found = []
-    for name, capacitance in EN_STORAGE.items():
-        first = measure.mean_over(time, data[name], start, start + 2e-9)
-        last = measure.mean_over(time, data[name], stop - 2e-9, stop)
-        found.append((name, capacitance * (last - first)))
-    return found
-
-
 def standby(folder):
     for record, carrier, high, level, _ in runs(folder, "standby"):
         columns = [ANT, SUPPLY_CURRENT, REFERENCE_CURRENT, EN_VDDD, EN_RAIL, EN_FG]
         time, data = measure.read_record(record, columns)
         start, stop = measure.whole_periods(time[-1] - STANDBY_WINDOW, time[-1], carrier)
+        drawn = -(data[SUPPLY_CURRENT] + data[REFERENCE_CURRENT])
         supply = measure.mean_over(time, -data[SUPPLY_CURRENT], start, stop)
         reference = measure.mean_over(time, -data[REFERENCE_CURRENT], start, stop)
         say("ivdd_na", supply * 1e9)
         say("ivref_na", reference * 1e9)
         say("istandby_na", (supply + reference) * 1e9)
+
+        # CD, CR and CF reach VDD and VREF only through devices that are off,
+        # so what shows that the current is settled is its own drift between
+        # the window's halves. The charge that CD still moves comes from the
+        # carrier through the discharge switch and is printed beside it.
+        middle = start + round((stop - start) * carrier / 2) / carrier
+        first = measure.mean_over(time, drawn, start, middle)
+        second = measure.mean_over(time, drawn, middle, stop)
+        say("drift_pct", abs(second - first) / abs(supply + reference) * 100)
+        for name, capacitance in EN_STORAGE.items():
+            change = measure.mean_over(time, data[name], stop - 1 / carrier, stop) \
+                - measure.mean_over(time, data[name], start, start + 1 / carrier)
+            say(f"held_{name[len('v(xorma.'):-1]}_fc", capacitance * change * 1e15)
         say("pout_dbm", measure.dbm(measure.harmonics(time, data[ANT], carrier, start, stop, (1,))[1], LOAD))
-        for name, value in held_charge(time, data, start, stop):
-            say(f"held_{name[len('v(xorma.'):-1]}_fc", value * 1e15)
-        say("vddd_mv", measure.mean_over(time, data[EN_VDDD], start, stop) * 1e3)
-        say("rail_mv", measure.mean_over(time, data[EN_RAIL], start, stop) * 1e3)
 
 
 WAKE_FINAL = 100e-9
-OFF_DELAY, OFF_WINDOW = 1e-6, 100e-9
+OFF_DELAY, OFF_WINDOW = 1e-6, 50e-9
 
 
 def wake(folder):
@@ -299,6 +299,9 @@ def wake(folder):
         pout = measure.dbm(measure.harmonics(time, data[ANT], carrier, start, stop, (1,))[1], LOAD)
         say(f"pout_{'high' if high else 'low'}_dbm", pout)
         say("vddd_v", measure.mean_over(time, data[EN_VDDD], start, stop))
+        nodes = {name: data[name] for name in EN_STORAGE}
+        share, _ = measure.storage_share(time, nodes, EN_STORAGE, -data[SUPPLY_CURRENT], 1 / carrier, start, stop)
+        say("storage_pct", share)
         start, stop = measure.whole_periods(fall + OFF_DELAY, fall + OFF_DELAY + OFF_WINDOW, carrier)
         say("off_dbm", measure.dbm(measure.harmonics(time, data[ANT], carrier, start, stop, (1,))[1], LOAD))
         say("off_vddd_mv", measure.mean_over(time, data[EN_VDDD], start, stop) * 1e3)

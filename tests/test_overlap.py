@@ -64,7 +64,8 @@ class TestDeck(unittest.TestCase):
             run = write(folder, "run.sp", ".lib models mos_tt\n.param vdd=1.2\n.param fc=2.48e9\n"
                                           ".include cells.spice\n.param vdd=9\n"
                                           ".subckt orma_switch a b\n.ends orma_switch\n"
-                                          ".subckt orma vdd vss\nxcore vdd vss orma_core\n.ends orma\n")
+                                          ".subckt orma_en vdd vss en\nxcore vdd vss orma_core\n.ends orma_en\n"
+                                          ".subckt orma vdd vss\nxpa vdd vss vdd orma_en\n.ends orma\n")
             text = overlap.header(run)
             lines = text.splitlines()
         self.assertIn(".param vdd=1.2", lines)
@@ -72,7 +73,8 @@ class TestDeck(unittest.TestCase):
         self.assertNotIn("vdd=9", text)
         self.assertNotIn("orma_switch", text)
         self.assertTrue(lines[2].endswith("cells.spice"))
-        self.assertEqual(lines[3:], [".subckt orma vdd vss", "xcore vdd vss orma_core", ".ends orma"])
+        self.assertEqual(lines[3:], [".subckt orma_en vdd vss en", "xcore vdd vss orma_core", ".ends orma_en",
+                                     ".subckt orma vdd vss", "xpa vdd vss vdd orma_en", ".ends orma"])
 
     def test_header_without_top_cell_fails(self):
         with tempfile.TemporaryDirectory() as folder:
