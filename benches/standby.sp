@@ -28,14 +28,19 @@ xorma   vdd 0 rfin vref range ant en  orma_en
 * discharged storage
 .ic v(xorma.vddd)=0 v(xorma.rail)=0 v(xorma.fg)=0
 
+* The figures are currents in nanoamps and a level 60 dB down, so the bench
+* runs at a relative tolerance of 1e-3 (design note 8.6).
+.option reltol=1e-3
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-* The window is the last 20 ns, 48 carrier periods, after the coupled gates
-* of the unpowered pre-driver have settled on the carrier.
+* The window is the last 20 ns, 48 carrier periods. The supply current
+* rises by about 3 nA when the carrier starts and takes some 20 ns to fall
+* back, so the window starts at 100 ns.
 save v(ant) i(vdd) i(vref) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
-tran $&tmax 40n 0 $&tmax
+tran $&tmax 120n 0 $&tmax
 wrdata standby1.txt v(ant) i(vdd) i(vref) v(xorma.vddd) v(xorma.rail) v(xorma.fg)
 echo "standby1.txt $&carrier 1 0.4" > runs.txt
 .endc

@@ -18,7 +18,7 @@ vref    vref0   0       {vref}
 rref    vref0   vref    1k
 
 * RANGE moves from low to high while EN is still low
-vrange  range0  0       pwl(0 0 5n 0 6n {vdd})
+vrange  range0  0       pwl(0 0 1n 0 2n {vdd})
 rrange  range0  range   1k
 ven     en0     0       pwl(0 0 {rise} 0 {rise+1n} {vdd} {fall} {vdd} {fall+1n} 0)
 ren     en0     en      1k

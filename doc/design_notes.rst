@@ -740,3 +740,114 @@ run one at a time with signoff sim, unless a note names another source.
    the planted fault cm_10x applied to a copy of the project it gives
    -20.24 to -19.51 dBm in the high range at tt, so prediction_pout_high
    still fails under the fault.
+
+8. Standby and wake-up
+======================
+
+The figures in this section come from the standby, wake, startup and power
+benches on the extracted core with the schematic orma_enable, orma_filter,
+orma_bias and orma_match, run one at a time with signoff sim, and from
+``make leakage`` (an operating point of the schematic orma_en with EN low),
+unless a note names another source.
+
+8.1 Leakage in standby
+   Before the header was sized, the leakage of the thin-oxide devices was
+   read at 1.2 V and tt (0.06 nA/um for a 0.13 um NMOS, 0.035 nA/um for a
+   0.13 um PMOS, 0.75 nA/um for a 1 um NMOS and under 0.01 nA/um for a 1 um
+   PMOS). An 800 um header, which drops 6 mV at 1.7 mA at ss_hot, then
+   leaks 27 nA, a quarter of the 0.1 uA budget. ``make leakage`` lists every
+   device with EN low. At tt it gives 35.6 nA from VDD and 6.5 nA from VREF,
+   and the largest channels are listed below.
+
+   ==============  ===============  ========  =========================
+   Device          Size (um)        nA        Path
+   ==============  ===============  ========  =========================
+   xfilt.xhd       800 / 0.13       27.1      VDD to VDDD, into xdis
+   xbias.xswh      4 / 0.13         5.2       VREF's high tap to TAP
+   xcore.xfol.xmr  10 / 1           3.5       TAP to G, into xfoff
+   xcore.xfol.xmf  100 / 1          2.8       behind the open xsf
+   xen.xsf         80 / 0.13        2.7       VDD to MF's drain
+   xbias.xpoff     1 / 0.13         2.6       into the IR mirror's gate
+   xbias.xms       5 / 1            2.4       PGATE to RS
+   xbias.xtrack    4 / 1            1.2       the divider's open foot
+   ==============  ===============  ========  =========================
+
+   The same listing gives 36.9 nA at ss_hot and 112.5 nA at ff_cold, and
+   the standby bench, with the carrier at 0.4 V, 43.4 nA at tt, 38.0 nA at
+   ss_hot, 1.3 nA at ss_cold and 114.5 nA at ff_cold.
+
+8.2 Releasing the rail does not cut MF's leakage
+   With FG and RAIL at VSS, MF (100 um at 1 um) leaks about 75 nA at tt.
+   The plan was to release RAIL once discharged, so that this leakage lifts
+   MF's source above its gate. RBL (31 kohm) stays on the rail, and 75 nA
+   holds the rail at 2.3 mV, far too little to turn MF off. The switch xsf
+   (80 um PMOS, 36 ohm at ss_hot) opens MF's drain instead. It sits in
+   orma_enable, outside the drawn core, because the core's VDD pin feeds
+   MF's drain and nothing else. RAIL is then held at VSS by xcr for the
+   whole standby, and MF reads 2.8 nA.
+
+8.3 Output in standby through the unpowered pre-driver
+   With VDDD discharged and RAIL at VSS, the standby bench read -59.6 dBm at
+   the antenna at tt, against -60 dBm. GH and GL still carried 9.2 and
+   7.8 mV peak to peak of the carrier, coupled through the input stage's
+   and the drivers' capacitances, and SW 1.3 mV. GH and GL lie inside the
+   drawn core, so holding them at VSS would need a redraw. The clamp xcsw
+   (10 um NMOS, 10 fF on SW when off) shorts SW in standby instead. The
+   output then reads -68.8 dBm at tt and -67.8 dBm at worst (ss_hot), and
+   -68.9 to -67.9 dBm from 1 us after EN falls (wake bench). The clamp's
+   capacitance moved the supply power at tt from 2.937 to 2.940 mW (power
+   bench, 2.480 GHz).
+
+8.4 Soft start against the corners
+   The header's gate falls through RG (110 kohm) while CM (4.1 pF from the
+   gate to the header's drain) holds the drain's slope at the current
+   through RG over CM, so CD charges at a set slope. When VDDD stops
+   rising, the gate falls on to VSS and the header closes fully, so nothing
+   has to decide when the soft start ends. The current through RG is the
+   gate's plateau voltage over RG, and the plateau is VDD less the header's
+   Vsg, about 0.45 V at ss_cold and 0.85 V at ff_cold by the device sweeps.
+   VDDD rises at 0.65 V/us at ss_cold, 0.69 V/us at ss_hot, 1.04 V/us at
+   tt and 1.58 V/us at ff_cold (between 30% and 70% of its final value),
+   and starts 417, 364, 247 and 166 ns after EN, the time the gate takes
+   to fall from VDD to its plateau. The largest period-averaged supply
+   current reads 4.0 mA at ss_cold and 8.7 mA at ff_cold, and the wake-up
+   1.69 us at ss_cold and 0.72 us at ff_cold, so the design meets both
+   limits with 13% and 15% left. A pull-down current referenced to VREF, or
+   one proportional to absolute temperature (ff_cold and ss_cold share
+   0 C), would narrow the spread; it was not built.
+
+8.5 Soft start and the locked start-up row
+   orma's EN rises with VDD. With the soft start acting at power-up, the
+   start-up row would read about what the wake bench reads, 1.69 us at
+   ss_cold, against 1000 ns. ARM therefore selects a hard pull-down of the
+   header's gate (xfull) at power-up, and the soft start only after a
+   standby. ARM is set while EN is low and cleared by HGL once the gate has
+   fallen below about 0.3 V. A cross-coupled latch was written first and
+   replaced before it was simulated, because with EN high its operating
+   point also has a balanced solution, with current through both
+   inverters, that a simulator's operating point can land on. As built,
+   ARM has one DC state with EN high. The start-up bench reads 224 ns at
+   tt, 287 ns at ss_hot, 273 ns at ss_cold and 182 ns at ff_cold.
+
+8.6 CPU time of the wake bench
+   The wake bench took 14 minutes of one core at an 8 ps step and a
+   relative tolerance of 1e-4 for 2.9 us. Its step is set by the
+   truncation error on the carrier, not by the maximum step, since at 20 ps
+   it still took 9.1 minutes for 2.56 us. At a relative tolerance of 1e-3 it
+   took 4.1 minutes, and at tt the wake-up moved by 12 ns, the inrush by
+   4 uA, the final power by 0.1 dB and the shutdown output by 0.002 dB.
+   The wake, range, start-up and pause benches, whose figures are times,
+   averaged currents or levels far under their limits, now run at 1e-3.
+   At tt the range bench then read 78.9 ns down and 60.3 ns up (78.7 and
+   60.1 ns in the CI run of 2026-12-21) with 0.10% of storage charge (0.09%)
+   and took 111 s instead of 168 s. The power, ripple, stability and model
+   benches keep 1e-4.
+
+8.7 Steady state in standby
+   CD, CR and CF reach VDD and VREF only through devices that are off, so
+   the charge that they hold cannot feed the standby current. CD still
+   takes 10 to 28 fC over the 20 ns window, from the carrier rectified in
+   the unpowered pre-driver and drained by xdis. The standby bench
+   therefore shows its current settled by its own drift between the halves
+   of the window, which reads 1.1% at ff_cold (row standby_drift, at most
+   5%).

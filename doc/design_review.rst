@@ -23,7 +23,7 @@ design once every row of the specification was met (netlists, layout
 script, a resistance extraction of the same GDS, the kit's antenna deck,
 and the Bluetooth and radio-rule limits), and DR-18 to DR-22 from the
 review of the plan that followed it. DR-18 to DR-20, R4-6 and R4-9 concern the
-off state, which is not built yet.
+off state of orma_en.
 
 Runs named here are ``signoff sim signoff/orma.toml BENCH`` or
 ``signoff run signoff/orma.toml``. The whole-circuit benches simulate the
@@ -526,9 +526,12 @@ caught.
      - With no carrier the pre-driver draws 0.8 to 1.9 mA and ORMA has no
        off state.
      - serious
-     - Not built yet: the off state (EN, standby, wake-up) is the next piece
-       of work.
-     - none yet; listed in signoff/pending.
+     - orma_en adds EN. In standby a PMOS header cuts VDDD, the follower's
+       drain is opened, the bias and its kick are off and the divider's foot
+       is open; orma is orma_en with EN at VDD (design notes 8.1 to 8.5).
+     - standby and wake benches and their rows (standby_tt, standby,
+       standby_pout, wake, inrush, wake_range, shutdown); the planted fault
+       foot_short fails standby_tt.
    * - R4-7
      - The match's inductors are ideal L with series R; a drawn 17 nH spiral
        with an estimated 60 fF at each end moves the impedance at SW at
@@ -549,31 +552,45 @@ caught.
      - The benches run only under signoff, and the datasheet gives neither
        RFIN's input impedance nor the supply current in each state.
      - minor
-     - Not built yet: a testbench for plain ngspice comes with the off
-       state.
-     - none yet.
+     - testbench/orma_en_tb.sp runs orma_en with plain ngspice and the
+       kit's models and OSDI named from $PDK_ROOT. It prints the supply
+       current in standby, with the carrier absent and in each range, and
+       RFIN's input impedance at three channels. The datasheet gives both
+       by corner.
+     - make testbench at the four corners on the extracted core (README
+       section 4.9).
    * - DR-18
      - When EN falls with the carrier present, CD keeps the pre-driver
        switching for microseconds and GH reaches SW through MH's overlap
        capacitance at about -37 dBm.
      - serious
-     - Planned with the off state: VDDD discharged and GH and GL held at VSS
-       when EN falls.
-     - not built yet.
+     - xdis discharges VDDD (150 ns with CD) and xcr holds RAIL at VSS when
+       EN falls. GH and GL lie inside the drawn core, so SW is clamped to
+       VSS instead (xcsw), which also silences the carrier that reaches GH
+       through the unpowered pre-driver (design note 8.3).
+     - row shutdown (wake bench, output from 1 us after EN falls, every
+       corner) and row standby_pout (standby bench).
    * - DR-19
      - MF with gate and source at VSS leaks about 75 nA at tt and a wide
        header 15 to 30 nA, against a standby budget of 0.1 uA.
      - serious
-     - Planned with the off state: RAIL released once discharged, and every
-       leaker tabulated before the header is sized.
-     - not built yet.
+     - Releasing RAIL does not help, since RBL holds it within 2.3 mV of VSS
+       at MF's leakage. MF's drain is opened by xsf, outside the drawn core,
+       and every leaker is tabulated by make leakage (design notes 8.1 and
+       8.2).
+     - rows standby_tt and standby (standby bench at every corner) and
+       standby_drift.
    * - DR-20
      - The wake-up inrush left out the pre-driver and the rail, a fixed gate
        ramp passes half the current at ss_cold that it passes at ff_cold,
        and a soft start threatens the locked start-up row.
      - serious
-     - Planned with the off state: a current-limited header at 10 mA.
-     - not built yet.
+     - The header's gate falls through RG against a Miller capacitor, so CD
+       charges at a set slope, and the limit covers the pre-driver and the
+       rail because the row reads the whole supply current. At power-up of
+       orma the header closes at once (design notes 8.4 and 8.5).
+     - rows wake and inrush (wake bench at every corner) and the locked
+       start-up row.
    * - DR-21
      - Centring the low range leaves about 0.1 dB above -20 dBm, less than
        the 0.3 dB by which the resistance extraction may differ.

@@ -5,8 +5,8 @@ ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. I
 ## 1 Block diagram
 
 ```
- VDD --RD--+-- VDDD (orma_filter)                      VDD
-           CD                                           |
+ VDD --header--RD--+-- VDDD (orma_filter)              VDD --xsf (orma_enable)
+                   CD, xdis                             |
  RFIN --CN/CP--[split-gate input]--[drivers, CDEC]--GH--- MH (drain RAIL)
  (50 ohm)                                        +-GL--- ML      |
                                                        SW --L1--CB-- M --L2-- ANT (50 ohm)
@@ -16,20 +16,23 @@ ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. I
  VREF --[divider, two taps]--TAP--MR (diode)--G--RF--FG--MF (drain VDD)--RAIL--CR, RBL
            IR source into G, matched IR sink out of TAP, IR = V(TAP)/RS
  RANGE --[two inverters]--tap switches
+ EN --[two inverters]--ENP, ENB to the header, the clamps of RAIL, SW and FG, and the bias
 ```
 
-The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `orma_core` holds the pre-driver with its local decoupling CDEC, the switches, the follower with its replica, and the rail capacitor. `orma_filter`, `orma_bias` and `orma_match` stay schematic.
+The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `orma_core` holds the pre-driver with its local decoupling CDEC, the switches, the follower with its replica, and the rail capacitor. `orma_enable`, `orma_filter`, `orma_bias` and `orma_match` stay schematic. With EN low, `orma_en` is in standby: the header is off and VDDD discharged, MF's drain is open, RAIL, SW and FG are held at VSS, the bias and its start-up kick are off and the reference divider is open at its foot. When EN rises the header's gate falls against a Miller capacitor, so CD charges at a set slope; at power-up with EN high the header closes at once.
 
 | Block | File | Contents |
 |---|---|---|
-| orma_filter | circuits/orma_filter.spice | VDDD filter, RD and CD (3.8 nF of inverted PMOS gate) |
+| orma_enable | circuits/orma_enable.spice | EN buffer, MF's drain switch xsf, clamps of RAIL and SW |
+| orma_filter | circuits/orma_filter.spice | PMOS header with its soft start, RD, CD (3.8 nF of inverted PMOS gate) and the discharge switch |
 | orma_predriver | circuits/orma_predriver.spice | split-gate input stage, GH and GL drivers, CDEC (14.7 pF), replica decoupling |
 | orma_switch | circuits/orma_switch.spice | MH and ML, NMOS totem pole |
 | orma_follower | circuits/orma_follower.spice | MF, replica MR, rail capacitor CR, bleeder RBL |
 | orma_core | circuits/orma_core.spice, layout/orma_core.py | the three blocks above, drawn |
-| orma_bias | circuits/orma_bias.spice | divider with its tracking foot XTRACK, tap switches, RANGE buffer, IR source and sink, RF and CF |
+| orma_bias | circuits/orma_bias.spice | divider with its tracking foot XTRACK and its switch, tap switches, RANGE buffer, IR source and sink, RF and CF, standby switches |
 | orma_match | circuits/orma_match.spice | L1 and CB in series, the trap LT and CM to ground, L2 to the antenna (Q = 10 inductors) |
-| orma | circuits/orma.spice | top level, with the estimated wire loads outside the core in circuits/orma_wires.spice |
+| orma_en | circuits/orma.spice | top level with EN, with the estimated wire loads outside the core in circuits/orma_wires.spice |
+| orma | circuits/orma.spice | the six-pin top level of the first release, orma_en with EN at VDD |
 
 ## 2 Results
 
@@ -84,10 +87,11 @@ The plots below come from the same run at tt, on the extracted core.
 
 ## 3 Ports
 
-The ports of the top cell `orma` are listed below.
+The ports of the top cells are listed below. `orma_en` has the pins `vdd vss rfin vref range ant en` in this order, and `orma` the same six pins without EN.
 
 | Port | Direction | Level |
 |---|---|---|
+| EN (orma_en only) | input | 1.2 V CMOS, static and asynchronous to the carrier; high enables, low puts ORMA in standby |
 | RFIN | input | carrier sine, 2.402 to 2.480 GHz, 0.4 V peak open-circuit behind 50 ohm; works from 0.2 V peak |
 | RANGE | input | 1.2 V CMOS; high selects -10 dBm, low selects -20 dBm |
 | VREF | input | 0.600 V through 1 kohm; the IP draws at most 20 uA |
@@ -109,7 +113,7 @@ Both create a Python environment in `.venv` with the packages of `requirements.t
 
 ### 4.2 Benches
 
-Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiates `orma`. The carrier comes through 50 ohm with 0.4 V peak open-circuit at `{fc}` (2.441 GHz unless a row sets the band edges), VDD from `{vdd}`, VREF from `{vref}` and RANGE each through 1 kohm, and the antenna is 50 ohm. Figures are computed by `orma/post.py` from the records that each deck writes, with the measurement code of `orma/measure.py`.
+Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiates `orma`, except standby and wake, which instantiate `orma_en` with EN through 1 kohm with 1 ns edges. The carrier comes through 50 ohm with 0.4 V peak open-circuit at `{fc}` (2.441 GHz unless a row sets the band edges), VDD from `{vdd}`, VREF from `{vref}` and RANGE each through 1 kohm, and the antenna is 50 ohm. Figures are computed by `orma/post.py` from the records that each deck writes, with the measurement code of `orma/measure.py`.
 
 | Bench | What it does | Simulated time |
 |---|---|---|
@@ -119,8 +123,10 @@ Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiate
 | stability | 50 uA drawn from RAIL from 150 ns to 275 ns, carrier running; overshoot of the rail averaged over whole carrier periods, storage charge before the step | 2 x 10 ns + 400 ns |
 | pause | high range, the carrier stops from 50 ns to 350 ns and resumes; time to within 1 dB of the final output power after it returns, supply current while it is absent | 2 x 10 ns + 600 ns |
 | startup | VDD, VREF and RANGE ramp from zero in 100 ns, no .ic; time to within 1 dB of the final output power | 1100 ns |
+| standby | EN low from the start, VDDD, RAIL and FG discharged, carrier at 0.4 V; current from VDD and from VREF, its drift between the halves of the window, output power | 40 ns |
+| wake | from the standby state RANGE rises at 1 ns, EN rises at 5 ns and falls at 2350 ns, carrier at 0.4 V; time to within 1 dB of the final output power, largest supply current averaged over a carrier period, final power and its storage charge, output from 1 us after EN falls | 3400 ns |
 
-Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the range, ripple, stability, pause and start-up benches, which read output power, sidebands and cycle means, run at 8 ps, and every transient's print step equals its largest step (design notes 4.5 to 4.11).
+Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the range, ripple, stability, pause, standby and start-up benches, which read output power, sidebands and cycle means, run at 8 ps and the wake bench at 20 ps, and every transient's print step equals its largest step (design notes 4.5 to 4.11). The wake, range, start-up and pause benches run at a relative tolerance of 1e-3 instead of the project's 1e-4, because their step is set by the truncation error on the carrier and their figures are times, averaged currents or levels far under their limits (design note 8.6). In the standby bench CD, CR and CF reach VDD and VREF only through devices that are off, so the bench shows its current settled by the current's own drift between the halves of its window (row standby_drift, design note 8.7); the wake bench holds the storage charge over its final window to 0.5% (row wake_storage).
 
 The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of the delay and gain of SW's fundamental and of the rail current, and an AC and noise run of the rail and VDDD. SW's edges are timed between their 40 % and 60 % crossings (design note 6.8). It then runs the whole circuit on transistors from the power and ripple decks (the power bench's own 40 ns window after 50 ns, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
 
