@@ -12,7 +12,7 @@ JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all signoff test tables blocks ripple-sweep crossed plots layout extract layout-plot \
-	antenna em rc leakage clean
+	antenna em rc leakage testbench clean
 
 all: signoff
 
@@ -128,6 +128,31 @@ LEAKAGE_CORNER ?= tt
 
 leakage: $(VENV)/done
 	$(PYTHON) -m orma.leakage $(LEAKAGE_CORNER) build/leakage.txt
+
+# Plain ngspice testbench at the locked corners, in build/testbench.txt
+# Each corner runs testbench/orma_en_tb.sp in build/testbench/CORNER, where
+# the corner.inc written here is read before the deck's own. CORE=extracted
+# simulates build/layout/orma_core.merged.spice and is the default once that
+# file exists; CORE=schematic simulates circuits/orma_core.spice. At most
+# TB_JOBS runs of one thread each share the machine.
+TB_CORNERS := tt ss_hot ss_cold ff_cold
+TB_JOBS    ?= 3
+TB_DECK    := $(abspath testbench/orma_en_tb.sp)
+MERGED     := build/layout/orma_core.merged.spice
+CORE       ?= $(if $(wildcard $(MERGED)),extracted,schematic)
+
+testbench: $(VENV)/done
+	rm -rf build/testbench build/testbench.txt build/testbench.part
+	$(MAKE) --no-print-directory -j $(TB_JOBS) $(TB_CORNERS:%=build/testbench/%/ngspice.log)
+	$(PYTHON) -m orma.testbench table build/testbench $(TB_CORNERS) > build/testbench.part
+	mv build/testbench.part build/testbench.txt
+	cat build/testbench.txt
+
+build/testbench/%/ngspice.log: testbench/orma_en_tb.sp $(VENV)/done
+	mkdir -p $(@D)
+	$(PYTHON) -m orma.testbench header $* $(CORE) $(MERGED) > $(@D)/corner.inc
+	cd $(@D) && ngspice -b -o ngspice.part $(TB_DECK) > ngspice.out 2>&1 || { tail -n 20 ngspice.part; exit 1; }
+	mv $(@D)/ngspice.part $@
 
 layout-plot: doc/layout.png
 
