@@ -170,7 +170,9 @@ end
 * one secant step gives it. Taking the change against the start instead left
 * VDDD 0.1 mV high, because the first nanoseconds of a run move it. RAIL
 * starts where the probes left it. The measuring run then lasts 40 ns, and
-* its window is the last 48 periods.
+* its window is the last 48 periods. RAIL and FG still move in it at the slow
+* corners, and a 240 ns run at ss_hot read I(VDD) 0.6 % and the output power
+* 0.02 dB higher at its end.
 set tx_names = ( tx_high_2402 tx_high_2441 tx_high_2480 tx_low_2402 tx_low_2441 tx_low_2480 )
 set tx_words = ( high high high low low low )
 set tx_ranges = ( 1 1 1 0 0 0 )
@@ -240,6 +242,8 @@ foreach case 1 2 3 4 5 6
   meas tran vddd_tail avg v(xorma.vddd) from=$&tail to=$&stop
   meas tran rail_head avg v(xorma.rail) from=$&start to=$&head
   meas tran rail_tail avg v(xorma.rail) from=$&tail to=$&stop
+  meas tran fg_head avg v(xorma.fg) from=$&start to=$&head
+  meas tran fg_tail avg v(xorma.fg) from=$&tail to=$&stop
 
   let w = 2*pi*$&carrier
   let ant_c = v(ant)*cos(w*time)
@@ -264,6 +268,7 @@ foreach case 1 2 3 4 5 6
   let iref_ua = -1e6*iref
   let drift_mv = 1e3*(vddd_tail - vddd_head)
   let rail_drift_mv = 1e3*(rail_tail - rail_head)
+  let fg_drift_mv = 1e3*(fg_tail - fg_head)
   let storage_ua = 1e6*3.8n*(vddd_tail - vddd_head)/(tail - start)
   let storage_pct = 100*storage_ua/(1e3*idd_ma)
   let carrier_ghz = $&carrier/1e9
@@ -274,7 +279,7 @@ foreach case 1 2 3 4 5 6
   echo "{$name}: EN high, RANGE $tx_words[$case], 0.4 V carrier at $&carrier_ghz GHz"
   echo "{$name}: VDDD started at $vddd_start V and RAIL at $rail_start V, found by two probes"
   echo "{$name}: mean over the 48 periods from $&start to $&stop s"
-  echo "{$name}: VDDD moved $&drift_mv mV and RAIL $&rail_drift_mv mV across the window"
+  echo "{$name}: VDDD moved $&drift_mv mV, RAIL $&rail_drift_mv mV and FG $&fg_drift_mv mV across the window"
   echo "{$name}: CD took $&storage_ua uA, $&storage_pct % of I(VDD)"
   echo "{$name}.idd_ma = $&idd_ma"
   echo "{$name}.iref_ua = $&iref_ua"

@@ -159,12 +159,14 @@ class Runs(unittest.TestCase):
         self.assertTrue(settings["extracted"])
 
     def test_power_off_by_6_db(self):
-        make_run(self.run, log_with("tx_high_2441.pout_dbm = -9.64898", "tx_high_2441.pout_dbm = -3.62838"))
+        value = KNOWN["tx_high_2441"]["pout_dbm"]
+        make_run(self.run, log_with(f"tx_high_2441.pout_dbm = {value:g}", f"tx_high_2441.pout_dbm = {value + 6.02:g}"))
         with self.assertRaisesRegex(testbench.TestbenchError, "tx_high_2441.pout_dbm"):
             testbench.check(self.run)
 
     def test_impedance_of_swapped_sign(self):
-        make_run(self.run, log_with("tx_low_2402.zin_re_ohm = 126.327", "tx_low_2402.zin_re_ohm = -126.327"))
+        value = KNOWN["tx_low_2402"]["zin_re_ohm"]
+        make_run(self.run, log_with(f"tx_low_2402.zin_re_ohm = {value:g}", f"tx_low_2402.zin_re_ohm = {-value:g}"))
         with self.assertRaisesRegex(testbench.TestbenchError, "tx_low_2402.zin_re_ohm"):
             testbench.check(self.run)
 
@@ -174,17 +176,19 @@ class Runs(unittest.TestCase):
             testbench.check(self.run)
 
     def test_missing_figure(self):
-        make_run(self.run, log_with("idle_low.idd_ma = 1.38317\n", ""))
+        make_run(self.run, log_with(f"idle_low.idd_ma = {KNOWN['idle_low']['idd_ma']:g}\n", ""))
         with self.assertRaisesRegex(testbench.TestbenchError, "no idle_low.idd_ma"):
             testbench.check(self.run)
 
     def test_empty_figure(self):
-        make_run(self.run, log_with("standby.idd_na = 35.6257", "standby.idd_na = "))
+        value = KNOWN["standby"]["idd_na"]
+        make_run(self.run, log_with(f"standby.idd_na = {value:g}", "standby.idd_na = "))
         with self.assertRaisesRegex(testbench.TestbenchError, "holds no number"):
             testbench.check(self.run)
 
     def test_garbled_figure(self):
-        make_run(self.run, log_with("standby.idd_na = 35.6257", "standby.idd_na = 35.6.257"))
+        value = KNOWN["standby"]["idd_na"]
+        make_run(self.run, log_with(f"standby.idd_na = {value:g}", f"standby.idd_na = {value:g}.5"))
         with self.assertRaisesRegex(testbench.TestbenchError, "holds no number"):
             testbench.check(self.run)
 
@@ -230,9 +234,11 @@ class Runs(unittest.TestCase):
         make_run(self.run)
         text = testbench.table(self.folder.name, ["tt"])
         self.assertIn("extracted core", text)
-        self.assertRegex(text, r"RFIN impedance, high range, 2441 MHz \(ohm\) +125\.4-j439\.7\n")
-        self.assertRegex(text, r"Supply current, standby \(nA\) +35\.63\n")
-        self.assertRegex(text, r"Output power, low range, 2480 MHz \(dBm\) +-19\.04\n")
+        known = KNOWN["tx_high_2441"]
+        zin = f"{known['zin_re_ohm']:.1f}-j{-known['zin_im_ohm']:.1f}"
+        self.assertRegex(text, rf"RFIN impedance, high range, 2441 MHz \(ohm\) +{re.escape(zin)}\n")
+        self.assertRegex(text, rf"Supply current, standby \(nA\) +{KNOWN['standby']['idd_na']:.2f}\n")
+        self.assertRegex(text, rf"Output power, low range, 2480 MHz \(dBm\) +{KNOWN['tx_low_2480']['pout_dbm']:.2f}\n")
 
     def test_table_without_a_corner(self):
         make_run(self.run)

@@ -47,7 +47,14 @@ The deck runs nine states, each from its own start, as the table lists. All tran
 
 In standby the supply current falls by about 2 nA with a 20 ns time constant while the carrier's coupling into the unpowered pre-driver settles, so the window starts after 80 ns. The deck prints how much the current changed from the first half of the window to the second. The idle states are DC, so their operating point is the settled state, and the 20 ns run from it shows that nothing oscillates.
 
-VDDD sits behind CD (3.8 nF) and settles with a time constant near 80 ns. Each transmitting state therefore starts with two 20 ns probes from VDDD 45 mV and 30 mV under VDD. The change of VDDD's mean from one 8-period window to the next, at the end of a probe, is linear in the start, and a secant step finds the start at which it is zero. RAIL starts where the probes left it. The deck prints the start it used, how far VDDD and RAIL moved across the window, and the current that CD took over the window as a share of I(VDD). A run of 200 ns from the same start at tt read I(VDD) 0.13 % higher at its end than in the window, the output power within 0.002 dB and the impedance within 0.7 ohm. The remainder is the slow settling of FG.
+VDDD sits behind CD (3.8 nF) and settles with a time constant near 80 ns. Each transmitting state therefore starts with two 20 ns probes from VDDD 45 mV and 30 mV under VDD. The change of VDDD's mean from one 8-period window to the next, at the end of a probe, is linear in the start, and a secant step finds the start at which it is zero. RAIL starts where the probes left it. The deck prints the start it used, how far VDDD, RAIL and FG moved across the window, and the current that CD took over the window as a share of I(VDD).
+
+RAIL and FG still settle after the window, because a start of RAIL a few millivolts off its loaded value kicks FG through the follower's gate capacitance, and FG recovers with its filter's time constant of 20 to 30 ns. Longer runs from the same starts, at 2.441 GHz, measured the error that remains, as the table lists. Each figure is the last 48 periods of the long run less the window of `make testbench`, and the impedance column gives the magnitude of the difference.
+
+| Corner, range | Run | I(VDD) | Output power | RFIN impedance |
+|---|---|---|---|---|
+| tt, low | 200 ns | +0.10 % | under 0.001 dB | 0.7 ohm |
+| ss_hot, high | 240 ns | +0.56 % | +0.016 dB | 1.6 ohm |
 
 ## 4 Figures
 
