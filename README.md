@@ -287,6 +287,12 @@ The whole of CI (`.ci/run` on a clean clone with the shared specification and lo
 
 The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The figures of section 2 come from the second run; they differ from the first run's by at most 0.02 dB in output power and 0.3 dB in the harmonics. The commits after it change only documents and plots. The CI of the commit before this work took 2672 s in its recorded run of 2026-12-20, and 53 minutes and 367 core-minutes of user time in a later clean-clone run on 8 cores. On 2 cores the second run's 179.6 core-minutes need at least 90 minutes.
 
+### 4.9 Plain ngspice testbench
+
+`testbench/orma_en_tb.sp` runs orma_en in ngspice alone, with the kit's models and OSDI files named from `$PDK_ROOT` and no signoff header, and `testbench/README.md` describes it. It prints the supply current in standby, enabled with the carrier absent and transmitting in both ranges, the output power at ANT, and RFIN's large-signal input impedance at 2.402, 2.441 and 2.480 GHz. `make testbench` runs it at the four locked corners, three runs at a time, on the extracted core once `build/layout/orma_core.merged.spice` exists (`CORE=schematic` selects the schematic core). It checks every printed figure against the run's own records and writes `build/testbench.txt`. `tests/test_testbench.py` checks the impedance and power code on a synthetic carrier (a doubled current, a doubled amplitude and the source current's sign) and the run checks on records and logs with a missing, garbled or disagreeing figure.
+
+The run of 2026-12-21 on the extracted core took 432 s of wall time and 872 s of CPU. At tt it read 35.6 nA from VDD and 6.5 nA from VREF in standby, 1.46 mA enabled without carrier in the high range, 2.40 to 2.44 mA and -9.66 to -9.64 dBm in the high range, 2.01 to 2.06 mA and -19.04 to -19.00 dBm in the low range, and 125.5 - j439.6 ohm at RFIN at 2.441 GHz. The table for every corner is in `testbench/README.md`.
+
 
 ## 5 Open items
 
