@@ -5,7 +5,7 @@
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
 .param arf=0.4
-.param step=8e-12
+.param step=16e-12
 .param steady=1 vddd_drop=0.03 rail_start=0.32 rforce=1e12
 .csparam carrier={fc}
 .csparam newton={steady}
@@ -41,11 +41,6 @@ vfrail  frail   0       {rail_start}
 rfrail  frail   xorma.xpa.rail  {rforce}
 
 .ic v(xorma.xpa.vddd)={vdd-vddd_drop} v(xorma.xpa.rail)={rail_start}
-
-* The figures are a settling time and mean currents, so the bench runs at a
-* relative tolerance of 1e-3, which halves its CPU time against the project's
-* 1e-4 (design note 8.6).
-.option reltol=1e-3
 
 .control
 set num_threads=1

@@ -28,10 +28,6 @@ xorma   vdd 0 rfin vref range ant en  orma_en
 * discharged storage
 .ic v(xorma.vddd)=0 v(xorma.rail)=0 v(xorma.fg)=0
 
-* The figures are currents in nanoamps and a level 60 dB down, so the bench
-* runs at a relative tolerance of 1e-3 (design note 8.6).
-.option reltol=1e-3
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -4,7 +4,7 @@
 * ------------------------------------------------------------------------------
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
-.param step=8e-12
+.param step=16e-12
 .csparam carrier={fc}
 .csparam tmax={step}
 .include ../circuits/orma.spice
@@ -22,11 +22,6 @@ rrf     rf0     rfin    50
 rant    ant     0       50
 
 xorma   vdd 0 rfin vref range ant  orma
-
-* The figures are settling times against limits several times longer, so the
-* bench runs at a relative tolerance of 1e-3, which halves its CPU time
-* against the project's 1e-4 (design note 8.6).
-.option reltol=1e-3
 
 .control
 set num_threads=1

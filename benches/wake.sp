@@ -33,11 +33,6 @@ xorma   vdd 0 rfin vref range ant en  orma_en
 * discharged storage, as in standby
 .ic v(xorma.vddd)=0 v(xorma.rail)=0 v(xorma.fg)=0
 
-* Every figure here is a time, a current averaged over a carrier period or a
-* level 60 dB down, so the bench runs at a relative tolerance of 1e-3, which
-* halves its CPU time against the project's 1e-4 (design note 8.6).
-.option reltol=1e-3
-
 .control
 set num_threads=1
 set wr_singlescale

@@ -9,10 +9,10 @@
 .include orma_match.spice
 
 .subckt orma_en vdd vss rfin vref range ant en
-xen     vdd en enp enb vdf rail sw vss              orma_enable
-xfilt   vdd vddd enp enb vss                        orma_filter
+xen     vdd en enb vdf rail sw vss                  orma_enable
+xfilt   vdd vddd en enb vss                         orma_filter
 xcore   vdf vddd rfin tap g fg rail sw vss          orma_core
-xbias   vdd vref range enp enb tap g fg vss         orma_bias
+xbias   vdd vref range en enb tap g fg vss          orma_bias
 xmatch  sw ant vss                                  orma_match
 
 * estimated wire loads, dropped once the core is drawn

@@ -2,7 +2,7 @@
 * orma_bias.spice : rail reference, tap select and replica current
 * ------------------------------------------------------------------------------
 
-.subckt orma_bias vdd vref range enp enb tap g fg vss
+.subckt orma_bias vdd vref range en enb tap g fg vss
 
 * ==============================================================================
 * Reference divider
@@ -38,7 +38,7 @@ xtrack  foot  trackg vss  vss  sg13_lv_nmos  w=4u  l=1u       ; 2.0 kohm at tt; 
 * foot switch
 * XTRACK's gate is switched, not its drain, so nothing is added in series with
 * the divider and the gate still sees VREF and no supply ripple.
-xtgn    vref  enp   trackg  vss  sg13_lv_nmos  w=1u  l=0.13u   ; passes VREF to XTRACK's gate
+xtgn    vref  en   trackg  vss  sg13_lv_nmos  w=1u  l=0.13u   ; passes VREF to XTRACK's gate
 xtgp    vref  enb   trackg  vdd  sg13_lv_pmos  w=1u  l=0.13u   ; as xtgn
 xtgoff  trackg enb  vss     vss  sg13_lv_nmos  w=1u  l=0.13u   ; opens the divider in standby
 
@@ -90,7 +90,7 @@ xkick   pgate  kick   vss     vss  sg13_lv_nmos  w=0.5u   l=1u      ; weak, only
 * standby
 * The mirror and the kick are held off and FG is pulled to VSS. On wake-up the
 * kick starts the mirror exactly as at power-up.
-xpoff   pgate  enp    vdd     vdd  sg13_lv_pmos  w=1u     l=0.13u   ; IR source off
+xpoff   pgate  en    vdd     vdd  sg13_lv_pmos  w=1u     l=0.13u   ; IR source off
 xsoff   sink   enb    vss     vss  sg13_lv_nmos  w=1u     l=0.13u   ; IR sink off
 xkoff   kick   enb    vss     vss  sg13_lv_nmos  w=0.5u   l=0.13u   ; kick off
 xfoff   fg     enb    vss     vss  sg13_lv_nmos  w=1u     l=0.13u   ; 2 ns with CF, MF off before VDDD falls

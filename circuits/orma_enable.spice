@@ -2,13 +2,13 @@
 * orma_enable.spice : EN buffer and standby clamps of the follower
 * ------------------------------------------------------------------------------
 
-.subckt orma_enable vdd en enp enb vdf rail sw vss
+.subckt orma_enable vdd en enb vdf rail sw vss
 
-* EN buffer
+* EN inverter
+* EN itself drives the few small gates that want it high, so only its
+* complement is buffered.
 xnb    enb   en    vss  vss  sg13_lv_nmos  w=2u   l=0.13u          ; drives the switch gates below and in orma_filter
 xpb    enb   en    vdd  vdd  sg13_lv_pmos  w=4u   l=0.13u          ; twice the NMOS for a mid-rail threshold
-xnp    enp   enb   vss  vss  sg13_lv_nmos  w=1u   l=0.13u          ; static, drives small gates only
-xpp    enp   enb   vdd  vdd  sg13_lv_pmos  w=2u   l=0.13u          ; as xpb
 
 * follower drain switch
 * With FG and RAIL at VSS, MF alone would leak about 75 nA at tt. Releasing

@@ -2,18 +2,18 @@
 * orma_filter.spice : VDDD header, soft start and supply filter
 * ------------------------------------------------------------------------------
 
-.subckt orma_filter vdd vddd enp enb vss
+.subckt orma_filter vdd vddd en enb vss
 
 * ==============================================================================
 * Header and filter
 * ==============================================================================
-* CD is inverted PMOS gate capacitance in two large devices, because NMOS gates
-* of this area leak 106 uA at tt and 530 uA at ff_cold. Every 10 um finger is
-* contacted on both sides.
+* CD is inverted PMOS gate capacitance, because NMOS gates of this area leak
+* 106 uA at tt and 530 uA at ff_cold. Every 10 um finger is contacted on both
+* sides. It is one device in the netlist, since each device costs the same
+* simulation time whatever its width.
 xhd    vh   hg   vdd  vdd   sg13_lv_pmos  w=800u   l=0.13u ng=80        ; 3.6 ohm at ss_hot, 6 mV at 1.7 mA; 28 nA off at tt
 xrd    vh   vddd vss        rppd          w=20u    l=1.25u              ; 20 ohm at tt, drop under 40 mV at ff_cold
-xcd1   vddd vss  vddd vddd  sg13_lv_pmos  w=15500u l=10u   ng=1550      ; 1.9 nF, half of CD, 11 uA leakage at tt
-xcd2   vddd vss  vddd vddd  sg13_lv_pmos  w=15500u l=10u   ng=1550      ; 1.9 nF, half of CD
+xcd    vddd vss  vddd vddd  sg13_lv_pmos  w=31000u l=10u   ng=3100      ; 3.8 nF, 22 uA leakage at tt
 xdis   vddd enb  vss  vss   sg13_lv_nmos  w=20u    l=0.13u ng=2         ; 40 ohm at ss_hot, 150 ns with CD
 
 * ==============================================================================
@@ -23,15 +23,14 @@ xdis   vddd enb  vss  vss   sg13_lv_nmos  w=20u    l=0.13u ng=2         ; 40 ohm
 * at the current through RG over CM. CD then charges at a set slope, not at a
 * set gate voltage, and HG falls on to VSS once VDDD stops rising.
 xcm    hg   vh              cap_cmim      w=52u    l=52u                ; 4.1 pF, Miller capacitor of the header
-xrg    hg   hs   vss        rppd          w=0.5u   l=212u               ; 110 kohm, 1.0 V/us at ss_cold and 1.8 V/us at ff_cold
-xsoft  hs   enp  vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; opens RG in standby
-xoff   hg   enp  vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; holds the header off in standby
+xrg    hg   enb  vss        rppd          w=0.5u   l=212u               ; 110 kohm to ENB, so no current flows in standby
+xoff   hg   en  vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; holds the header off in standby
 
 * At power-up with EN high, and once the soft start is over, the header's
 * gate is pulled hard to VSS, so the supply ramp and not the soft start sets
 * the start-up time of orma.
 xfull  hg   armb fx   vss   sg13_lv_nmos  w=2u     l=0.13u              ; pulls HG to VSS while ARM is low
-xfull2 fx   enp  vss  vss   sg13_lv_nmos  w=2u     l=0.13u              ; as xfull
+xfull2 fx   en   vss  vss   sg13_lv_nmos  w=2u     l=0.13u              ; lets go of HG as soon as EN falls, before ARM is set
 
 * ==============================================================================
 * Soft-start select
@@ -39,7 +38,7 @@ xfull2 fx   enp  vss  vss   sg13_lv_nmos  w=2u     l=0.13u              ; as xfu
 * ARM is set in standby and cleared once HG has fallen below the plateau of
 * the soft start, so with EN high it has one DC state, low, in an operating
 * point as on the bench. It floats only between EN rising and HG falling.
-xset   arm  enp  vdd  vdd   sg13_lv_pmos  w=1u     l=0.13u              ; sets ARM in standby
+xset   arm  en  vdd  vdd   sg13_lv_pmos  w=1u     l=0.13u              ; sets ARM in standby
 xca    arm  vss             cap_cmim      w=8u     l=8u                 ; 96 fF, holds ARM low through a supply ramp
 xain   armb arm  vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; static inverter
 xaip   armb arm  vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; as xain

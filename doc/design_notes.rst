@@ -829,19 +829,35 @@ unless a note names another source.
    ARM has one DC state with EN high. The start-up bench reads 224 ns at
    tt, 287 ns at ss_hot, 273 ns at ss_cold and 182 ns at ff_cold.
 
-8.6 CPU time of the wake bench
+8.6 CPU time with the off state
    The wake bench took 14 minutes of one core at an 8 ps step and a
    relative tolerance of 1e-4 for 2.9 us. Its step is set by the
    truncation error on the carrier, not by the maximum step, since at 20 ps
    it still took 9.1 minutes for 2.56 us. At a relative tolerance of 1e-3 it
    took 4.1 minutes, and at tt the wake-up moved by 12 ns, the inrush by
    4 uA, the final power by 0.1 dB and the shutdown output by 0.002 dB.
-   The wake, range, start-up and pause benches, whose figures are times,
-   averaged currents or levels far under their limits, now run at 1e-3.
-   At tt the range bench then read 78.9 ns down and 60.3 ns up (78.7 and
-   60.1 ns in the CI run of 2026-12-21) with 0.10% of storage charge (0.09%)
-   and took 111 s instead of 168 s. The power, ripple, stability and model
-   benches keep 1e-4.
+   With the wake, range, start-up, pause and standby benches at 1e-3, a
+   clean-clone CI run still took 274.8 core-minutes (2492 s on 8 cores),
+   against 179.6 before the off state. The off state's 26 transistors had
+   made every step dearer: the power bench's measuring run took as many
+   time points as before (24,165 against 24,050 for one case at tt) but
+   33.2 s of device loading instead of 18.7 s, because each PSP device
+   costs about the same to evaluate whatever its width. The changes below
+   were made.
+
+   * The project's relative tolerance is 1e-3 for every bench. Against
+     1e-4 on the same circuit, the power bench's high range at tt moved by
+     0.004 dB, H2 at the antenna by 0.24 dB, H3 by 0.05 dB and the supply
+     power by 0.0004 mW, in 65% of the time. At ss_hot and 2.480 GHz the
+     output power and H3 matched to 0.001 dB. The ripple spur at ss_hot and
+     2.480 GHz read -42.65 dBc against -42.60 dBc, the stability overshoot
+     at ff_cold 17.46% against 17.47%, and the model's output power and
+     spur errors at tt and 2.480 GHz 0.14 and 0.59 dB against 0.17 and
+     0.66 dB.
+   * The range, start-up and pause benches run at a 16 ps step (note 8.9).
+   * Four transistors were taken out: RG returns to ENB instead of a switch
+     to VSS, EN drives the gates that want it high without a buffer, and CD
+     is one device of 3100 fingers instead of two.
 
 8.7 Steady state in standby
    CD, CR and CF reach VDD and VREF only through devices that are off, so
@@ -851,3 +867,21 @@ unless a note names another source.
    therefore shows its current settled by its own drift between the halves
    of the window, which reads 1.1% at ff_cold (row standby_drift, at most
    5%).
+
+8.8 Header held on after EN fell
+   With the second transistor of the header's hard pull-down (xfull2, gate
+   at EN) taken out to save simulation time, the wake bench read -38.1 dBm
+   from 1 us after EN fell at ss_cold, with VDDD still at 0.90 V. When EN
+   fell, xfull still held the header's gate low, because ARM could not be
+   set: xset pulled ARM up against xclr, which HGL held on while the gate
+   stayed low. xoff and xfull fought over the gate and the header stayed
+   on against xdis. xfull2 went back in, so the hard pull-down lets go of
+   the gate as soon as EN falls.
+
+8.9 Range, start-up and pause benches at 16 ps
+   At a relative tolerance of 1e-3 these benches' step is held by their
+   largest step again. At 16 ps instead of 8 ps the range bench at tt read
+   78.1 and 78.9 ns down and 60.1 ns up at the band edges (78.9 and 60.3 ns
+   at 8 ps) and the start-up bench at ss_hot 287.8 ns (287.1 ns), in about
+   two thirds of the time. Their limits are 200 ns and 1000 ns, and each
+   figure is a time to within 1 dB of a final power read at the same step.

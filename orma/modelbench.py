@@ -161,10 +161,10 @@ def around(corner, rng):
     """Supply, reference, RANGE and the blocks around the core, as the benches give them."""
     return (f"vdd vdd 0 dc {{vdd}} ac 1\nvref vref0 0 {{vref}}\nrref vref0 vref 1k\n"
             f"vrange range0 0 {rng * corner.vdd}\nrrange range0 range 1k\nvvss vss 0 0\n"
-            "xen vdd vdd enp enb vdf rail sw vss orma_enable\n"
-            "xfilt vdd vddd enp enb vss orma_filter\n"
+            "xen vdd vdd enb vdf rail sw vss orma_enable\n"
+            "xfilt vdd vddd vdd enb vss orma_filter\n"
             "xcore vdf vddd rfin tap g fg rail sw vss orma_core\n"
-            "xbias vdd vref range enp enb tap g fg vss orma_bias\n"
+            "xbias vdd vref range vdd enb tap g fg vss orma_bias\n"
             "rrf rfin vss 50\n"
             f".include {WIRES}\n")
 

@@ -98,8 +98,8 @@ set r_d    = "$&r_d"
 * distributed channel resistance of CD, L/(12 W mu Cox Vov), both devices
 meas tran i_probe avg i(vcpd) from=6n to=12n
 let per_square = abs(i_probe)/0.01
-let cd_width   = @n.xfilt.xcd1.nsg13_lv_pmos[w] + @n.xfilt.xcd2.nsg13_lv_pmos[w]
-let cd_length  = @n.xfilt.xcd1.nsg13_lv_pmos[l]
+let cd_width   = @n.xfilt.xcd.nsg13_lv_pmos[w]
+let cd_length  = @n.xfilt.xcd.nsg13_lv_pmos[l]
 let r_channel  = cd_length/cd_width/(12*per_square)
 set r_channel  = "$&r_channel"
 

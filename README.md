@@ -16,7 +16,7 @@ ORMA is the output driver of a Bluetooth Low Energy transmitter on IHP SG13G2. I
  VREF --[divider, two taps]--TAP--MR (diode)--G--RF--FG--MF (drain VDD)--RAIL--CR, RBL
            IR source into G, matched IR sink out of TAP, IR = V(TAP)/RS
  RANGE --[two inverters]--tap switches
- EN --[two inverters]--ENP, ENB to the header, the clamps of RAIL, SW and FG, and the bias
+ EN --[inverter]--ENB; EN and ENB to the header, the clamps of RAIL, SW and FG, and the bias
 ```
 
 The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `orma_core` holds the pre-driver with its local decoupling CDEC, the switches, the follower with its replica, and the rail capacitor. `orma_enable`, `orma_filter`, `orma_bias` and `orma_match` stay schematic. With EN low, `orma_en` is in standby: the header is off and VDDD discharged, MF's drain is open, RAIL, SW and FG are held at VSS, the bias and its start-up kick are off and the reference divider is open at its foot. When EN rises the header's gate falls against a Miller capacitor, so CD charges at a set slope; at power-up with EN high the header closes at once.
@@ -126,7 +126,7 @@ Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiate
 | standby | EN low from the start, VDDD, RAIL and FG discharged, carrier at 0.4 V; current from VDD and from VREF, its drift between the halves of the window, output power | 40 ns |
 | wake | from the standby state RANGE rises at 1 ns, EN rises at 5 ns and falls at 2350 ns, carrier at 0.4 V; time to within 1 dB of the final output power, largest supply current averaged over a carrier period, final power and its storage charge, output from 1 us after EN falls | 3400 ns |
 
-Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the range, ripple, stability, pause, standby and start-up benches, which read output power, sidebands and cycle means, run at 8 ps and the wake bench at 20 ps, and every transient's print step equals its largest step (design notes 4.5 to 4.11). The wake, range, start-up and pause benches run at a relative tolerance of 1e-3 instead of the project's 1e-4, because their step is set by the truncation error on the carrier and their figures are times, averaged currents or levels far under their limits (design note 8.6). In the standby bench CD, CR and CF reach VDD and VREF only through devices that are off, so the bench shows its current settled by the current's own drift between the halves of its window (row standby_drift, design note 8.7); the wake bench holds the storage charge over its final window to 0.5% (row wake_storage).
+Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the ripple, stability and standby benches run at 8 ps, the range, pause and start-up benches, which read times to within 1 dB of a final power, at 16 ps, and the wake bench at 20 ps. Every transient's print step equals its largest step (design notes 4.5 to 4.11, 8.6 and 8.9). Every bench runs at a relative tolerance of 1e-3 (`[spice]` in `signoff/orma.toml`), because the step is set by the truncation error on the carrier, and against 1e-4 it moved output power and the spur by at most 0.05 dB, and H2 at the antenna, 29 dB under its limit, by 0.24 dB (design note 8.6). In the standby bench CD, CR and CF reach VDD and VREF only through devices that are off, so the bench shows its current settled by the current's own drift between the halves of its window (row standby_drift, design note 8.7); the wake bench holds the storage charge over its final window to 0.5% (row wake_storage).
 
 The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of the delay and gain of SW's fundamental and of the rail current, and an AC and noise run of the rail and VDDD. SW's edges are timed between their 40 % and 60 % crossings (design note 6.8). It then runs the whole circuit on transistors from the power and ripple decks (the power bench's own 40 ns window after 50 ns, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
 
@@ -139,7 +139,7 @@ The block benches in `benches/blocks/` are not bound to rows and run on the sche
 
 ### 4.3 Tests
 
-`make test` runs six files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, the trap's impedance at its resonance and its equivalent capacitance at the carrier, the match checked at f, 2f and 3f, and the bench's crossing, edge (a clean trapezoid in both orders, a wiggle and a shoulder on either side of 20 %), period-mean, per-period phasor and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails; with `--rc`, fingers on nodes of their own merge, the device's own strips are dropped and the wiring to other devices is kept. `tests/test_em.py` checks the electromigration limits and table (a strap that just passes and one that just fails, currents of several devices adding, a missing device, report or figure failing) and the antenna report reader, `tests/test_rc.py` the resistance comparison (just within and just over in either sign, a missing point or case failing), and `tests/test_overlap.py` how the overlap script finds MH and ML in the extracted netlist. No case is a listed miss.
+`make test` runs nine files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, the trap's impedance at its resonance and its equivalent capacitance at the carrier, the match checked at f, 2f and 3f, and the bench's crossing, edge (a clean trapezoid in both orders, a wiggle and a shoulder on either side of 20 %), period-mean, per-period phasor and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails; with `--rc`, fingers on nodes of their own merge, the device's own strips are dropped and the wiring to other devices is kept. `tests/test_em.py` checks the electromigration limits and table (a strap that just passes and one that just fails, currents of several devices adding, a missing device, report or figure failing) and the antenna report reader, `tests/test_rc.py` the resistance comparison (just within and just over in either sign, a missing point or case failing), `tests/test_overlap.py` how the overlap script finds MH and ML in the extracted netlist, and `tests/test_offstate.py` the standby and wake figures on known signals (a tone 65 dB down and the same doubled, supply and reference currents in both orders, a known drift, a settling envelope with a known time, a current hump and the same halved, swapped EN edges, a record that ends before the shutdown window and a missing column, which must fail). `tests/test_leakage.py` checks how `make leakage` walks a two-level netlist and reads ngspice's printout, and `tests/test_testbench.py` the plain testbench's impedance and power code and its run checks (section 4.9). No case is a listed miss.
 
 ### 4.4 Block figures
 
@@ -209,7 +209,7 @@ Three make targets check what signoff does not. Each stands in `signoff/pending`
 | `make em` | its own deck (benches/blocks/em.sp, high range from a loaded start) at ff_cold and 2.402 GHz on the schematic core, each device's mean drain current, and every strap and cut of the drivers, switches and rail against the kit's process specification (section 2.15) less 20 %, into `build/em.txt` | all 103 straps and cuts within their limit; the worst is MH's 2 um SW bus on Metal1 at 1.31 mA, 0.82 of its 1.6 mA (run of 2026-12-21) |
 | `make rc` | the power bench at tt and ss_hot, both band edges, on the core extracted with wire and via resistance (`signoff/rc/orma_rc.toml`) against the capacitance-only netlist, into `build/rc.txt` | table below |
 
-The last `make rc` on the final layout gave the table below (run of 2026-12-21, extracted core with resistance, fingers merged by `layout/merge.py --rc` as in the signed-off netlist, against the capacitance-only netlist at the same points; schematic filter, bias and match). Each cell gives capacitance only / with resistance.
+The last `make rc` on the final layout gave the table below (run of 2026-12-21, extracted core with resistance, fingers merged by `layout/merge.py --rc` as in the signed-off netlist, against the capacitance-only netlist at the same points; schematic filter, bias and match before the off state was added, not rerun since). Each cell gives capacitance only / with resistance.
 
 | Point | High range, 0.2 V (dBm) | High range, 0.4 V (dBm) | Low range, 0.2 V (dBm) | Low range, 0.4 V (dBm) | H2 high, worse level (dBc) | H2 low, worse level (dBc) |
 |---|---|---|---|---|---|---|
@@ -229,7 +229,7 @@ The channel overlap of MH and ML on the extracted core reads 8.2 fC a period at 
 
 ### 4.6 Crossed corners
 
-`make crossed` runs the block benches, the power bench at both band edges and the ripple bench at 2.480 GHz at the crossed corners of `signoff/crossed/orma_crossed.toml`, which sit inside the specification's ranges but outside the locked corners: ff at 1.08 V and 70 C with best-case resistors and capacitors (ff_hot_lv), ss at 1.32 V and 0 C with worst-case ones (ss_cold_hv), sf and fs each at 1.08 V and 70 C and at 1.32 V and 0 C, ss with best-case resistors and capacitors at 1.08 V and both 70 C and 0 C (ss_bcs_hot, ss_bcs_cold), and ff with worst-case ones at 1.32 V and both 0 C and 70 C (ff_wcs_cold, ff_wcs_hot). The configuration holds no rows and is not run in CI. The run of 2026-12-21 on the final circuit (trap match, XTRACK, rewired core), with the extracted core, wrote `build/crossed.txt`.
+`make crossed` runs the block benches, the power bench at both band edges and the ripple bench at 2.480 GHz at the crossed corners of `signoff/crossed/orma_crossed.toml`, which sit inside the specification's ranges but outside the locked corners: ff at 1.08 V and 70 C with best-case resistors and capacitors (ff_hot_lv), ss at 1.32 V and 0 C with worst-case ones (ss_cold_hv), sf and fs each at 1.08 V and 70 C and at 1.32 V and 0 C, ss with best-case resistors and capacitors at 1.08 V and both 70 C and 0 C (ss_bcs_hot, ss_bcs_cold), and ff with worst-case ones at 1.32 V and both 0 C and 70 C (ff_wcs_cold, ff_wcs_hot). The configuration holds no rows and is not run in CI. The run of 2026-12-21 on the circuit before the off state (trap match, XTRACK, rewired core), with the extracted core, wrote `build/crossed.txt`; it was not rerun with the off state's header and switches.
 
 The whole-circuit figures below come from that run, on the extracted core. Each range covers both band edges and both carrier levels (0.4 V and 0.2 V), H2 and H3 in dBc are the worse of the two ranges, and H2 and H3 at the antenna are the high range's. The limits are those of section 2: -12 to -8 dBm, -22 to -18 dBm and the Bluetooth floor of -20 dBm, at most -25 dBc for each harmonic, at most -47 dBm at the antenna, at most -40 dBc for the spur, and 0.5% for the storage rows. The supply power is printed for reference only, since the specification holds it at the typical corner.
 
@@ -302,4 +302,4 @@ The run of 2026-12-21 on the extracted core took 432 s of wall time and 872 s of
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the final schematic reads 2.87 mW at 2.480 GHz (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state (an EN pin, standby and wake-up) is not built yet; design review rows R4-6, R4-9 and DR-18 to DR-20 describe it. The crossed corners met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The tests have no listed misses.
+`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. It was not run at the crossed corners or over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The tests have no listed misses.
