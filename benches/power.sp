@@ -5,10 +5,12 @@
 
 .param fc=2.441e9 vdd=1.2 vref=0.6
 .param rng=1 arf=0.4 steady=1
-.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=30n
+.param vddd_drop=0.03 rail_start=0.32 rforce=1e12 force=30n force_step=8e-12 step=5e-12
 .csparam carrier={fc}
 .csparam newton={steady}
 .csparam force_stop={force}
+.csparam fstep={force_step}
+.csparam mstep={step}
 .include ../circuits/orma.spice
 
 * supply, reference and range
@@ -61,12 +63,14 @@ foreach case 1 2 3 4
 * a 100 ns lead before the window.
 * The mean force current is zero at the loaded value, so one secant step on
 * it gives the start. steady=0 keeps the fixed guesses. The start's
-* measurements go to start.log, not among the figures.
+* measurements go to start.log, not among the figures. The force runs take
+* an 8 ps step and the measuring run 5 ps, since H3 moves by 1 to 1.8 dB at
+* 8 ps (design notes 4.5 and 8.10).
   if $&newton
     alterparam rforce = 0.1
     reset
     save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
-    tran 4p $&force_stop 0 4p
+    tran $&fstep $&force_stop 0 $&fstep
     let from = $&force_stop - 10/$&carrier
     meas tran force_vddd1 avg v(xorma.xpa.vddd) from=$&from to=$&force_stop >> start.log
     meas tran force_rail1 avg v(xorma.xpa.rail) from=$&from to=$&force_stop >> start.log
@@ -84,7 +88,7 @@ foreach case 1 2 3 4
     alterparam rail_start = $&lower
     reset
     save v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
-    tran 4p $&force_stop 0 4p
+    tran $&fstep $&force_stop 0 $&fstep
     let from = $&force_stop - 10/$&carrier
     meas tran force_vddd2 avg v(xorma.xpa.vddd) from=$&from to=$&force_stop >> start.log
     meas tran force_rail2 avg v(xorma.xpa.rail) from=$&from to=$&force_stop >> start.log
@@ -102,7 +106,7 @@ foreach case 1 2 3 4
 * measuring run
   reset
   save v(ant) i(vdd) v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
-  tran 4p 90n 45n 4p
+  tran $&mstep 90n 45n $&mstep
   wrdata power{$case}.txt v(ant) i(vdd) v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
   echo "power{$case}.txt $&carrier $ranges[$case] $levels[$case]" >> runs.txt
 end

@@ -756,7 +756,7 @@ unless a note names another source.
    0.13 um PMOS, 0.75 nA/um for a 1 um NMOS and under 0.01 nA/um for a 1 um
    PMOS). An 800 um header, which drops 6 mV at 1.7 mA at ss_hot, then
    leaks 27 nA, a quarter of the 0.1 uA budget. ``make leakage`` lists every
-   device with EN low. At tt it gives 35.6 nA from VDD and 6.5 nA from VREF,
+   device with EN low. At tt it gives 35.5 nA from VDD and 6.5 nA from VREF,
    and the largest channels are listed below.
 
    ==============  ===============  ========  =========================
@@ -772,9 +772,10 @@ unless a note names another source.
    xbias.xtrack    4 / 1            1.2       the divider's open foot
    ==============  ===============  ========  =========================
 
-   The same listing gives 36.9 nA at ss_hot and 112.5 nA at ff_cold, and
-   the standby bench, with the carrier at 0.4 V, 43.4 nA at tt, 38.0 nA at
-   ss_hot, 1.3 nA at ss_cold and 114.5 nA at ff_cold.
+   The same listing gives 36.9 nA at ss_hot, 1.1 nA at ss_cold and
+   112.0 nA at ff_cold, from VDD and VREF together. The standby bench, with
+   the carrier at 0.4 V, reads the same to within 0.2 nA (section 2 of the
+   README gives its figures).
 
 8.2 Releasing the rail does not cut MF's leakage
    With FG and RAIL at VSS, MF (100 um at 1 um) leaks about 75 nA at tt.
@@ -794,7 +795,7 @@ unless a note names another source.
    drawn core, so holding them at VSS would need a redraw. The clamp xcsw
    (10 um NMOS, 10 fF on SW when off) shorts SW in standby instead. The
    output then reads -68.8 dBm at tt and -67.8 dBm at worst (ss_hot), and
-   -68.9 to -67.9 dBm from 1 us after EN falls (wake bench). The clamp's
+   -69.3 to -67.9 dBm from 1 us after EN falls (wake bench). The clamp's
    capacitance moved the supply power at tt from 2.937 to 2.940 mW (power
    bench, 2.480 GHz).
 

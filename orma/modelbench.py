@@ -639,7 +639,7 @@ def transistors(corner):
     power_folder = corner.folder / "power"
     ripple_folder = corner.folder / "ripple"
     for folder, deck, changes in (
-            (power_folder, POWER_DECK, [("tran 4p 90n 45n 4p", f"tran 4p {POWER_WINDOW[1]} {POWER_WINDOW[0]} 4p"),
+            (power_folder, POWER_DECK, [("tran $&mstep 90n 45n $&mstep", f"tran $&mstep {POWER_WINDOW[1]} {POWER_WINDOW[0]} $&mstep"),
                                         ("force=30n", POWER_FORCE)]),
             (ripple_folder, RIPPLE_DECK, [("window={max(200n, 2/fripple)} lead=100n", RIPPLE_WINDOW)])):
         folder.mkdir(exist_ok=True)
