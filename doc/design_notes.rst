@@ -858,7 +858,13 @@ unless a note names another source.
    * The range, start-up and pause benches run at a 16 ps step (note 8.9).
    * Four transistors were taken out: RG returns to ENB instead of a switch
      to VSS, EN drives the gates that want it high without a buffer, and CD
-     is one device of 3100 fingers instead of two.
+     is one device of 3100 fingers instead of two. A fifth, xfull2, had to
+     go back in (note 8.8).
+
+   With these, a second clean-clone run took 230.4 core-minutes (2213 s),
+   still over 200. The power bench and the model bench's copy of it took
+   4347 s and about 1640 s of it, so their force runs now take an 8 ps step
+   and their measuring runs 5 ps (note 8.10).
 
 8.7 Steady state in standby
    CD, CR and CF reach VDD and VREF only through devices that are off, so
@@ -886,3 +892,18 @@ unless a note names another source.
    at 8 ps) and the start-up bench at ss_hot 287.8 ns (287.1 ns), in about
    two thirds of the time. Their limits are 200 ns and 1000 ns, and each
    figure is a time to within 1 dB of a final power read at the same step.
+
+8.10 Power bench steps
+   The power bench's force runs only find the loaded start, and at a
+   relative tolerance of 1e-3 an 8 ps step gave the same output power and
+   H3 at ss_hot and 2.480 GHz to 0.001 dB, the supply power 0.001 mW
+   higher and the storage charge 0.33% instead of 0.35%, in 15% less time.
+   The measuring run at 5 ps instead of 4 ps moved the output power by at
+   most 0.01 dB, H3 at the antenna by at most 0.1 dB and the supply power
+   by 0.002 mW at ss_hot and ff_cold (2.480 GHz), in 18% less time. Shorter
+   force runs (20 ns) saved 6% and raised the storage charge at ss_hot to
+   0.42%, and a 24 ps step in the range bench saved 13% and raised its
+   storage charge from 0.25% to 0.32%, so neither was taken. The ripple
+   bench at 12 ps, the wake bench at 30 ps and the model's stage runs at
+   16 ps took as long as before, since their step is set by the
+   truncation error.

@@ -27,7 +27,7 @@ rref    vref0   vref    1k
 * EN and RANGE
 * Each level is held from the start of a run, and flips once at ten or
 * trange with a 1 ns edge. Both default to 1 s, outside every run, because an
-* EN edge starts the 1 us soft start and a RANGE edge moves the rail for
+* EN edge starts the soft start (0.7 to 1.7 us) and a RANGE edge moves the rail for
 * about 100 ns (benches/wake.sp and benches/range.sp).
 ven     en0     0       pwl(0 {en*vdd} {ten} {en*vdd} {ten+1n} {(1-en)*vdd})
 ren     en0     en      1k

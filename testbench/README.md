@@ -32,11 +32,11 @@ Every pin is driven through a source impedance, as the table lists.
 | EN | VDD or 0 V behind 1 kohm, 1 ns edges |
 | ANT | 50 ohm to ground |
 
-EN and RANGE hold their level from the start of each run. The parameters `ten` and `trange` place one toggle of each, with a 1 ns edge, and default to 1 s so that no toggle falls inside a run. An EN edge starts the soft start, which takes 1 to 1.5 us, and a RANGE edge moves the rail for about 100 ns. `benches/wake.sp` and `benches/range.sp` cover those transitions.
+EN and RANGE hold their level from the start of each run. The parameters `ten` and `trange` place one toggle of each, with a 1 ns edge, and default to 1 s so that no toggle falls inside a run. An EN edge starts the soft start, which takes 0.7 to 1.7 us over the corners, and a RANGE edge moves the rail for about 100 ns. `benches/wake.sp` and `benches/range.sp` cover those transitions.
 
 ## 3 States
 
-The deck runs nine states, each from its own start, as the table lists. All transients use a maximum step of 8 ps with `method=gear reltol=1e-4`, as the sign-off benches do.
+The deck runs nine states, each from its own start, as the table lists. All transients use a maximum step of 8 ps with `method=gear reltol=1e-4`, a tolerance ten times tighter than the sign-off benches' 1e-3.
 
 | State | EN | RANGE | Carrier | Start | Run and window |
 |---|---|---|---|---|---|
