@@ -67,7 +67,6 @@ foreach case 1 2 3 4
 * an 8 ps step and the measuring run 5 ps, since H3 moves by 1 to 1.8 dB at
 * 8 ps (design notes 4.5 and 8.10).
   if $&newton
-    option reltol=1e-3
     alterparam rforce = 0.1
     reset
     save v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) i(vfvddd) i(vfrail)
@@ -105,10 +104,6 @@ foreach case 1 2 3 4
   end
 
 * measuring run
-* It keeps a relative tolerance of 1e-4. At the project's 1e-3, VDDD wandered
-* by 0.1 mV on CD in the window, which read as up to 0.7 % of storage charge
-* in mismatch samples (design note 8.10).
-  option reltol=1e-4
   reset
   save v(ant) i(vdd) v(vdd) v(xorma.xpa.vddd) v(xorma.xpa.rail) v(xorma.xpa.fg)
   tran $&mstep 90n 45n $&mstep

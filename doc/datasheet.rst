@@ -26,8 +26,8 @@ The block diagram shows the signal path and the rail path.
 
 ::
 
-   VDD --RD--+-- VDDD (orma_filter)                      VDD
-             CD                                           |
+   VDD --header--RD--+-- VDDD (orma_filter)              VDD --xsf (orma_enable)
+                     CD, xdis                             |
    RFIN --CN/CP--[split-gate input]--[drivers, CDEC]--GH--- MH (drain RAIL)
    (50 ohm)                                        +-GL--- ML      |
                                                          SW --L1--CB-- M --L2-- ANT (50 ohm)
@@ -37,6 +37,7 @@ The block diagram shows the signal path and the rail path.
    VREF --[divider, XTRACK, two taps]--TAP--MR (diode)--G--RF--FG--MF (drain VDD)--RAIL--CR, RBL
              IR source into G, matched IR sink out of TAP, IR = V(TAP)/RS
    RANGE --[two inverters]--tap switches
+   EN --[inverter]--ENB; EN and ENB to the header, the clamps of RAIL, SW and FG, and the bias
 
 The drawn core (orma_core) holds the pre-driver with its local decoupling
 CDEC, the switches, the follower with its replica, and the rail capacitor CR.
@@ -47,13 +48,21 @@ in triode with its gate at VREF. Its resistance rises with slow devices and
 with heat, so both taps rise where the switches give the least power, and
 the low range stays above the Bluetooth minimum of -20 dBm at every corner.
 
-ORMA has no off state yet. Without a carrier the pre-driver keeps drawing
-current (section 3.3), and no enable pin exists (section 8).
+The cell orma_en adds EN. With EN low, ORMA is in standby and draws tens of
+nanoamps. A PMOS header in series with RD is off and VDDD is discharged, the
+follower's drain is opened, RAIL, SW and FG are held at VSS, the bias and
+its start-up kick are off, and the reference divider is open at its foot.
+When EN rises, the header's gate falls against a Miller capacitor, so CD
+charges at a set slope and the supply current stays under 10 mA, and the
+output reaches its final power within 2 us. The six-pin cell orma of the
+first release is orma_en with EN tied to VDD. At its power-up the header
+closes at once, so its start-up is that of the first release.
 
 2. Pins
 =======
 
-The top cell ``orma`` has six pins.
+The top cell ``orma_en`` has seven pins, in the order VDD, VSS, RFIN, VREF,
+RANGE, ANT and EN. ``orma`` has the first six and ties EN to VDD inside.
 
 .. list-table::
    :header-rows: 1
@@ -69,6 +78,10 @@ The top cell ``orma`` has six pins.
    * - RANGE
      - input
      - static CMOS level, high selects -10 dBm and low selects -20 dBm
+   * - EN
+     - input
+     - orma_en only, static 1.2 V CMOS level, asynchronous to the carrier,
+       high enables and low puts ORMA in standby
    * - VREF
      - input
      - 0.600 V through 1 kohm, at most 20 uA drawn
@@ -85,10 +98,11 @@ The top cell ``orma`` has six pins.
 3. Electrical characteristics
 =============================
 
-Every figure in this section comes from the second CI run of 2026-12-21 recorded in
+Every figure in this section, unless a table names another run, comes from
+the CI run of 2026-12-21 on commit 11e75e4 recorded in
 README section 4.8 (``signoff run signoff/orma.toml``). Each bench simulates
-the extracted layout of the core with the schematic orma_filter, orma_bias
-and orma_match and the estimated wire loads outside the core. The sign-off
+the extracted layout of the core with the schematic orma_enable,
+orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The sign-off
 table labels every row 'met on the schematic' even so, because the drawn core
 enters the decks as the cell's extracted netlist, which README section 2
 explains. The four corners are tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C,
@@ -121,86 +135,86 @@ band falls in a restricted band of the US radio rules, whose limit is
      - Limit
    * - Output power, high range
      - RANGE high, both band edges
-     - -11.17
-     - -9.73 to -9.62
-     - -9.18
+     - -11.24
+     - -9.77 to -9.67
+     - -9.22
      - dBm
      - -12 to -8
    * - Output power, high range, mid-band
      - RANGE high, 2.441 GHz
-     - -11.09
-     - -9.71 to -9.63
-     - -9.18
+     - -11.16
+     - -9.76 to -9.67
+     - -9.22
      - dBm
      - -12 to -8
    * - Output power, low range
      - RANGE low, both band edges
-     - -19.68
-     - -19.04 to -18.89
-     - -18.63
+     - -19.74
+     - -19.09 to -18.93
+     - -18.68
      - dBm
      - -22 to -18, and at least -20 (project row)
    * - Second harmonic, high range
      - at ANT
-     - -66.5
-     - -66.5 to -59.4
-     - -48.2
+     - -66.3
+     - -66.3 to -59.0
+     - -48.0
      - dBc
      - at most -25
    * - Third harmonic, high range
      - at ANT
-     - -49.5
-     - -43.8 to -42.4
-     - -41.9
+     - -50.0
+     - -44.0 to -42.6
+     - -42.1
      - dBc
      - at most -25
    * - Second harmonic power, high range
      - at ANT
-     - -76.1
-     - -76.1 to -69.1
-     - -59.3
+     - -76.0
+     - -76.0 to -68.8
+     - -59.2
      - dBm
      - at most -47 (project row)
    * - Third harmonic power, high range
      - at ANT
-     - -60.7
-     - -53.5 to -52.0
-     - -51.1
+     - -61.3
+     - -53.8 to -52.3
+     - -51.3
      - dBm
      - at most -47 (project row)
    * - Second harmonic, low range
      - at ANT
-     - -84.5
-     - -84.5 to -73.0
-     - -57.4
+     - -87.0
+     - -87.0 to -73.0
+     - -56.5
      - dBc
      - at most -25
    * - Third harmonic, low range
      - at ANT
-     - -42.2
-     - -41.0 to -40.5
-     - -40.5
+     - -42.4
+     - -41.2 to -40.7
+     - -40.7
      - dBc
      - at most -25
    * - Supply power, high range
      - tt only, both band edges
      -
-     - 2.87 to 2.95
+     - 2.86 to 2.94
      -
      - mW
      - at most 3.0
    * - Efficiency, high range
      - tt only, 2.441 GHz
      -
-     - 3.70 to 3.73
+     - 3.68 to 3.70
      -
      - %
      - goal 10
    * - Ripple spur, worse sideband
      - 20 mV peak at 10 MHz on VDD, high range
-     - -48.6
-     - -48.6 to -47.0
-     - -41.5
+     - -49.2
+     - -49.2 to -47.6
+     - -42.6
      - dBc
      - at most -40
    * - Settling after RANGE rises
@@ -212,30 +226,30 @@ band falls in a restricted band of the US radio rules, whose limit is
      - at most 200
    * - Settling after RANGE falls
      - to within 1 dB of final power
-     - 62.0
-     - 78.7
-     - 100.7
+     - 61.7
+     - 78.1 to 78.9
+     - 100.8
      - ns
      - at most 200
    * - Rail overshoot
      - 50 uA load step on RAIL, carrier running
-     - 11.1
-     - 14.4
-     - 17.3
+     - 11.2
+     - 14.5
+     - 17.5
      - %
      - at most 20
    * - Start-up
      - VDD, VREF and RANGE ramp in 100 ns
-     - 178
-     - 219
-     - 275
+     - 183
+     - 226
+     - 288
      - ns
      - at most 1000
    * - Settling after a 300 ns carrier pause
      - high range
      - 7.5
      - 9.8
-     - 12.8
+     - 13.0
      - ns
      - at most 200 (project row)
 
@@ -252,35 +266,35 @@ below.
      - Unit
      - Limit
    * - Output power, low range
-     - -19.58
-     - -18.61
+     - -19.33
+     - -18.59
      - dBm
      - -22 to -18, and at least -20 (project row)
    * - Second harmonic, high range
-     - -68.1
-     - -59.7
+     - -68.6
+     - -58.2
      - dBc
      - at most -25
    * - Second harmonic power at ANT, high range
-     - -77.7
-     - -69.7
+     - -78.4
+     - -68.1
      - dBm
      - at most -47 (project row)
    * - Third harmonic power at ANT, high range
-     - -54.2
-     - -51.9
+     - -55.1
+     - -52.0
      - dBm
      - at most -47 (project row)
 
-Every row is met. The least margins are the supply power, 2.95 mW at tt and
-2.480 GHz against 3.0 mW, the ripple spur, -41.5 dBc at ss_hot and 2.480 GHz
+Every row is met. The least margins are the supply power, 2.94 mW at tt and
+2.480 GHz against 3.0 mW, the ripple spur, -42.6 dBc at ss_hot and 2.480 GHz
 with a 0.2 V carrier against -40 dBc, and the low range against the -20 dBm
-floor, -19.68 dBm at ss_cold and 2.480 GHz with a 0.2 V carrier. H3 at ANT
-reads -51.1 dBm at worst (ff_cold, 2.480 GHz), 4 dB under its -47 dBm, and
-H2 at ANT -59.3 dBm (ss_hot, 2.480 GHz). Over mismatch the low range reads
--19.58 dBm at worst (sample 2) and -18.61 dBm at best (sample 6). The
-stretch goals are missed. The efficiency is 3.70 to 3.73 % against 10 % at
-tt, and the worst ripple spur is -41.5 dBc against -50 dBc.
+floor, -19.74 dBm at ss_cold and 2.480 GHz with a 0.2 V carrier. H3 at ANT
+reads -51.3 dBm at worst (ff_cold, 2.480 GHz), 4 dB under its -47 dBm, and
+H2 at ANT -59.2 dBm (ss_hot, 2.480 GHz). Over mismatch the low range reads
+-19.33 dBm at worst (sample 9) and -18.59 dBm at best (sample 3). The
+stretch goals are missed. The efficiency is 3.68 to 3.70 % against 10 % at
+tt, and the worst ripple spur is -42.6 dBc against -50 dBc.
 
 3.2 By corner
 -------------
@@ -298,68 +312,72 @@ levels, and the worst figure where one is given.
      - ss_cold
      - ff_cold
    * - Output power, high range (dBm)
-     - -9.73 to -9.62
-     - -11.17 to -10.60
-     - -10.81 to -10.46
-     - -9.20 to -9.18
+     - -9.77 to -9.67
+     - -11.24 to -10.66
+     - -10.87 to -10.52
+     - -9.24 to -9.22
    * - Output power, low range (dBm)
-     - -19.04 to -18.89
-     - -19.38 to -19.21
-     - -19.68 to -19.54
-     - -18.90 to -18.63
+     - -19.09 to -18.93
+     - -19.44 to -19.26
+     - -19.74 to -19.59
+     - -18.95 to -18.68
    * - Worst H2, high / low (dBc)
-     - -59.4 / -73.0
-     - -48.2 / -62.0
-     - -51.8 / -57.4
-     - -54.6 / -59.8
+     - -59.0 / -73.0
+     - -48.0 / -61.3
+     - -51.7 / -56.5
+     - -55.3 / -60.5
    * - Worst H3, high / low (dBc)
-     - -42.4 / -40.5
-     - -43.9 / -41.2
-     - -43.3 / -41.1
-     - -41.9 / -40.6
+     - -42.6 / -40.7
+     - -44.2 / -41.4
+     - -43.6 / -41.3
+     - -42.1 / -40.8
    * - Worst H2 / H3 at ANT, high range (dBm)
-     - -69.1 / -52.0
-     - -59.3 / -54.6
-     - -62.6 / -53.8
-     - -63.8 / -51.1
+     - -68.8 / -52.3
+     - -59.2 / -54.9
+     - -62.6 / -54.2
+     - -64.6 / -51.3
    * - Ripple spur (dBc)
-     - -48.6 to -47.0
-     - -45.5 to -41.5
-     - -45.3 to -43.0
-     - -48.5 to -47.8
+     - -49.2 to -47.6
+     - -46.4 to -42.6
+     - -46.2 to -44.2
+     - -48.7 to -48.2
    * - Settling after RANGE rises / falls, worst (ns)
-     - 60.1 / 78.7
-     - 72.2 / 100.7
-     - 62.2 / 86.6
-     - 49.0 / 62.1
+     - 60.1 / 78.9
+     - 72.2 / 100.8
+     - 62.0 / 86.6
+     - 49.0 / 61.9
    * - Rail overshoot (%)
-     - 14.4
-     - 11.1
-     - 12.7
-     - 17.3
+     - 14.5
+     - 11.2
+     - 12.8
+     - 17.5
    * - Start-up (ns)
-     - 219
+     - 226
+     - 288
      - 275
-     - 257
-     - 178
+     - 183
    * - Settling after a carrier pause (ns)
      - 9.8
-     - 12.8
-     - 9.3
+     - 13.0
+     - 9.1
      - 7.5
 
 The same run holds the storage charge of CD, CR and CF over each bench's
 window under 0.5 % of the supply's charge, so no figure above is read on a
-settling transient. The worst is 0.36 % in the power bench at ss_hot and
+settling transient. The worst is 0.37 % in the power bench at ff_cold and
 2.480 GHz, and the ripple, range and stability benches read at most 0.06 %,
-0.17 % and 0.12 %.
+0.25 % and 0.13 %.
 
 3.3 Supply current
 ------------------
 
-The power bench gives the mean supply current with the carrier running, and
-the pause bench gives it while the carrier is absent in the high range. The
-table gives each corner's range over both band edges and both carrier levels.
+The table gives the current from VDD in each state. The transmitting rows come
+from the power bench and give each corner's range over both band edges and
+both carrier levels, and the standby row from the standby bench (VDD and VREF
+together, carrier at 0.4 V), both in the CI run of 2026-12-21 on commit
+11e75e4. The rows with the carrier absent come from the plain ngspice
+testbench (README section 4.9, make testbench, run of 2026-12-21), on the same
+extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -371,32 +389,42 @@ table gives each corner's range over both band edges and both carrier levels.
      - ss_cold
      - ff_cold
    * - High range, carrier running (mA)
-     - 2.39 to 2.46
-     - 1.92 to 2.10
-     - 1.93 to 2.10
+     - 2.38 to 2.45
+     - 1.91 to 2.09
+     - 1.92 to 2.09
      - 2.80 to 2.92
    * - Low range, carrier running (mA)
-     - 2.01 to 2.07
-     - 1.60 to 1.77
+     - 2.00 to 2.07
+     - 1.59 to 1.76
      - 1.59 to 1.75
-     - 2.38 to 2.52
-   * - High range, carrier absent (mA)
-     - 1.48
-     - 1.02
-     - 0.94
-     - 2.05
+     - 2.38 to 2.51
+   * - Enabled, carrier absent, high range (mA)
+     - 1.462
+     - 0.984
+     - 0.906
+     - 2.035
+   * - Enabled, carrier absent, low range (mA)
+     - 1.383
+     - 0.918
+     - 0.838
+     - 1.944
+   * - Standby, EN low (nA)
+     - 41.9
+     - 37.0
+     - 1.2
+     - 112.0
 
 Most of the current without a carrier is the pre-driver's bias, since every
-split-gate stage is biased at its switching point. There is no standby state
-(section 8).
+split-gate stage is biased at its switching point. EN low removes it (section
+3.5).
 
 3.4 Spectrum and range change
 -----------------------------
 
-The plots come from the same CI run at tt, on the extracted core. The first
-is the output spectrum in the high range at 2.441 GHz with a 0.4 V carrier
-(power bench), and the second the output power as RANGE falls and rises at
-2.402 GHz (range bench).
+The plots come from the same CI run at tt, on the extracted core. The first is
+the output spectrum in the high range at 2.441 GHz with a 0.4 V carrier (power
+bench), and the second the output power as RANGE falls and rises at 2.402 GHz
+(range bench).
 
 .. image:: spectrum.png
    :alt: Output spectrum at ANT, high range, tt
@@ -404,8 +432,113 @@ is the output spectrum in the high range at 2.441 GHz with a 0.4 V carrier
 .. image:: range.png
    :alt: Output power as RANGE falls and rises, tt
 
+3.5 Standby, wake-up and shutdown
+---------------------------------
+
+The standby bench holds EN low from the start, with VDDD, RAIL and FG
+discharged and the carrier running at 0.4 V. The wake bench starts from the
+same state, sets RANGE high while EN is still low, raises EN at 5 ns and
+lowers it at 2350 ns with the carrier running. The table comes from both
+benches in the CI run of 2026-12-21 on commit 11e75e4. The wake-up is the time
+from EN's edge until the output stays within 1 dB of its final power, and the
+supply current is averaged over each carrier period.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Standby current from VDD (nA)
+     - 35.4
+     - 25.4
+     - 0.8
+     - 105.3
+   * - Standby current from VREF (nA)
+     - 6.5
+     - 11.6
+     - 0.4
+     - 6.7
+   * - Output in standby (dBm)
+     - -68.8
+     - -67.8
+     - -68.1
+     - -69.2
+   * - Wake-up to within 1 dB of final power (ns)
+     - 1058
+     - 1568
+     - 1681
+     - 719
+   * - Largest supply current in wake-up (mA)
+     - 6.05
+     - 4.07
+     - 3.97
+     - 8.74
+   * - Output power after wake-up, high range (dBm)
+     - -9.74
+     - -10.90
+     - -10.70
+     - -9.20
+   * - Output from 1 us after EN falls (dBm)
+     - -68.9
+     - -67.9
+     - -68.2
+     - -69.3
+
+The limits are 0.1 uA of standby current at tt and 1 uA at every corner,
+-60 dBm of output in standby and from 1 us after EN falls, 2000 ns of
+wake-up and 10 mA of supply current. After wake-up the output power is that
+of the high range, which RANGE selected during standby. The soft start
+holds VDDD's slope at a current through a resistor over a Miller capacitor,
+so the current and the wake-up time follow the header's gate voltage, which
+is lowest at ss_cold (design note 8.4). In ``orma``, whose EN is tied to
+VDD, the header closes at once at power-up, and the start-up figure of
+section 3.1 holds.
+
+3.6 RFIN input impedance
+------------------------
+
+RFIN's large-signal input impedance is the fundamental of V(RFIN) over the
+current into RFIN, with the carrier at 0.4 V behind 50 ohm, in the high range,
+from the plain ngspice testbench (make testbench, run of 2026-12-21, extracted
+core). The low range reads within 0.9 ohm of it. The input is mostly
+capacitive, since RFIN drives the input stage's gates through the coupling
+capacitors CN and CP.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Channel
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - 2.402 GHz
+     - 126.7 - j446.2
+     - 134.1 - j472.7
+     - 130.5 - j465.5
+     - 118.5 - j424.6
+   * - 2.441 GHz
+     - 125.5 - j439.6
+     - 132.7 - j465.8
+     - 129.2 - j458.7
+     - 117.6 - j418.2
+   * - 2.480 GHz
+     - 124.4 - j433.4
+     - 131.3 - j459.4
+     - 127.8 - j452.2
+     - 116.6 - j412.1
+
 4. Model
 ========
+
+The model's figures in this section come from the second CI run of
+2026-12-21, before the off state was added. The model rows of the CI run of
+2026-12-21 on commit 11e75e4 are in README section 2.
 
 4.1 Equations
 -------------
@@ -636,19 +769,22 @@ periodic noise analysis, so it is not a figure of the switching circuit.
 4.5 Planted faults
 ------------------
 
-The second CI run of 2026-12-21 plants two faults, each in a copy of the project.
-The first places CM as ten plates in parallel, 5.6 pF instead of 0.56 pF.
-The trap then resonates at 1.47 to 1.62 GHz, below the carrier, and the match
-presents 30.3 + j41.9 ohm at SW at tt and 2.441 GHz instead of 125.1 + j1.5
-ohm. The model reads the match from its simulation, so its predicted output
-power falls to -22.54 to -18.09 dBm in the high range and -31.46 to
--29.09 dBm in the low range over the four corners, and the row
-prediction_pout_high catches the fault. The second sizes the IR sink of
-orma_bias at four times its width. On transistors (extracted core) the high
-range at 2.441 GHz then reads -22.30 to -22.09 dBm at tt over both carrier
-levels, and the row function_tt catches it; in the first run, where the
-fault was aimed at the row function, it read -22.77 to -21.94 dBm over the
-four corners.
+The CI run of 2026-12-21 on commit 11e75e4 plants three faults in circuits,
+each in a copy of the project. The first places CM as ten plates in parallel,
+5.6 pF instead of 0.56 pF. The trap then resonates at 1.47 to 1.62 GHz, below
+the carrier, and the match presents 30.3 + j41.9 ohm at SW at tt and 2.441 GHz
+instead of 125.1 + j1.5 ohm. The model reads the match from its simulation, so
+its predicted output power falls to -22.55 to -18.08 dBm in the high range and
+-31.46 to -29.09 dBm in the low range over the four corners (second CI run of
+2026-12-21), and the row prediction_pout_high catches the fault. The second
+sizes the IR sink of orma_bias at four times its width. On transistors
+(extracted core) the high range at 2.441 GHz then reads -22.34 to -22.11 dBm
+at tt over both carrier levels, and the row function_tt catches it; in the
+first run, where the fault was aimed at the row function, it read -22.77 to
+-21.94 dBm over the four corners. The third, foot_short, leaves XTRACK's gate
+on VREF instead of the switched gate, so the divider's foot never opens. In
+standby the part then draws 16389 nA from VDD and VREF at tt, and the row
+standby_tt catches it.
 
 5. Crossed corners
 ==================
@@ -817,7 +953,9 @@ switch bench gives 113.9 to 132.6 ohm at SW, 34.3 to 43.8 dB of rejection at
 2fc and 30.8 to 31.4 dB at 3fc (schematic blocks, tt, ss_hot and ff_cold,
 design notes 7.1 and 7.3).
 RFIN is driven from a 50 ohm source, VREF through 1 kohm from a 0.600 V
-reference, and RANGE from a CMOS level through 1 kohm in every bench.
+reference, and RANGE and EN from CMOS levels through 1 kohm in every bench.
+``testbench/orma_en_tb.sp`` shows the circuit around orma_en in a deck that
+runs with ngspice alone (README section 4.9).
 
 The inductors' parasitic capacitance is not modelled. The design review (row
 R4-7) estimated that a drawn 17 nH spiral with 60 fF at each end moves the
@@ -934,9 +1072,9 @@ The project's pending list holds the items below, and CI prints it.
        against capacitance only, over the 2 dB budget, at -59 dBc or lower
        (section 7).
    * - psupply_schematic
-     - The supply power at tt and 2.480 GHz on the schematic core is 2.87 mW
+     - The supply power at tt and 2.480 GHz on the schematic core is 2.86 mW
        against the 2.7 mW aimed at before drawing. The extracted core reads
-       2.95 mW against the specification's 3.0 mW (section 3.1).
+       2.94 mW against the specification's 3.0 mW (section 3.1).
    * - ripple_low_frequency
      - On the earlier circuit (before the trap, XTRACK and the rewiring,
        README section 4.7), 20 mV of ripple at 1 MHz gave a worse sideband of
@@ -944,13 +1082,19 @@ The project's pending list holds the items below, and CI prints it.
        against -40 dBc. Three attempts to lower the pre-driver's delay slope
        are recorded in design note 2.12. The transistor sweep was not rerun
        on the final circuit.
+   * - power_storage_mc
+     - Mismatch samples 1 and 10 read 0.70 and 0.55 % of storage charge over
+       the power bench's window, against the 0.5 % held at the corners. No
+       row judges the samples' storage, and the cause was not found (design
+       note 8.10).
 
-The off state is not built yet. ORMA has no enable pin, no standby current
-and no wake-up sequence, and the pre-driver draws current whenever VDD is
-present (section 3.3). RFIN's input impedance is not given, and the benches
-run only under the sign-off tool, with no plain ngspice testbench (design
-review rows R4-6 and R4-9). The stretch goals for efficiency and for a
--50 dBc spur are missed (section 3.1). The block-bench figures of README
-section 4.4 were not rerun after the trap and XTRACK, except the switch
-bench's impedance and rejection (section 6). The range, stability, start-up
-and pause benches and the model were not run at the crossed corners.
+The off state is built and its rows are met at the four corners (section
+3.5). It was not run at the crossed corners or over mismatch, and orma_enable,
+orma_filter and orma_bias are not drawn. The soft start's supply current and
+wake-up time spread by about 2:1 over the corners (design note 8.4). The
+stretch goals for efficiency and for a -50 dBc spur are missed (section 3.1).
+The block-bench figures of README section 4.4 were not rerun after the trap
+and XTRACK, except the switch bench's impedance and rejection (section 6).
+The crossed corners (section 5) were run before the off state was added, and
+the range, stability, start-up and pause benches and the model were not run
+there.

@@ -812,14 +812,14 @@ unless a note names another source.
    and starts 417, 364, 247 and 166 ns after EN, the time the gate takes
    to fall from VDD to its plateau. The largest period-averaged supply
    current reads 4.0 mA at ss_cold and 8.7 mA at ff_cold, and the wake-up
-   1.69 us at ss_cold and 0.72 us at ff_cold, so the design meets both
-   limits with 13% and 15% left. A pull-down current referenced to VREF, or
+   1.68 us at ss_cold and 0.72 us at ff_cold, so the design meets both
+   limits with 13% and 16% left. A pull-down current referenced to VREF, or
    one proportional to absolute temperature (ff_cold and ss_cold share
    0 C), would narrow the spread; it was not built.
 
 8.5 Soft start and the locked start-up row
    orma's EN rises with VDD. With the soft start acting at power-up, the
-   start-up row would read about what the wake bench reads, 1.69 us at
+   start-up row would read about what the wake bench reads, 1.68 us at
    ss_cold, against 1000 ns. ARM therefore selects a hard pull-down of the
    header's gate (xfull) at power-up, and the soft start only after a
    standby. ARM is set while EN is low and cleared by HGL once the gate has
@@ -827,8 +827,9 @@ unless a note names another source.
    replaced before it was simulated, because with EN high its operating
    point also has a balanced solution, with current through both
    inverters, that a simulator's operating point can land on. As built,
-   ARM has one DC state with EN high. The start-up bench reads 224 ns at
-   tt, 287 ns at ss_hot, 273 ns at ss_cold and 182 ns at ff_cold.
+   ARM has one DC state with EN high. The start-up bench reads 226 ns at
+   tt, 288 ns at ss_hot, 275 ns at ss_cold and 183 ns at ff_cold (CI run of
+   2026-12-21 on commit 11e75e4).
 
 8.6 CPU time with the off state
    The wake bench took 14 minutes of one core at an 8 ps step and a
@@ -869,11 +870,15 @@ unless a note names another source.
 8.7 Steady state in standby
    CD, CR and CF reach VDD and VREF only through devices that are off, so
    the charge that they hold cannot feed the standby current. CD still
-   takes 10 to 28 fC over the 20 ns window, from the carrier rectified in
-   the unpowered pre-driver and drained by xdis. The standby bench
+   moves up to 0.6 fC over the 20 ns window (10 to 28 fC in the first
+   40 ns run), from the carrier rectified in the unpowered pre-driver and
+   drained by xdis. The standby bench
    therefore shows its current settled by its own drift between the halves
-   of the window, which reads 1.1% at ff_cold (row standby_drift, at most
-   5%).
+   of the window. With a 40 ns run the drift read 1.1% at ff_cold, and the
+   current at tt 1.4 nA above its settled value, because the current takes
+   some 20 ns to settle after the carrier starts. The run is now 120 ns with
+   the window in its last 20 ns, and the drift reads at most 0.11% (row
+   standby_drift, at most 5%).
 
 8.8 Header held on after EN fell
    With the second transistor of the header's hard pull-down (xfull2, gate
@@ -893,17 +898,33 @@ unless a note names another source.
    two thirds of the time. Their limits are 200 ns and 1000 ns, and each
    figure is a time to within 1 dB of a final power read at the same step.
 
-8.10 Power bench steps
-   The power bench's force runs only find the loaded start, and at a
-   relative tolerance of 1e-3 an 8 ps step gave the same output power and
-   H3 at ss_hot and 2.480 GHz to 0.001 dB, the supply power 0.001 mW
-   higher and the storage charge 0.33% instead of 0.35%, in 15% less time.
-   The measuring run at 5 ps instead of 4 ps moved the output power by at
-   most 0.01 dB, H3 at the antenna by at most 0.1 dB and the supply power
-   by 0.002 mW at ss_hot and ff_cold (2.480 GHz), in 18% less time. Shorter
-   force runs (20 ns) saved 6% and raised the storage charge at ss_hot to
-   0.42%, and a 24 ps step in the range bench saved 13% and raised its
-   storage charge from 0.25% to 0.32%, so neither was taken. The ripple
-   bench at 12 ps, the wake bench at 30 ps and the model's stage runs at
-   16 ps took as long as before, since their step is set by the
+8.10 Power bench steps and tolerance
+   The power bench's force runs only find the loaded start. At a relative
+   tolerance of 1e-3 an 8 ps step gave the same output power and H3 at
+   ss_hot and 2.480 GHz to 0.001 dB, the supply power 0.001 mW higher and
+   the storage charge 0.33% instead of 0.35%, in 15% less time. The
+   measuring run at 5 ps instead of 4 ps moved the output power by at most
+   0.01 dB, H3 at the antenna by at most 0.1 dB and the supply power by
+   0.002 mW at ss_hot and ff_cold (2.480 GHz), in 18% less time. A third
+   clean-clone CI run with both took 179.0 core-minutes (1725 s).
+
+   That run's mismatch samples read up to 0.70% of storage charge (sample
+   1, low range, 0.2 V carrier) and 0.55% (sample 10), against the
+   project's 0.5% for the corner runs; no row judges the samples' storage.
+   The CI run of 2026-12-21 before the off state read at most 0.36% there.
+   In sample 1 VDDD started at 1.16146 V and ended the window there, but
+   rose by 0.14 mV on CD in between. The same case with the whole deck at a
+   relative tolerance of 1e-4 read 0.70% again, so the excursion is the
+   circuit's and not the simulator's. Its cause was not found, and it
+   stands in signoff/pending as power_storage_mc. A relative tolerance set
+   with ngspice's ``option`` command in the control block after ``reset``
+   does not reach the analysis (a sixth CI run with the measuring run set
+   so wrote records identical to the fifth's), so a deck must set it with
+   ``.option``.
+
+   Shorter force runs (20 ns) saved 6% and raised the storage charge at
+   ss_hot to 0.42%, and a 24 ps step in the range bench saved 13% and
+   raised its storage charge from 0.25% to 0.32%, so neither was taken.
+   The ripple bench at 12 ps, the wake bench at 30 ps and the model's stage
+   runs at 16 ps took as long as before, since their step is set by the
    truncation error.

@@ -36,46 +36,55 @@ The blocks are hand-written SPICE subcircuits in `circuits/`. The drawn core `or
 
 ## 2 Results
 
-The figures below come from the second CI run of 2026-12-21 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`). The project's rows pout_low_floor and h2_high_dbm, h3_high_dbm hold the low range above the Bluetooth minimum output power (-20 dBm, reference thesis, Table 1.1) and the high range's harmonics 6 dB under the US radio rules' restricted-band limit at the second harmonic (500 uV/m at 3 m, -41.2 dBm EIRP).
+The figures below come from the CI run of 2026-12-21 on commit 11e75e4 recorded in section 4.8 (`.ci/run`, which runs `signoff run signoff/orma.toml`), on the extracted core with the schematic orma_enable, orma_filter, orma_bias and orma_match and the estimated wire loads outside the core. The standby and wake rows run `orma_en`, and every other row runs `orma`, whose EN is tied to VDD. The model rows compare the Python model with short transistor runs of the same circuit, and the prediction rows hold the model's own output power; those figures come from the model. Each row holds at the four corners tt (1.20 V, 27 C), ss_hot (1.08 V, 70 C), ss_cold (1.08 V, 0 C) and ff_cold (1.32 V, 0 C), at both band edges where the row says so, and at both carrier levels (0.4 V and 0.2 V peak). The worst figure is given with where it occurred. signoff's own table labels each row 'met on the schematic'; orma_filter, orma_bias and orma_match are schematic, and the orma_core in every deck of the run is the merged extracted netlist (its `cells.spice` holds one `.subckt orma_core`, under the line `* orma_core, extracted by the project`). The project's rows pout_low_floor and h2_high_dbm, h3_high_dbm hold the low range above the Bluetooth minimum output power (-20 dBm, reference thesis, Table 1.1) and the high range's harmonics 6 dB under the US radio rules' restricted-band limit at the second harmonic (500 uV/m at 3 m, -41.2 dBm EIRP).
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt, output power, high range, 2.441 GHz, tt | -12 to -8 dBm | -9.629 dBm (from -9.715 to -9.629) | tt | met |
-| function, the same at every corner | -12 to -8 dBm | -11.09 dBm (from -11.09 to -9.178) | ss_hot | met |
-| pout_high, output power, high range | -12 to -8 dBm | -11.17 dBm (from -11.17 to -9.182) | ss_hot 2.480 GHz | met |
-| pout_low, output power, low range | -22 to -18 dBm | -18.63 dBm (from -19.68 to -18.63) | ff_cold 2.402 GHz | met |
-| h2_high, second harmonic, high range | at most -25 dBc | -48.15 dBc | ss_hot 2.480 GHz | met |
-| h3_high, third harmonic, high range | at most -25 dBc | -41.88 dBc | ff_cold 2.480 GHz | met |
-| h2_low, second harmonic, low range | at most -25 dBc | -57.35 dBc | ss_cold 2.480 GHz | met |
-| h3_low, third harmonic, low range | at most -25 dBc | -40.5 dBc | tt 2.480 GHz | met |
-| psupply, supply power, high range, tt only | at most 3.0 mW | 2.947 mW | tt 2.480 GHz | met |
-| spur, worse sideband with 20 mV at 10 MHz on VDD | at most -40 dBc | -41.51 dBc | ss_hot 2.480 GHz | met |
-| settle_up, range change, RANGE rising | at most 200 ns | 72.23 ns | ss_hot 2.402 GHz | met |
-| settle_down, range change, RANGE falling | at most 200 ns | 100.7 ns | ss_hot 2.480 GHz | met |
-| pout_low_mc, 10 mismatch samples at tt | -22 to -18 dBm | -18.61 dBm (from -19.58 to -18.61) | tt sample 6 | met |
-| h2_high_mc, 10 mismatch samples at tt | at most -25 dBc | -59.73 dBc | tt sample 4 | met |
-| stability, rail overshoot after a 50 uA step | at most 20% | 17.34 % | ff_cold | met |
-| startup, within 1 dB of final power after the ramp | at most 1000 ns | 275.5 ns | ss_hot | met |
-| pout_low_floor (project), low range above the Bluetooth minimum | -20 to -18 dBm | -19.68 dBm (from -19.68 to -18.63) | ss_cold 2.480 GHz | met |
-| pout_low_floor_mc (project), the same, 10 mismatch samples at tt | -20 to -18 dBm | -19.58 dBm (from -19.58 to -18.61) | tt sample 2 | met |
-| h2_high_dbm (project), H2 at the antenna, high range | at most -47 dBm | -59.32 dBm | ss_hot 2.480 GHz | met |
-| h3_high_dbm (project), H3 at the antenna, high range | at most -47 dBm | -51.07 dBm | ff_cold 2.480 GHz | met |
-| h2_high_dbm_mc (project), the same, 10 mismatch samples at tt | at most -47 dBm | -69.7 dBm | tt sample 4 | met |
-| h3_high_dbm_mc (project), H3 at the antenna, 10 mismatch samples at tt | at most -47 dBm | -51.9 dBm | tt sample 3 | met |
-| power_storage (project), storage charge over the power window | at most 0.5% | 0.3645 % | ss_hot 2.480 GHz | met |
-| ripple_storage (project), the same over the ripple window | at most 0.5% | 0.06365 % | ss_hot 2.480 GHz | met |
-| range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.1712 % | ff_cold 2.480 GHz | met |
-| stability_storage (project), the same before the load step | at most 0.5% | 0.1158 % | ff_cold | met |
-| pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 12.84 ns | ss_hot | met |
-| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.1901 dB | ss_cold 2.480 GHz | met |
-| model_spur, model against transistors, worse sideband | at most 2 dB | 0.7318 dB | tt 2.480 GHz | met |
-| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.07 dBm (from -11.07 to -9.092) | ss_hot | met |
-| prediction_pout_low (project), the same, low range | -22 to -18 dBm | -18.74 dBm (from -19.65 to -18.74) | ff_cold | met |
-| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.3645 % | ss_hot 2.480 GHz | met |
+| function_tt, output power, high range, 2.441 GHz, tt | -12 to -8 dBm | -9.672 dBm (from -9.756 to -9.672) | tt | met |
+| function, the same at every corner | -12 to -8 dBm | -11.16 dBm (from -11.16 to -9.222) | ss_hot | met |
+| pout_high, output power, high range | -12 to -8 dBm | -11.24 dBm (from -11.24 to -9.223) | ss_hot 2.480 GHz | met |
+| pout_low, output power, low range | -22 to -18 dBm | -18.68 dBm (from -19.74 to -18.68) | ff_cold 2.402 GHz | met |
+| h2_high, second harmonic, high range | at most -25 dBc | -47.96 dBc | ss_hot 2.480 GHz | met |
+| h3_high, third harmonic, high range | at most -25 dBc | -42.11 dBc | ff_cold 2.480 GHz | met |
+| h2_low, second harmonic, low range | at most -25 dBc | -56.5 dBc | ss_cold 2.480 GHz | met |
+| h3_low, third harmonic, low range | at most -25 dBc | -40.67 dBc | tt 2.480 GHz | met |
+| psupply, supply power, high range, tt only | at most 3.0 mW | 2.943 mW | tt 2.480 GHz | met |
+| spur, worse sideband with 20 mV at 10 MHz on VDD | at most -40 dBc | -42.65 dBc | ss_hot 2.480 GHz | met |
+| settle_up, range change, RANGE rising | at most 200 ns | 72.21 ns | ss_hot 2.480 GHz | met |
+| settle_down, range change, RANGE falling | at most 200 ns | 100.8 ns | ss_hot 2.402 GHz | met |
+| pout_low_mc, 10 mismatch samples at tt | -22 to -18 dBm | -18.59 dBm (from -19.33 to -18.59) | tt sample 3 | met |
+| h2_high_mc, 10 mismatch samples at tt | at most -25 dBc | -58.17 dBc | tt sample 8 | met |
+| stability, rail overshoot after a 50 uA step | at most 20% | 17.46 % | ff_cold | met |
+| startup, within 1 dB of final power after the ramp | at most 1000 ns | 287.8 ns | ss_hot | met |
+| pout_low_floor (project), low range above the Bluetooth minimum | -20 to -18 dBm | -19.74 dBm (from -19.74 to -18.68) | ss_cold 2.480 GHz | met |
+| pout_low_floor_mc (project), the same, 10 mismatch samples at tt | -20 to -18 dBm | -18.59 dBm (from -19.33 to -18.59) | tt sample 3 | met |
+| h2_high_dbm (project), H2 at the antenna, high range | at most -47 dBm | -59.2 dBm | ss_hot 2.480 GHz | met |
+| h3_high_dbm (project), H3 at the antenna, high range | at most -47 dBm | -51.34 dBm | ff_cold 2.480 GHz | met |
+| h2_high_dbm_mc (project), the same, 10 mismatch samples at tt | at most -47 dBm | -68.05 dBm | tt sample 8 | met |
+| h3_high_dbm_mc (project), H3 at the antenna, 10 mismatch samples at tt | at most -47 dBm | -52.02 dBm | tt sample 10 | met |
+| power_storage (project), storage charge over the power window | at most 0.5% | 0.3715 % | ff_cold 2.480 GHz | met |
+| ripple_storage (project), the same over the ripple window | at most 0.5% | 0.06074 % | ff_cold 2.402 GHz | met |
+| range_storage (project), the same before the first RANGE edge | at most 0.5% | 0.2466 % | ss_hot 2.480 GHz | met |
+| stability_storage (project), the same before the load step | at most 0.5% | 0.127 % | ff_cold | met |
+| pause_settle (project), within 1 dB of final after the carrier returns | at most 200 ns | 13.01 ns | ss_hot | met |
+| standby_tt (project), standby current from VDD and VREF, EN low, carrier at 0.4 V, tt | at most 100 nA | 41.91 nA | tt | met |
+| standby (project), the same at every corner | at most 1000 nA | 112 nA | ff_cold | met |
+| standby_pout (project), output in standby, carrier at 0.4 V | at most -60 dBm | -67.8 dBm | ss_hot | met |
+| standby_drift (project), change of the standby current between the halves of its window | at most 5% | 0.1133 % | ss_cold | met |
+| wake (project), within 1 dB of final output power after EN rises from standby | at most 2000 ns | 1681 ns | ss_cold | met |
+| inrush (project), largest supply current during wake-up, averaged over a carrier period | at most 10 mA | 8.737 mA | ff_cold | met |
+| wake_range (project), output power after wake-up in the range that RANGE selected in standby (high) | -12 to -8 dBm | -10.9 dBm (from -10.9 to -9.204) | ss_hot | met |
+| wake_storage (project), storage charge over the wake bench's final window | at most 0.5% | 0.3223 % | ss_cold | met |
+| shutdown (project), output from 1 us after EN falls, carrier at 0.4 V | at most -60 dBm | -67.89 dBm | ss_hot | met |
+| model_pout, model against transistors, output power in both ranges | at most 1 dB | 0.1873 dB | ss_cold 2.480 GHz | met |
+| model_spur, model against transistors, worse sideband | at most 2 dB | 0.6044 dB | ss_hot 2.480 GHz | met |
+| prediction_pout_high (project), the model's output power, high range, 40 channels | -12 to -8 dBm | -11.15 dBm (from -11.15 to -9.132) | ss_hot | met |
+| prediction_pout_low (project), the same, low range | -22 to -18 dBm | -18.8 dBm (from -19.67 to -18.8) | ff_cold | met |
+| model_storage (project), storage charge over the model bench's transistor windows | at most 0.5% | 0.3713 % | ff_cold 2.480 GHz | met |
 
-The stretch rows gate nothing and are missed: efficiency reads 3.70% at tt against 10%, and spur_stretch -41.5 dBc at ss_hot and 2.480 GHz against -50 dBc. The storage rows hold, the largest being power_storage and model_storage at 0.36% (ss_hot, 2.480 GHz). The supply power at tt reads 2.95 mW, 0.05 mW under its limit, since the wider wiring of the rewired core added capacitance (2.87 mW before it).
+The stretch rows gate nothing and are missed: efficiency reads 3.68 to 3.70% at tt against 10%, and spur_stretch -42.6 dBc at worst against -50 dBc. The storage rows hold, the largest being power_storage at 0.37% (ff_cold, 2.480 GHz). The supply power at tt reads 2.94 mW at worst (tt, 2.480 GHz) against 3.0 mW.
 
-The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the function row in the same run, `cm_10x` (tests/faults/cm_10x.patch, the trap's capacitor CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF PASS for `signoff/orma.toml` and for `signoff/orma_core.toml`. `signoff/pending` lists the two checks that signoff does not make (antenna and electromigration) as 'tool:' rows, and three of the project's own cases, which no row of the specification judges (section 5).
+The planted fault `sink_4x` (tests/faults/sink_4x.patch, the IR sink of orma_bias at four times its width) fails the row function_tt in the same run, `foot_short` (tests/faults/foot_short.patch, XTRACK's gate left on VREF, so the divider stays closed in standby) fails standby_tt, `cm_10x` (tests/faults/cm_10x.patch, the trap's capacitor CM at ten times its value) fails prediction_pout_high, and `missing_via` fails LVS in `signoff/orma_core.toml`. The verdicts were SIGNOFF PASS for `signoff/orma.toml` and for `signoff/orma_core.toml`. `signoff/pending` lists the two checks that signoff does not make (antenna and electromigration) as 'tool:' rows, and four of the project's own cases, which no row of the specification judges (section 5).
 
 The datasheet, [doc/datasheet.rst](doc/datasheet.rst), gives the characteristics by corner, the model's forty-channel prediction, its comparison with the transistors, the ripple and noise figures, the crossed corners, the application circuit and the layout.
 
@@ -126,7 +135,7 @@ Every whole-circuit bench is a plain ngspice deck in `benches/` that instantiate
 | standby | EN low from the start, VDDD, RAIL and FG discharged, carrier at 0.4 V; current from VDD and from VREF, its drift between the halves of the window, output power | 40 ns |
 | wake | from the standby state RANGE rises at 1 ns, EN rises at 5 ns and falls at 2350 ns, carrier at 0.4 V; time to within 1 dB of the final output power, largest supply current averaged over a carrier period, final power and its storage charge, output from 1 us after EN falls | 3400 ns |
 
-Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 4 ps step, because H3 moves by 1 to 1.8 dB at 8 ps; the ripple, stability and standby benches run at 8 ps, the range, pause and start-up benches, which read times to within 1 dB of a final power, at 16 ps, and the wake bench at 20 ps. Every transient's print step equals its largest step (design notes 4.5 to 4.11, 8.6 and 8.9). Every bench runs at a relative tolerance of 1e-3 (`[spice]` in `signoff/orma.toml`), because the step is set by the truncation error on the carrier, and against 1e-4 it moved output power and the spur by at most 0.05 dB, and H2 at the antenna, 29 dB under its limit, by 0.24 dB (design note 8.6). In the standby bench CD, CR and CF reach VDD and VREF only through devices that are off, so the bench shows its current settled by the current's own drift between the halves of its window (row standby_drift, design note 8.7); the wake bench holds the storage charge over its final window to 0.5% (row wake_storage).
+Every bench but startup starts from the loaded state at its corner. Two short runs (30 ns in the power bench, 10 ns elsewhere) hold VDDD and RAIL through 0.1 ohm at two levels, the mean holding current is zero at the loaded value, and one secant step on it gives the .ic of the measuring run, in which the holding sources are open. FG needs no start, since no DC flows in RF. Each bench prints `storage_pct`, the charge that CD, CR and CF give or take over its window (each node's change of cycle-averaged voltage times its design capacitance, added by magnitude) as a share of the charge drawn from the supply, and the project's rows power_storage, ripple_storage, range_storage and stability_storage hold it to 0.5%. A fixed start 6 mV off the loaded VDDD reads 1.7 to 2.8% (`--at steady=0` keeps the old start). In the power, ripple, stability and pause benches RANGE is a static level, since the port is static and asynchronous to the carrier; the range and startup benches give it edges. The power and ripple benches print every figure once for each carrier level under the same name, so each row is judged on the worse of 0.4 V and 0.2 V. The drawn core's netlist is flat, so the benches measure through nets and ports only, and the power bench prints the total supply current without the follower's share. The power bench's measuring run keeps a 5 ps step, because H3 moves by 1 to 1.8 dB at 8 ps, and its force runs take 8 ps; the ripple, stability and standby benches run at 8 ps, the range, pause and start-up benches, which read times to within 1 dB of a final power, at 16 ps, and the wake bench at 20 ps. Every transient's print step equals its largest step (design notes 4.5 to 4.11, 8.6 and 8.9). Every bench runs at a relative tolerance of 1e-3 (`[spice]` in `signoff/orma.toml`), because the step is set by the truncation error on the carrier, and against 1e-4 it moved output power and the spur by at most 0.05 dB, and H2 at the antenna, 29 dB under its limit, by 0.24 dB (design note 8.6). In the standby bench CD, CR and CF reach VDD and VREF only through devices that are off, so the bench shows its current settled by the current's own drift between the halves of its window (row standby_drift, design note 8.7); the wake bench holds the storage charge over its final window to 0.5% (row wake_storage).
 
 The model's two benches are commands (`python3 -m orma.modelbench prediction|model`) that write and run their own decks at each corner, on the same cells as the whole-circuit benches (the extracted core among them), and read no file that another bench wrote. Both first run blocks: the follower's load line (a DC sink on RAIL, carrier absent), the filter's resistance, the match (element values read from the simulated network, and its impedance at SW checked against the equations to 1%), and the switching stage at a forced rail and VDDD into orma_match and 50 ohm at 2.441 GHz, at a guess and then about the solution. The equations of `orma/model.py` then give the output. `prediction` carries the project rows prediction_pout_high and prediction_pout_low on the model's own output power on all 40 channels at both carrier levels, and the planted fault cm_10x. `model` adds, in the high range, 140 ns stage runs with VDDD and then the rail stepped by 20 mV, whose differences from a reference run give the step responses of the delay and gain of SW's fundamental and of the rail current, and an AC and noise run of the rail and VDDD. SW's edges are timed between their 40 % and 60 % crossings (design note 6.8). It then runs the whole circuit on transistors from the power and ripple decks (the power bench's own 40 ns window after 50 ns, and two ripple periods after 100 ns of lead) and prints model.pout_err_db and model.spur_err_db, the larger error over both ranges and both carrier levels.
 
@@ -284,22 +293,30 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores) ran twice on 2026-12-21 and ended with exit 0 and SIGNOFF PASS for both configurations each time. `.ci/run` prints the CPU of every step at its end (user and system time of all its children, from the shell's `times`).
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores) ran six times on 2026-12-21. Every run ended with SIGNOFF PASS for both configurations and printed no CI error. `.ci/run` prints the CPU of every step at its end (user and system time of all its children, from the shell's `times`).
 
 | Run | Commit | Wall time | CPU | spec check of orma.toml | planted faults |
 |---|---|---|---|---|---|
 | first | 78a61a0 | 1900 s | 224.6 core-minutes | 1558 s | 212 s |
 | second | ed890f7 | 1609 s | 179.6 core-minutes | 1344 s | 145 s |
+| third, with the off state | 3323a36 | 2492 s | 274.8 core-minutes | 2090 s | 252 s |
+| fourth | 8177cfe | 2213 s | 230.4 core-minutes | 1843 s | 195 s |
+| fifth | af7ac3a | 1725 s | 179.0 core-minutes | 1425 s | 170 s |
+| sixth | 11e75e4 | 1873 s | 191.4 core-minutes | 1555 s | 153 s |
 
-The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The figures of section 2 come from the second run; they differ from the first run's by at most 0.02 dB in output power and 0.3 dB in the harmonics. The commits after it change only documents and plots. The CI of the commit before this work took 2672 s in its recorded run of 2026-12-20, and 53 minutes and 367 core-minutes of user time in a later clean-clone run on 8 cores. On 2 cores the second run's 179.6 core-minutes need at least 90 minutes.
+The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change only documents, plots, comments and the two lines. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes.
 
 ### 4.9 Plain ngspice testbench
 
 `testbench/orma_en_tb.sp` runs orma_en in ngspice alone, with the kit's models and OSDI files named from `$PDK_ROOT` and no signoff header, and `testbench/README.md` describes it. It prints the supply current in standby, enabled with the carrier absent and transmitting in both ranges, the output power at ANT, and RFIN's large-signal input impedance at 2.402, 2.441 and 2.480 GHz. `make testbench` runs it at the four locked corners, three runs at a time, on the extracted core once `build/layout/orma_core.merged.spice` exists (`CORE=schematic` selects the schematic core). It checks every printed figure against the run's own records and writes `build/testbench.txt`. `tests/test_testbench.py` checks the impedance and power code on a synthetic carrier (a doubled current, a doubled amplitude and the source current's sign) and the run checks on records and logs with a missing, garbled or disagreeing figure.
 
-The run of 2026-12-21 on the extracted core took 432 s of wall time and 872 s of CPU. At tt it read 35.6 nA from VDD and 6.5 nA from VREF in standby, 1.46 mA enabled without carrier in the high range, 2.40 to 2.44 mA and -9.66 to -9.64 dBm in the high range, 2.01 to 2.06 mA and -19.04 to -19.00 dBm in the low range, and 125.5 - j439.6 ohm at RFIN at 2.441 GHz. The table for every corner is in `testbench/README.md`.
+The run of 2026-12-21 on the extracted core, on the circuit of commit af7ac3a, read at tt 35.5 nA from VDD and 6.5 nA from VREF in standby, 1.46 mA enabled without carrier in the high range, 2.40 to 2.44 mA and -9.66 to -9.64 dBm in the high range, 2.01 to 2.06 mA and -19.04 to -19.00 dBm in the low range, and 125.5 - j439.6 ohm at RFIN at 2.441 GHz. The table for every corner is in `testbench/README.md`; an earlier run of the four corners took 432 s of wall time and 872 s of CPU.
+
+### 4.10 Standby leakage
+
+`make leakage` solves the operating point of the schematic orma_en with EN low and no carrier at one corner (`LEAKAGE_CORNER`, tt by default) and lists every MOS device's channel current, largest first, with the currents from VDD and VREF, in `build/leakage.txt`. On the circuit of commit af7ac3a it gave 35.5 nA from VDD and 6.5 nA from VREF at tt, 36.9 nA at ss_hot, 1.1 nA at ss_cold and 112.0 nA at ff_cold (VDD and VREF together). The header (800 um) leaks 27 nA at tt; design note 8.1 lists the largest leakers.
 
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. It was not run at the crossed corners or over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. The tests have no listed misses.
+`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. It was not run at the crossed corners or over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. In the power bench, mismatch samples 1 and 10 read 0.70 and 0.55% of storage charge against the 0.5% that the storage rows hold at the corners, the same at a relative tolerance of 1e-4, and no row judges the samples' storage; the cause was not found, and it stands as power_storage_mc (design note 8.10). The tests have no listed misses.

@@ -73,20 +73,20 @@ Each state's record (`STATE.txt`) holds time, V(ANT), I(VDD), I(VREF), V(RFIN), 
 
 ## 5 Results
 
-`make testbench` on commit 6d6aa1a (2026-12-21, extracted core, schematic filter, bias and match with the estimated wire loads) gave the figures below, taken from `build/testbench.txt`. It took 432 s of wall time and 872 s of CPU for the four corners, three at a time. Supply currents are from VDD alone, and each range gives the spread over its three channels.
+`make testbench` on the circuit of commit af7ac3a (2026-12-21, extracted core, schematic enable, filter, bias and match with the estimated wire loads) gave the figures below, taken from `build/testbench.txt`. An earlier run on commit 6d6aa1a, before four transistors of the off state were taken out, took 432 s of wall time and 872 s of CPU for the four corners, three at a time, and read within 0.5 nA, 0.001 mA and 0.3 ohm of these figures. Supply currents are from VDD alone, and each range gives the spread over its three channels.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
 | Conditions | 1.20 V, 27 C | 1.08 V, 70 C | 1.08 V, 0 C | 1.32 V, 0 C |
-| Supply current, standby (nA) | 35.63 | 25.49 | 0.79 | 105.86 |
+| Supply current, standby (nA) | 35.49 | 25.42 | 0.79 | 105.36 |
 | VREF current, standby (nA) | 6.47 | 11.60 | 0.36 | 6.68 |
 | Output power, standby (dBm) | -68.8 | -67.8 | -68.1 | -69.2 |
 | Supply current, idle, high / low range (mA) | 1.462 / 1.383 | 0.984 / 0.918 | 0.906 / 0.838 | 2.035 / 1.944 |
 | Supply current, high range (mA) | 2.399 to 2.443 | 2.038 to 2.075 | 2.039 to 2.078 | 2.791 to 2.842 |
-| Supply current, low range (mA) | 2.011 to 2.061 | 1.715 to 1.755 | 1.702 to 1.745 | 2.371 to 2.429 |
+| Supply current, low range (mA) | 2.011 to 2.061 | 1.715 to 1.755 | 1.702 to 1.745 | 2.370 to 2.429 |
 | Output power, high range (dBm) | -9.66 to -9.64 | -10.71 to -10.67 | -10.55 to -10.52 | -9.19 to -9.18 |
 | Output power, low range (dBm) | -19.04 to -19.00 | -19.29 to -19.23 | -19.61 to -19.56 | -18.89 to -18.85 |
-| RFIN impedance, 2.402 GHz (ohm) | 126.7 - j446.2 | 134.1 - j472.7 | 130.6 - j465.3 | 118.5 - j424.6 |
+| RFIN impedance, 2.402 GHz (ohm) | 126.7 - j446.2 | 134.1 - j472.7 | 130.5 - j465.5 | 118.5 - j424.6 |
 | RFIN impedance, 2.441 GHz (ohm) | 125.5 - j439.6 | 132.7 - j465.8 | 129.2 - j458.7 | 117.6 - j418.2 |
 | RFIN impedance, 2.480 GHz (ohm) | 124.4 - j433.4 | 131.3 - j459.4 | 127.8 - j452.2 | 116.6 - j412.1 |
 
