@@ -24,7 +24,7 @@ xdis   vddd enb  vss  vss   sg13_lv_nmos  w=20u    l=0.13u ng=2         ; 40 ohm
 * set gate voltage, and HG falls on to VSS once VDDD stops rising.
 xcm    hg   vh              cap_cmim      w=52u    l=52u                ; 4.1 pF, Miller capacitor of the header
 xrg    hg   enb  vss        rppd          w=0.5u   l=212u               ; 110 kohm to ENB, so no current flows in standby
-xoff   hg   en  vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; holds the header off in standby
+xoff   hg   en   vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; holds the header off in standby
 
 * At power-up with EN high, and once the soft start is over, the header's
 * gate is pulled hard to VSS, so the supply ramp and not the soft start sets
@@ -38,11 +38,11 @@ xfull2 fx   en   vss  vss   sg13_lv_nmos  w=2u     l=0.13u              ; lets g
 * ARM is set in standby and cleared once HG has fallen below the plateau of
 * the soft start, so with EN high it has one DC state, low, in an operating
 * point as on the bench. It floats only between EN rising and HG falling.
-xset   arm  en  vdd  vdd   sg13_lv_pmos  w=1u     l=0.13u              ; sets ARM in standby
+xset   arm  en   vdd  vdd   sg13_lv_pmos  w=1u     l=0.13u              ; sets ARM in standby
 xca    arm  vss             cap_cmim      w=8u     l=8u                 ; 96 fF, holds ARM low through a supply ramp
 xain   armb arm  vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; static inverter
 xaip   armb arm  vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; as xain
-xdn    hgl  hg   vss  vss   sg13_lv_nmos  w=4u     l=0.13u              ; holds HGL low down to HG near 0.3 V at ss_cold
+xdn    hgl  hg   vss  vss   sg13_lv_nmos  w=4u     l=0.13u              ; 25 times xdp's W/L, holds HGL low while HG sits on its plateau
 xdp    hgl  enb  vdd  vdd   sg13_lv_pmos  w=0.15u  l=10u                ; weak pull-up, off in standby
 xclr   arm  hgl  vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; clears ARM
 .ends orma_filter

@@ -304,7 +304,7 @@ The whole of CI (`.ci/run` on a clean clone with the shared specification and lo
 | fifth | af7ac3a | 1725 s | 179.0 core-minutes | 1425 s | 170 s |
 | sixth | 11e75e4 | 1873 s | 191.4 core-minutes | 1555 s | 153 s |
 
-The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change only documents, plots, comments and the two lines. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes.
+The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change only documents, plots, comments, the alignment of two netlist lines and the two lines above. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes.
 
 ### 4.9 Plain ngspice testbench
 
