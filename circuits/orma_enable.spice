@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* orma_enable.spice : EN buffer and standby clamps of the follower
+* orma_enable.spice : EN inverter, follower switch and standby clamps
 * ------------------------------------------------------------------------------
 
 .subckt orma_enable vdd en enb vdf rail sw vss

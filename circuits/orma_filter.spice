@@ -42,7 +42,7 @@ xset   arm  en   vdd  vdd   sg13_lv_pmos  w=1u     l=0.13u              ; sets A
 xca    arm  vss             cap_cmim      w=8u     l=8u                 ; 96 fF, holds ARM low through a supply ramp
 xain   armb arm  vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; static inverter
 xaip   armb arm  vdd  vdd   sg13_lv_pmos  w=2u     l=0.13u              ; as xain
-xdn    hgl  hg   vss  vss   sg13_lv_nmos  w=4u     l=0.13u              ; 25 times xdp's W/L, holds HGL low while HG sits on its plateau
+xdn    hgl  hg   vss  vss   sg13_lv_nmos  w=4u     l=0.13u              ; about 2000 times xdp's W/L, holds HGL low while HG sits on its plateau
 xdp    hgl  enb  vdd  vdd   sg13_lv_pmos  w=0.15u  l=10u                ; weak pull-up, off in standby
 xclr   arm  hgl  vss  vss   sg13_lv_nmos  w=1u     l=0.13u              ; clears ARM
 .ends orma_filter
