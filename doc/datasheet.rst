@@ -48,15 +48,15 @@ in triode with its gate at VREF. Its resistance rises with slow devices and
 with heat, so both taps rise where the switches give the least power, and
 the low range stays above the Bluetooth minimum of -20 dBm at every corner.
 
-The cell orma_en adds EN. With EN low, ORMA is in standby and draws tens of
-nanoamps. A PMOS header in series with RD is off and VDDD is discharged, the
-follower's drain is opened, RAIL, SW and FG are held at VSS, the bias and
-its start-up kick are off, and the reference divider is open at its foot.
-When EN rises, the header's gate falls against a Miller capacitor, so CD
-charges at a set slope and the supply current stays under 10 mA, and the
-output reaches its final power within 2 us. The six-pin cell orma of the
-first release is orma_en with EN tied to VDD. At its power-up the header
-closes at once, so its start-up is that of the first release.
+The cell orma_en adds EN. With EN low, ORMA is in standby and draws 41.9 nA at
+tt (section 3.5). A PMOS header in series with RD is off and VDDD is
+discharged, the follower's drain is opened, RAIL, SW and FG are held at VSS,
+the bias and its start-up kick are off, and the reference divider is open at
+its foot. When EN rises, the header's gate falls against a Miller capacitor,
+so CD charges at a set slope and the supply current stays under 10 mA, and the
+output reaches its final power within 2 us. The six-pin cell orma of the first
+release is orma_en with EN tied to VDD. At its power-up the header closes at
+once, so its start-up is that of the first release.
 
 2. Pins
 =======
@@ -488,15 +488,16 @@ supply current is averaged over each carrier period.
      - -68.2
      - -69.3
 
-The limits are 0.1 uA of standby current at tt and 1 uA at every corner,
--60 dBm of output in standby and from 1 us after EN falls, 2000 ns of
-wake-up and 10 mA of supply current. After wake-up the output power is that
-of the high range, which RANGE selected during standby. The soft start
-holds VDDD's slope at a current through a resistor over a Miller capacitor,
-so the current and the wake-up time follow the header's gate voltage, which
-is lowest at ss_cold (design note 8.4). In ``orma``, whose EN is tied to
-VDD, the header closes at once at power-up, and the start-up figure of
-section 3.1 holds.
+The limits are 0.1 uA of standby current at tt and 1 uA at each of the four
+corners, -60 dBm of output in standby and from 1 us after EN falls, 2000 ns of
+wake-up and 10 mA of supply current. Leakage rises steeply with heat, and at
+70 C with fast devices the standby current exceeds 1 uA. After wake-up the
+output power is that of the high range, which RANGE selected during standby.
+The soft start holds VDDD's slope at a current through a resistor over a
+Miller capacitor, so the current and the wake-up time follow the header's gate
+voltage, which is lowest at ss_cold (design note 8.4). In ``orma``, whose EN
+is tied to VDD, the header closes at once at power-up, and the start-up figure
+of section 3.1 holds.
 
 3.6 RFIN input impedance
 ------------------------
@@ -1088,13 +1089,14 @@ The project's pending list holds the items below, and CI prints it.
        row judges the samples' storage, and the cause was not found (design
        note 8.10).
 
-The off state is built and its rows are met at the four corners (section
-3.5). It was not run at the crossed corners or over mismatch, and orma_enable,
-orma_filter and orma_bias are not drawn. The soft start's supply current and
-wake-up time spread by about 2:1 over the corners (design note 8.4). The
-stretch goals for efficiency and for a -50 dBc spur are missed (section 3.1).
-The block-bench figures of README section 4.4 were not rerun after the trap
-and XTRACK, except the switch bench's impedance and rejection (section 6).
-The crossed corners (section 5) were run before the off state was added, and
-the range, stability, start-up and pause benches and the model were not run
-there.
+The off state is built and its rows are met at the four corners, and hot at
+the fast corner its standby current exceeds 1 uA (section 3.5). Its wake-up
+and shutdown were not run at the crossed corners, none of the off state was
+run over mismatch, and orma_enable, orma_filter and orma_bias are not drawn.
+The soft start's supply current and wake-up time spread by about 2:1 over the
+corners (design note 8.4). The stretch goals for efficiency and for a -50 dBc
+spur are missed (section 3.1). The block-bench figures of README section 4.4
+were not rerun after the trap and XTRACK, except the switch bench's impedance
+and rejection (section 6). The crossed corners (section 5) were run before the
+off state was added, and the range, stability, start-up and pause benches and
+the model were not run there.

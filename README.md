@@ -319,4 +319,4 @@ The run of 2026-12-21 on the extracted core, on the circuit of commit af7ac3a, r
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. It was not run at the crossed corners or over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. In the power bench, mismatch samples 1 and 10 read 0.70 and 0.55% of storage charge against the 0.5% that the storage rows hold at the corners, the same at a relative tolerance of 1e-4, and no row judges the samples' storage; the cause was not found, and it stands as power_storage_mc (design note 8.10). The tests have no listed misses.
+`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. Hot at the fast corner its standby current exceeds 1 uA (datasheet section 3.5); its wake-up and shutdown were not run at the crossed corners, none of the off state was run over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. In the power bench, mismatch samples 1 and 10 read 0.70 and 0.55% of storage charge against the 0.5% that the storage rows hold at the corners, the same at a relative tolerance of 1e-4, and no row judges the samples' storage; the cause was not found, and it stands as power_storage_mc (design note 8.10). The tests have no listed misses.
