@@ -491,13 +491,16 @@ supply current is averaged over each carrier period.
 The limits are 0.1 uA of standby current at tt and 1 uA at each of the four
 corners, -60 dBm of output in standby and from 1 us after EN falls, 2000 ns of
 wake-up and 10 mA of supply current. Leakage rises steeply with heat, and at
-70 C with fast devices the standby current exceeds 1 uA. After wake-up the
-output power is that of the high range, which RANGE selected during standby.
-The soft start holds VDDD's slope at a current through a resistor over a
-Miller capacitor, so the current and the wake-up time follow the header's gate
-voltage, which is lowest at ss_cold (design note 8.4). In ``orma``, whose EN
-is tied to VDD, the header closes at once at power-up, and the start-up figure
-of section 3.1 holds.
+70 C with fast devices the standby current exceeds 1 uA. That was found on the
+schematic orma_en with the deck of make leakage (EN low, no carrier), solved
+on 2026-12-21 at ff, 70 C and typical resistors and capacitors, with 1.08 V
+and with 1.32 V; make leakage itself and the standby bench run only at the
+four corners. After wake-up the output power is that of the high range, which
+RANGE selected during standby. The soft start holds VDDD's slope at a current
+through a resistor over a Miller capacitor, so the current and the wake-up
+time follow the header's gate voltage, which is lowest at ss_cold (design note
+8.4). In ``orma``, whose EN is tied to VDD, the header closes at once at
+power-up, and the start-up figure of section 3.1 holds.
 
 3.6 RFIN input impedance
 ------------------------
