@@ -12,7 +12,7 @@ JOBS     ?= $(shell nproc)
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 .PHONY: all signoff test tables blocks ripple-sweep crossed plots layout extract layout-plot \
-	antenna em rc leakage testbench clean
+	rules antenna em rc leakage testbench clean
 
 all: signoff
 
@@ -85,6 +85,13 @@ $(LAYOUT): layout/orma_core.py layout/devices.py layout/pcells.py $(VENV)/done
 extract: $(LAYOUT) layout/merge.py
 	signoff extract signoff/orma_core.toml orma_core
 	$(PYTHON) layout/merge.py build/extracted/orma_core.spice build/layout/orma_core.merged.spice
+
+# two of the kit's rules that the sign-off's DRC deck does not judge in full,
+# Mn.e beside wide lines and LU.b for each part of a diffusion, in
+# build/rules.txt; CI runs it
+rules: $(LAYOUT) $(VENV)/done
+	mkdir -p build
+	$(PYTHON) layout/rules.py $(LAYOUT) orma_core build/rules.txt
 
 # kit antenna deck on the drawn core, one thread, in build/antenna.txt
 antenna: $(LAYOUT) $(VENV)/done

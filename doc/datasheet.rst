@@ -972,14 +972,20 @@ must refit the match with their extracted model.
 
 The core is drawn by a short script (``layout/orma_core.py``) and measures
 394 um by 172 um (67,876 um2). Magic extracts 832 fF of wiring capacitance
-from it. In the second CI run of 2026-12-21 (``signoff run
-signoff/orma_core.toml``) it passes the kit's KLayout DRC deck with no error
-and matches its schematic in LVS, and on its extracted layout SW swings 368
-to 409 mV peak to peak into 700 ohm, against at least 150 mV, at the core's
-own corners tt, ss (1.08 V, 70 C) and ff (1.32 V, 0 C). LVS catches the
-planted fault that leaves out the Via1 row of ML's gate. The sign-off runs
-no antenna or density rules. README section 4.5 lists the matching that is
-drawn.
+from it. In the second CI run of 2026-12-21 (``signoff
+run signoff/orma_core.toml``), on the layout before the edits of design
+note 5.17, it passed the kit's KLayout DRC deck with no error and matched its
+schematic in LVS, and on its extracted layout SW swung 368 to 409 mV peak to
+peak into 700 ohm, against at least 150 mV, at the core's own corners tt, ss
+(1.08 V, 70 C) and ff (1.32 V, 0 C). The final layout, with a substrate tie on
+the follower row, GL's last leg and MR's source cuts moved, passes the same
+DRC and LVS and swings 377.2 mV at tt (2026-12-24); its wiring capacitance
+differs by 0.12 fF. LVS catches the planted fault that leaves out the Via1 row
+of ML's gate. The sign-off runs no antenna or density rules, and its deck does
+not judge in full the kit's wide-metal space (Mn.e) or substrate-tie reach
+(LU.b); ``make rules`` measures both as written, in CI, and finds no
+violation, with no N+ diffusion more than 11.37 um from a substrate tie
+(2026-12-24). README section 4.5 lists the matching that is drawn.
 
 .. image:: layout.png
    :alt: Layout of orma_core
@@ -1006,15 +1012,17 @@ it.
      - 0.93 to 2.27
      - a tenth of each driver's on-resistance at ss_cold, 5.73 and up
    * - GH, GL
-     - 8.16, 10.02
+     - 8.16, 10.03
      - R times the gate load at most a tenth of the edge at ss_cold, 17.73
        and 50.00
    * - SX and the coupled gates
      - 19.3 to 37.5
      - the same rule, 26.8 (SX) and 48.8 (gp) the tightest
 
-Three make targets check what the sign-off does not, each on the final
-layout on 2026-12-21. Their results are given below.
+Three make targets check what the sign-off does not. ``make antenna`` was
+last run on the final layout on 2026-12-24, ``make em`` and ``make rc`` on
+2026-12-21 on the layout before the edits of design note 5.17 (``make em``
+reads the same strap list on both). Their results are given below.
 
 .. list-table::
    :header-rows: 1

@@ -493,6 +493,27 @@ where a note names the extracted core.
    form is nearer silicon was not measured here, and the gap between them
    is a modelling question for the kit's PSP cards, not for the wiring.
 
+5.17 Wide-metal space and substrate-tie reach that the deck passes
+   Two of the kit's rules were broken in the drawn core while the kit's DRC
+   deck, as the sign-off runs it, found no error. Mn.e wants 0.24 um beside
+   a Metal2 line wider than 0.39 um over a run of more than 1.0 um. GL's
+   0.5 um route, centred on ML's 0.36 um gate bar, came 0.23 um from ML's
+   2 um VSS bus over 1.02 um, and each MR's 0.5 um source cut sat 0.22 um
+   from its own 0.4 um G wire over 2 um. The deck separates the metal from
+   its own wide part with shielding, which finds no pair where both lines
+   are wide, as all three were. LU.b wants every part of an N+ diffusion
+   outside NWell within 20 um of a substrate tie; the follower row's only
+   ties stood beside its end dummies, 40.3 um apart, so the middle of MF's
+   ten-finger group was 20.24 um from both, and the deck passes a diffusion
+   once any part of it is in reach. GL's last leg now runs level with the
+   gate bar's lower edge, 0.3 um from the bus, MR's source cut sits 0.05 um
+   further out, 0.27 um from the G wire, and a substrate tie on the row's
+   axis between the drain bus and the G line is stacked into CDEC's bottom
+   plate. layout/rules.py measures both rules as they are written (make
+   rules, in CI) and finds none; the farthest N+ diffusion is 11.37 um from
+   a tie. The edits change Magic's wiring capacitance by 0.12 fF (832.46 to
+   832.58 fF, merged netlists, 2026-12-24) and GL's route by 0.01 ohm.
+
 6. Model
 ========
 

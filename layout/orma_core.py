@@ -543,7 +543,7 @@ def follower(top, cells, rail_y):
     g_y, tap_y = vdd[3] + 2.0, 0.0
     for device in mr:
         gx = device.pins["g"][0] + 0.25
-        tx = device.pins["s"][2] - 0.35
+        tx = device.pins["s"][2] - 0.30   # its pad 0.27 um from the G wire (M2.e 0.24)
         via(top, (gx - 0.25, *device.pins["g"][1:2], gx + 0.25, device.pins["g"][3]), "Metal1", "Metal2")
         via(top, (gx - 0.25, device.pins["d"][1], gx + 0.25, device.pins["d"][3]), "Metal1", "Metal2")
         wire(top, "g", "Metal2", [(gx, device.pins["g"][1]), (gx, g_y)], 0.4)
@@ -555,6 +555,16 @@ def follower(top, cells, rail_y):
     rect(top, "Metal2", *tap_line, net="tap")
     label(top, "g", "Metal2", g_line)
     label(top, "tap", "Metal2", tap_line)
+
+    # Substrate tie on the row's axis, midway between the drain bus and the G
+    # line, stacked into CDEC's bottom plate (VSS). The ties beside the end
+    # dummies alone leave the middle of the row 20.1 um from both, past
+    # LU.b's 20 um; with this one no diffusion of the row is over 11.4 um
+    # from a tie.
+    xc = (mr[0].pins["s"][0] + mr[-1].pins["s"][2]) / 2
+    yc = (vdd[3] + g_line[1]) / 2
+    top.add(gdstk.Reference(cells["ptap"], (snap(xc - 0.5), snap(yc - 0.5))))
+    via(top, (xc - 0.5, yc - 0.5, xc + 0.5, yc + 0.5), "Metal1", "Metal5")
     return chunks
 
 
@@ -701,7 +711,9 @@ def gate_routes(top, outputs, mh, ml):
     wire(top, "gh", "Metal2", gh[:2], 0.5)
     wire(top, "gh", "Metal2", gh[1:], 1.0)
     axis, joint = outputs["gl"]
-    y_ml = (ml.pins["g"][1] + ml.pins["g"][3]) / 2
+    # level with the lower edge of ML's gate bar, which is 0.3 um clear of
+    # ML's VSS bus below it (M2.e 0.24 beside the wide route)
+    y_ml = ml.pins["g"][1] + 0.25
     gl = [(axis, joint[1]), (axis, GL_Y), (SWITCH_X - 2.0, GL_Y), (SWITCH_X - 2.0, y_ml),
           (ml.pins["g"][0] + 0.5, y_ml)]
     wire(top, "gl", "Metal2", gl, 0.5)

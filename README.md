@@ -118,7 +118,7 @@ make signoff
 make test
 ```
 
-Both create a Python environment in `.venv` with the packages of `requirements.txt` (numpy, matplotlib and gdstk). `make signoff` builds the sizing tables, draws the core, extracts and merges it, and runs `signoff run` on `signoff/orma.toml` and `signoff/orma_core.toml`. The project needs ngspice 45 with OSDI, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is a required tool: the project writes no check of its own for what it judges. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI (`.ci/run`) builds everything, runs `make test` and `make extract`, runs `signoff run` on each configuration in `signoff/` with the project's Python environment first on the path, and prints `signoff/pending`. `make plots` redraws the datasheet's plots from the last sign-off run (`build/signoff/orma/spec`, or a folder given as `python3 -m orma.plots RUNS`).
+Both create a Python environment in `.venv` with the packages of `requirements.txt` (numpy, matplotlib, gdstk and klayout). `make signoff` builds the sizing tables, draws the core, extracts and merges it, and runs `signoff run` on `signoff/orma.toml` and `signoff/orma_core.toml`. The project needs ngspice 45 with OSDI, KLayout, Magic and netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`, which is a required tool: the project writes no check of its own for what it judges, but for two of the kit's layout rules that its DRC deck does not judge in full (`make rules`, section 4.5). Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, `signoff/pending`. CI (`.ci/run`) builds everything, runs `make test`, `make extract` and `make rules`, runs `signoff run` on each configuration in `signoff/` with the project's Python environment first on the path, and prints `signoff/pending`. `make plots` redraws the datasheet's plots from the last sign-off run (`build/signoff/orma/spec`, or a folder given as `python3 -m orma.plots RUNS`).
 
 ### 4.2 Benches
 
@@ -148,7 +148,7 @@ The block benches in `benches/blocks/` are not bound to rows and run on the sche
 
 ### 4.3 Tests
 
-`make test` runs nine files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, the trap's impedance at its resonance and its equivalent capacitance at the carrier, the match checked at f, 2f and 3f, and the bench's crossing, edge (a clean trapezoid in both orders, a wiggle and a shoulder on either side of 20 %), period-mean, per-period phasor and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails; with `--rc`, fingers on nodes of their own merge, the device's own strips are dropped and the wiring to other devices is kept. `tests/test_em.py` checks the electromigration limits and table (a strap that just passes and one that just fails, currents of several devices adding, a missing device, report or figure failing) and the antenna report reader, `tests/test_rc.py` the resistance comparison (just within and just over in either sign, a missing point or case failing), `tests/test_overlap.py` how the overlap script finds MH and ML in the extracted netlist, and `tests/test_offstate.py` the standby and wake figures on known signals (a tone 65 dB down and the same doubled, supply and reference currents in both orders, a known drift, a settling envelope with a known time, a current hump and the same halved, swapped EN edges, a record that ends before the shutdown window and a missing column, which must fail). `tests/test_leakage.py` checks how `make leakage` walks a two-level netlist and reads ngspice's printout, and `tests/test_testbench.py` the plain testbench's impedance and power code and its run checks (section 4.9). No case is a listed miss.
+`make test` runs ten files. `tests/test_model.py` checks the model's equations on cases with known answers: a lossless match passes all power and a lossy one keeps the hand share, the impedance at resonance and of the L-section, an ideal square wave's harmonics, edge and delay terms against a sampled trapezoid, the rail current into a resistor, AM and PM alone, in phase and in quadrature in both orders, a one-pole step response against its frequency response, the rail's loop, the load line and the operating point, the trap's impedance at its resonance and its equivalent capacitance at the carrier, the match checked at f, 2f and 3f, and the bench's crossing, edge (a clean trapezoid in both orders, a wiggle and a shoulder on either side of 20 %), period-mean, per-period phasor and step-response helpers, with bad inputs that must fail. `tests/test_measure.py` runs on known signals from `tests/cases/`: power and harmonics of a tone, a halved amplitude, sidebands at -40 and -46 dBc in both orders, swapped sidebands, AM and PM in quadrature and in phase, a rail step with 2.44 GHz ripple and a known overshoot, power settling after a step, the storage charge of known slopes and of opposite charges in both orders, the pause figures, the sweep table with a failed run, AM and PM phasors of a known envelope in both signs of their phase, and garbled, short, missing and non-finite records, which must fail. `tests/test_merge.py` checks the finger merge on a small netlist: fingers in both drain and source orders merge with summed sizes, another length stays apart, capacitors and resistors survive, and a garbled line or a missing file fails; with `--rc`, fingers on nodes of their own merge, the device's own strips are dropped and the wiring to other devices is kept. `tests/test_em.py` checks the electromigration limits and table (a strap that just passes and one that just fails, currents of several devices adding, a missing device, report or figure failing) and the antenna report reader, `tests/test_rc.py` the resistance comparison (just within and just over in either sign, a missing point or case failing), `tests/test_overlap.py` how the overlap script finds MH and ML in the extracted netlist, and `tests/test_offstate.py` the standby and wake figures on known signals (a tone 65 dB down and the same doubled, supply and reference currents in both orders, a known drift, a settling envelope with a known time, a current hump and the same halved, swapped EN edges, a record that ends before the shutdown window and a missing column, which must fail). `tests/test_leakage.py` checks how `make leakage` walks a two-level netlist and reads ngspice's printout, and `tests/test_testbench.py` the plain testbench's impedance and power code and its run checks (section 4.9). `tests/test_rules.py` checks `layout/rules.py` on shapes drawn in the test: a wide line 0.23 um from a narrow one on either side and one above the other, the space just over, a 0.40 um line caught and two 0.38 um lines not, runs of 1.1 and 0.9 um, a short line beside a long wide one, a narrow arm of a wide shape, two wide lines counted once, a diffusion 20.9 um from its ties with its distance, a shorter one passing with its farthest point, a far end 30.7 um from the only tie, two parts out of reach in both orders with the farther first, ties and diffusion inside NWell left out, and a missing tie, diffusion, file, cell or layer, which must fail. No case is a listed miss.
 
 ### 4.4 Block figures
 
@@ -195,7 +195,7 @@ The matching that the core needs is drawn as follows.
 
 | Group | Arrangement |
 |---|---|
-| MF and MR | one row of 5 um by 1 um fingers in the order dummy, MF x5, MR, MF x10, MR, MF x5, dummy, all in one orientation |
+| MF and MR | one row of 5 um by 1 um fingers in the order dummy, MF x5, MR, MF x10, MR, MF x5, dummy, all in one orientation, with a substrate tie beside each dummy and one on the row's axis above the drains |
 | drivers | each NMOS and PMOS pair is a mirror image about the pair's axis, with its split gates on tracks side by side |
 | GH and GL | routes from the drivers to MH and ML, GH 1 um wide below the driver row |
 | RAIL, SW, VSS | MH's and MF's RAIL straps dropped onto one Metal4 sheet to CR; wide SW and VSS buses along the switch rows |
@@ -207,18 +207,18 @@ The wiring is sized by rule, not by trial. Every driver's source bus is strapped
 |---|---|---|
 | MH drain to CR, ML source to VSS | 1.47, 0.60 | a tenth of the on-resistance at ss_cold, 2.30 |
 | drivers' sources to CDEC | 0.93 to 2.27 | a tenth of each driver's on-resistance at ss_cold, 5.73 and up |
-| GH, GL | 8.16, 10.02 | R times the gate load at most a tenth of the edge at ss_cold, 17.73 and 50.00 |
+| GH, GL | 8.16, 10.03 | R times the gate load at most a tenth of the edge at ss_cold, 17.73 and 50.00 |
 | SX and the coupled gates | 19.3 to 37.5 | the same rule, 26.8 (SX) and 48.8 (gp) the tightest |
 
 Three make targets check what signoff does not. Each stands in `signoff/pending` as a row whose reason starts with 'tool:', with its last result.
 
 | Target | What it runs | Result on the final layout |
 |---|---|---|
-| `make antenna` | the kit's KLayout antenna deck on orma_core, one thread, into `build/antenna.txt` | no violation (run of 2026-12-21 on the final layout) |
+| `make antenna` | the kit's KLayout antenna deck on orma_core, one thread, into `build/antenna.txt` | no violation (run of 2026-12-24 on the final layout) |
 | `make em` | its own deck (benches/blocks/em.sp, high range from a loaded start) at ff_cold and 2.402 GHz on the schematic core, each device's mean drain current, and every strap and cut of the drivers, switches and rail against the kit's process specification (section 2.15) less 20 %, into `build/em.txt` | all 103 straps and cuts within their limit; the worst is MH's 2 um SW bus on Metal1 at 1.31 mA, 0.82 of its 1.6 mA (run of 2026-12-21) |
 | `make rc` | the power bench at tt and ss_hot, both band edges, on the core extracted with wire and via resistance (`signoff/rc/orma_rc.toml`) against the capacitance-only netlist, into `build/rc.txt` | table below |
 
-The last `make rc` on the final layout gave the table below (run of 2026-12-21, extracted core with resistance, fingers merged by `layout/merge.py --rc` as in the signed-off netlist, against the capacitance-only netlist at the same points; schematic filter, bias and match before the off state was added, not rerun since). Each cell gives capacitance only / with resistance.
+The last `make rc` gave the table below (run of 2026-12-21, on the layout before the edits of design note 5.17, extracted core with resistance, fingers merged by `layout/merge.py --rc` as in the signed-off netlist, against the capacitance-only netlist at the same points; schematic filter, bias and match before the off state was added, not rerun since). Each cell gives capacitance only / with resistance.
 
 | Point | High range, 0.2 V (dBm) | High range, 0.4 V (dBm) | Low range, 0.2 V (dBm) | Low range, 0.4 V (dBm) | H2 high, worse level (dBc) | H2 low, worse level (dBc) |
 |---|---|---|---|---|---|---|
@@ -232,6 +232,10 @@ Resistance costs at most 0.23 dB of output power (ss_hot, 2.480 GHz, 0.2 V carri
 The channel overlap of MH and ML on the extracted core reads 8.2 fC a period at tt and 17.2 fC at ff_cold (`layout/overlap.py` on the power bench's deck, high range, 0.4 V carrier, 2.441 GHz), against 8.4 and 16.4 fC before the rewiring and 1.7 and 5.6 fC on the schematic blocks (section 4.4).
 
 `signoff/orma_core.toml` judges the core alone at its own corners (tt at 1.20 V and 27 C, ss at 1.08 V and 70 C, ff at 1.32 V and 0 C): zero DRC errors with the kit's KLayout deck, an LVS match, and the row core_swing (SW swings at least 150 mV into 700 ohm) on the extracted core. Its planted fault `missing_via` (tests/faults/missing_via.patch) leaves out the Via1 row of ML's gate, and LVS catches it. Density rules are not run.
+
+The kit's DRC deck that the sign-off runs does not judge two of the kit's rules in full: Mn.e, 0.24 um of space beside a line wider than 0.39 um over a run of more than 1.0 um, which the deck misses where both lines are wide, and LU.b, every part of an N+ diffusion outside NWell within 20 um of a substrate tie, which the deck passes once any part of the diffusion is in reach (design note 5.17). `make rules` (`layout/rules.py`, run by CI) measures both as the rules state them on Metal2 to Metal5 and on the whole core, into `build/rules.txt`, and fails on any violation. It also gives the point of N+ diffusion farthest from a tie, sought at the corners and on a 0.1 um grid. On the final layout (`make rules`, 2026-12-24) it finds no violation, and the farthest point is 11.37 um from a tie, in MR's diffusion. Notches within one shape are left to the deck.
+
+The dated runs of this README and the datasheet from before 2026-12-24 extracted the layout without the edits of design note 5.17: a substrate tie on the follower row's axis, GL's last leg and MR's source cuts. The edits change Magic's wiring capacitance by 0.12 fF, from 832.46 to 832.58 fF in the merged netlists, and GL's route by 0.01 ohm. On the final layout, on 2026-12-24, the sign-off's DRC and LVS pass (`signoff run signoff/orma_core.toml --only drc,lvs`), the kit's KLayout deck with every rule but density (`run_drc.py --no_density`, one thread) finds no error, `make antenna` and `make rules` find no violation, and the core bench reads 377.2 mV of swing at tt (`signoff sim signoff/orma_core.toml core --corner tt`). `make em` reads the same strap list on both layouts.
 
 `make extract` runs `signoff extract` and `layout/merge.py`, which merges the 113 MOS lines of Magic's flat netlist into 15, one for each device (summed widths, fingers, areas and perimeters), and keeps every capacitor. The orma_core cell of `signoff/orma.toml` names that netlist as its `extracted` netlist, so every row of that configuration runs on the drawn core. Each run's `cells.spice` opens with `* orma_core, extracted by the project`, and the deck holds no schematic copy of orma_core. Inside the core the estimated wire loads are dropped; the routes to SW's pad and from CF to FG keep theirs.
 
@@ -304,7 +308,7 @@ The whole of CI (`.ci/run` on a clean clone with the shared specification and lo
 | fifth | af7ac3a | 1725 s | 179.0 core-minutes | 1425 s | 170 s |
 | sixth | 11e75e4 | 1873 s | 191.4 core-minutes | 1555 s | 153 s |
 
-The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change only documents, plots, comments, the alignment of two netlist lines and the two lines above. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes.
+The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change documents, plots, comments, the alignment of two netlist lines, the two lines above, and the drawn core by the edits of design note 5.17 (section 4.5), which the sixth run did not have. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes.
 
 ### 4.9 Plain ngspice testbench
 
@@ -319,4 +323,4 @@ The run of 2026-12-21 on the extracted core, on the circuit of commit af7ac3a, r
 
 ## 5 Open items
 
-`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. Hot at the fast corner its standby current exceeds 1 uA (datasheet section 3.5); its wake-up and shutdown were not run at the crossed corners, none of the off state was run over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. In the power bench, mismatch samples 1 and 10 read 0.70 and 0.55% of storage charge against the 0.5% that the storage rows hold at the corners, the same at a relative tolerance of 1e-4, and no row judges the samples' storage; the cause was not found, and it stands as power_storage_mc (design note 8.10). The tests have no listed misses.
+`signoff/pending` lists what is not met, and CI prints it. Every row of the specification is built and met, and so are the project's rows for the Bluetooth floor and the harmonics at the antenna (section 2). Two checks that signoff does not make stand in `signoff/pending` as 'tool:' rows with their make targets and last results: the kit's antenna deck (antenna_core) and the electromigration table (electromigration_core), both passing on the final layout (section 4.5). The kit's wide-metal space (Mn.e) and substrate-tie reach (LU.b), which the sign-off's DRC deck does not judge in full, are checked by `make rules` in CI and met (section 4.5). With resistance extracted, the low range's H2 moves by more than the 2 dB budget, at levels far under any limit (rc_h2_low, section 4.5). Ripple at 1 and 3 MHz missed -40 dBc at the slow corners on the earlier circuit (section 4.7, not rerun) and stands as ripple_low_frequency. Before drawing, the steady-state supply power at tt was aimed at 2.7 mW on the schematic; the schematic reads 2.86 mW at 2.480 GHz with the off state's header and switches (2.87 mW before them) (`signoff sim signoff/orma.toml power --corner tt --at fc=2.480e9 --schematic`, with no wire loads inside the core), because the input stage, the GLB stage and the GH coupling plates grew back for the drawn core (design notes 5.6 and 5.7), and it stands as psupply_schematic; the extracted core's own figure is in section 2. The off state is built (orma_en, section 2), and its rows are met at the four locked corners. Hot at the fast corner its standby current exceeds 1 uA (datasheet section 3.5); its wake-up and shutdown were not run at the crossed corners, none of the off state was run over mismatch, the blocks that it changed (orma_enable, orma_filter and orma_bias) stay schematic, and the soft start's current and wake-up time spread by about 2:1 over the corners (design note 8.4). The crossed corners, run before the off state was added and not rerun since, met every limit that their benches measure (section 4.6); the range, stability, start-up and pause benches and the model were not run there. The model's rail noise is an estimate from `.noise`, since ngspice has no periodic noise analysis. In the power bench, mismatch samples 1 and 10 read 0.70 and 0.55% of storage charge against the 0.5% that the storage rows hold at the corners, the same at a relative tolerance of 1e-4, and no row judges the samples' storage; the cause was not found, and it stands as power_storage_mc (design note 8.10). The tests have no listed misses.
