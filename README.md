@@ -297,7 +297,7 @@ At 1 MHz the spur misses -40 dBc at ss_hot, ss_cold and at tt with a 0.2 V carri
 
 ### 4.8 Run times
 
-The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores) ran six times on 2026-12-21. Every run ended with SIGNOFF PASS for both configurations and printed no CI error. `.ci/run` prints the CPU of every step at its end (user and system time of all its children, from the shell's `times`).
+The whole of CI (`.ci/run` on a clean clone with the shared specification and lock beside it, an empty HOME and 8 cores) ran six times on 2026-12-21 and once on 2026-12-24. Every run ended with SIGNOFF PASS for both configurations and printed no CI error. `.ci/run` prints the CPU of every step at its end (user and system time of all its children, from the shell's `times`).
 
 | Run | Commit | Wall time | CPU | spec check of orma.toml | planted faults |
 |---|---|---|---|---|---|
@@ -307,8 +307,9 @@ The whole of CI (`.ci/run` on a clean clone with the shared specification and lo
 | fourth | 8177cfe | 2213 s | 230.4 core-minutes | 1843 s | 195 s |
 | fifth | af7ac3a | 1725 s | 179.0 core-minutes | 1425 s | 170 s |
 | sixth | 11e75e4 | 1873 s | 191.4 core-minutes | 1555 s | 153 s |
+| seventh, with the edits of design note 5.17 | 9801587 | 1442 s | 147.7 core-minutes | 1196 s | 118 s |
 
-The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change documents, plots, comments, the alignment of two netlist lines, the two lines above, and the drawn core by the edits of design note 5.17 (section 4.5), which the sixth run did not have. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes.
+The first run was over the 200 core-minutes that let CI finish within its 120 minutes on a 2-core machine. Between the first two, every transient's print step was set equal to its largest step, the power window moved from 60-100 ns to 50-90 ns, and the planted fault sink_4x was aimed at function_tt (design note 4.11). The off state's transistors made every step of every bench dearer, so the third run took 274.8 core-minutes. Between the third and the fifth, every bench moved to a relative tolerance of 1e-3, the range, start-up and pause benches to a 16 ps step, the power bench's force runs to 8 ps and its measuring run to 5 ps, and four transistors of the off state were taken out (design notes 8.6, 8.9 and 8.10). The sixth run differed from the fifth by two control-block lines in the power bench, meant to run its measuring run at 1e-4. ngspice does not apply an option set that way after `reset`, the sixth run's power records were identical to the fifth's, and the two lines were taken out after it, so the power bench is again the fifth run's (design note 8.10). The figures of section 2 and of the datasheet's section 3 come from the sixth run. The commits after it change documents, plots, comments, the alignment of two netlist lines, the two lines above, and the drawn core by the edits of design note 5.17 (section 4.5), which the sixth run did not have. The sixth run's simulations were the fifth's, and its CPU was higher because other jobs shared the machine for part of it. On 2 cores its 191.4 core-minutes need at least 96 minutes. The seventh run, on the final layout, met every row. Against the sixth run's figures its largest changes are pause_settle at 12.89 against 13.01 ns, settle_down at 100.7 against 100.8 ns (now at ss_hot and 2.480 GHz), range_storage at 0.2439 against 0.2466 % and power_storage at 0.3723 against 0.3715 %; its other worst figures in section 2 differ by at most one in the fourth digit, and the core bench reads 367.8 to 408.5 mV of swing against 368 to 409 mV. On 2 cores its 147.7 core-minutes need at least 74 minutes.
 
 ### 4.9 Plain ngspice testbench
 
