@@ -972,20 +972,21 @@ must refit the match with their extracted model.
 
 The core is drawn by a short script (``layout/orma_core.py``) and measures
 394 um by 172 um (67,876 um2). Magic extracts 832 fF of wiring capacitance
-from it. In the second CI run of 2026-12-21 (``signoff
-run signoff/orma_core.toml``), on the layout before the edits of design
-note 5.17, it passed the kit's KLayout DRC deck with no error and matched its
-schematic in LVS, and on its extracted layout SW swung 368 to 409 mV peak to
-peak into 700 ohm, against at least 150 mV, at the core's own corners tt, ss
-(1.08 V, 70 C) and ff (1.32 V, 0 C). The final layout, with a substrate tie on
-the follower row, GL's last leg and MR's source cuts moved, passes the same
-DRC and LVS and swings 377.2 mV at tt (2026-12-24); its wiring capacitance
-differs by 0.12 fF. LVS catches the planted fault that leaves out the Via1 row
-of ML's gate. The sign-off runs no antenna or density rules, and its deck does
-not judge in full the kit's wide-metal space (Mn.e) or substrate-tie reach
-(LU.b); ``make rules`` measures both as written, in CI, and finds no
-violation, with no N+ diffusion more than 11.37 um from a substrate tie
-(2026-12-24). README section 4.5 lists the matching that is drawn.
+from it. In the second CI run of 2026-12-21 (``signoff run
+signoff/orma_core.toml``), on the layout before the edits of design note 5.17,
+it passed the kit's KLayout DRC deck with no error and matched its schematic
+in LVS, and on its extracted layout SW swung 368 to 409 mV peak to peak into
+700 ohm, against at least 150 mV, at the core's own corners tt, ss (1.08 V,
+70 C) and ff (1.32 V, 0 C). The final layout, with a substrate tie on the
+follower row, GL's last leg and MR's source cuts moved, passes the same DRC
+and LVS, and on its extraction SW swings 367.8 to 408.5 mV at the same corners
+(CI run of 2026-12-24 on commit 9801587); its wiring capacitance differs by
+0.12 fF. LVS catches the planted fault that leaves out the Via1 row of ML's
+gate. The sign-off runs no antenna or density rules, and its deck does not
+judge in full the kit's wide-metal space (Mn.e) or substrate-tie reach (LU.b);
+``make rules`` measures both as written, in CI, and finds no violation, with
+no N+ diffusion more than 11.37 um from a substrate tie (2026-12-24). README
+section 4.5 lists the matching that is drawn.
 
 .. image:: layout.png
    :alt: Layout of orma_core
